@@ -1,0 +1,200 @@
+* Hoysar switch stress testbench
+
+* supplies ramp up from zero, so every node, C3 included, starts empty
+vsupply supply 0 pwl(0 0 10n 0 110n {vdd})
+rsupply supply vdda 1
+vlogic vddd 0 pwl(0 0 10n 0 110n {vdd})
+vreference reference 0 pwl(0 0 10n 0 110n 1.2)
+rreference reference vref 10
+
+* input, full scale (0.8 V differential at 0.9 V common mode) through 50 ohm
+* The source comes up with the supply. Conversions start at 1, 2, 3, 4 and 5 us.
+* The input is held at full scale for the first two (vinp low), then steps to the
+* other full scale in cycle 11 of each hold.
+vinp sourcep 0 pwl(0 0 10n 0 110n 0.5 2700n 0.5 2701n 1.3 3700n 1.3 3701n 0.5 4700n 0.5 4701n 1.3)
+vinn sourcen 0 pwl(0 0 10n 0 110n 1.3 2700n 1.3 2701n 0.5 3700n 0.5 3701n 1.3 4700n 1.3 4701n 0.5)
+rinp sourcep vinp 50
+rinn sourcen vinn 50
+
+* clock held low: the comparator stays in reset, as while tracking
+vclock clocksource 0 0
+rclock clocksource clk 50
+
+* sampling request on the converter's timing
+* sample rises in cycle 0 (at n us) and falls at the start of cycle 4, 250 ns later.
+vsample samplesource 0 pulse(0 {vdd} 1u 0.2n 0.2n 250n 1u)
+xbsample samplesource 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
+xbconv 0 0 0 vddd vddd conv sky130_fd_sc_hd__buf_2
+
+* DAC bits
+* All nine bits of the lower side rise during hold, at the first decision's register
+* edge, 62.5 ns after the sampling edge, as when every decision raises that side.
+* They are released at the start of cycle 1 of the next conversion, as the logic does.
+vlowp lowpsource 0 pwl(0 0 1312.5n 0 1312.7n {vdd} 2062.5n {vdd} 2062.7n 0
++ 2312.5n 0 2312.7n {vdd} 3062.5n {vdd} 3062.7n 0
++ 4312.5n 0 4312.7n {vdd} 5062.5n {vdd} 5062.7n 0)
+vlown lownsource 0 pwl(0 0 3312.5n 0 3312.7n {vdd} 4062.5n {vdd} 4062.7n 0
++ 5312.5n 0 5312.7n {vdd} 6062.5n {vdd} 6062.7n 0)
+xbdp8 lowpsource 0 0 vddd vddd dacp8 sky130_fd_sc_hd__buf_2
+xbdp7 lowpsource 0 0 vddd vddd dacp7 sky130_fd_sc_hd__buf_2
+xbdp6 lowpsource 0 0 vddd vddd dacp6 sky130_fd_sc_hd__buf_2
+xbdp5 lowpsource 0 0 vddd vddd dacp5 sky130_fd_sc_hd__buf_2
+xbdp4 lowpsource 0 0 vddd vddd dacp4 sky130_fd_sc_hd__buf_2
+xbdp3 lowpsource 0 0 vddd vddd dacp3 sky130_fd_sc_hd__buf_2
+xbdp2 lowpsource 0 0 vddd vddd dacp2 sky130_fd_sc_hd__buf_2
+xbdp1 lowpsource 0 0 vddd vddd dacp1 sky130_fd_sc_hd__buf_2
+xbdp0 lowpsource 0 0 vddd vddd dacp0 sky130_fd_sc_hd__buf_2
+xbdn8 lownsource 0 0 vddd vddd dacn8 sky130_fd_sc_hd__buf_2
+xbdn7 lownsource 0 0 vddd vddd dacn7 sky130_fd_sc_hd__buf_2
+xbdn6 lownsource 0 0 vddd vddd dacn6 sky130_fd_sc_hd__buf_2
+xbdn5 lownsource 0 0 vddd vddd dacn5 sky130_fd_sc_hd__buf_2
+xbdn4 lownsource 0 0 vddd vddd dacn4 sky130_fd_sc_hd__buf_2
+xbdn3 lownsource 0 0 vddd vddd dacn3 sky130_fd_sc_hd__buf_2
+xbdn2 lownsource 0 0 vddd vddd dacn2 sky130_fd_sc_hd__buf_2
+xbdn1 lownsource 0 0 vddd vddd dacn1 sky130_fd_sc_hd__buf_2
+xbdn0 lownsource 0 0 vddd vddd dacn0 sky130_fd_sc_hd__buf_2
+
+* converter under test
+xadc vinp vinn vref clk sample conv
++ dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0 dacn8 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0
++ compp compn clkl vdda 0 hoysar
+.include $ROOT/circuit/hoysar.sp
+
+* comparator output loads
+xloadp compp 0 0 vddd vddd loadp sky130_fd_sc_hd__inv_1
+xloadn compn 0 0 vddd vddd loadn sky130_fd_sc_hd__inv_1
+
+.tran 0.5n 6.2u 0 1n
+.control
+set num_threads=1
+save vdda vinp vinn xadc.topp xadc.topn xadc.phis xadc.phisb
++ xadc.xswitchp.gate xadc.xswitchp.plate_top xadc.xswitchp.plate_bottom xadc.xswitchp.pass_gate xadc.xswitchp.discharge
++ xadc.xswitchn.gate xadc.xswitchn.plate_top xadc.xswitchn.plate_bottom xadc.xswitchn.pass_gate xadc.xswitchn.discharge
+run
+rusage time
+
+* Gate-to-source, gate-to-drain and gate-to-bulk of every MOSFET in both switches.
+* The list follows the bootstrap_switch netlist device by device: gate, drain, source, bulk.
+let worst = 0*time
+let phis = v(xadc.phis)
+let phisb = v(xadc.phisb)
+let vdd = v(vdda)
+let vss = 0*time
+foreach side p n
+  let vin = v(vin{$side})
+  let vout = v(xadc.top{$side})
+  let g = v(xadc.xswitch{$side}.gate)
+  let pt = v(xadc.xswitch{$side}.plate_top)
+  let pb = v(xadc.xswitch{$side}.plate_bottom)
+  let pg = v(xadc.xswitch{$side}.pass_gate)
+  let dis = v(xadc.xswitch{$side}.discharge)
+  * main: gate g, drain vout, source vin, bulk vin
+  let a = abs(g - vin)
+  let worst = (worst + a + abs(worst - a))/2
+  let a = abs(g - vout)
+  let worst = (worst + a + abs(worst - a))/2
+  * charge: gate g, drain pt, source vdd, bulk pt
+  let a = abs(g - pt)
+  let worst = (worst + a + abs(worst - a))/2
+  let a = abs(g - vdd)
+  let worst = (worst + a + abs(worst - a))/2
+  * bottom_reset: gate phisb, drain pb, source and bulk vss
+  let a = abs(phisb - pb)
+  let worst = (worst + a + abs(worst - a))/2
+  let a = abs(phisb - vss)
+  let worst = (worst + a + abs(worst - a))/2
+  * connect: gate pg, drain g, source and bulk pt
+  let a = abs(pg - g)
+  let worst = (worst + a + abs(worst - a))/2
+  let a = abs(pg - pt)
+  let worst = (worst + a + abs(worst - a))/2
+  * bottom_track: gate g, drain vin, source and bulk pb
+  let a = abs(g - vin)
+  let worst = (worst + a + abs(worst - a))/2
+  let a = abs(g - pb)
+  let worst = (worst + a + abs(worst - a))/2
+  * pass_hold: gate phis, drain pg, source and bulk vdd
+  let a = abs(phis - pg)
+  let worst = (worst + a + abs(worst - a))/2
+  let a = abs(phis - vdd)
+  let worst = (worst + a + abs(worst - a))/2
+  * pass_kick: gate phis, drain pg, source pb, bulk vss
+  let a = abs(phis - pb)
+  let worst = (worst + a + abs(worst - a))/2
+  let a = abs(phis - vss)
+  let worst = (worst + a + abs(worst - a))/2
+  * pass_follow: gate g, drain pg, source and bulk pb
+  let a = abs(g - pg)
+  let worst = (worst + a + abs(worst - a))/2
+  * cascode: gate vdd, drain g, source dis, bulk vss
+  let a = abs(vdd - g)
+  let worst = (worst + a + abs(worst - a))/2
+  let a = abs(vdd - dis)
+  let worst = (worst + a + abs(worst - a))/2
+  let a = abs(vdd - vss)
+  let worst = (worst + a + abs(worst - a))/2
+  * gate_reset: gate phisb, drain dis, source and bulk vss
+  let a = abs(phisb - dis)
+  let worst = (worst + a + abs(worst - a))/2
+end
+
+meas tran peak max worst from=0 to=6.2u
+echo "peak_v = $&peak"
+
+* The two edges: the start of tracking with the DAC release in cycle 1 (R2), and
+* the end of tracking, from the sampling edge to 30 ns after it (R3).
+let track_peak = 0
+let hold_peak = 0
+let n = 1
+while n < 6
+  let start = n*1u
+  let release_end = n*1u + 200n
+  let edge = n*1u + 250n
+  let edge_end = n*1u + 280n
+  unlet track_max hold_max
+  meas tran track_max max worst from=$&start to=$&release_end
+  meas tran hold_max max worst from=$&edge to=$&edge_end
+  if track_max > track_peak
+    let track_peak = track_max
+  end
+  if hold_max > hold_peak
+    let hold_peak = hold_max
+  end
+  let n = n + 1
+end
+echo "peak_track_start_v = $&track_peak"
+echo "peak_track_end_v = $&hold_peak"
+
+* How far a top plate falls below its input: while tracking, from the DAC release
+* (release_dip_v, from the second conversion on: the first track after power-up starts
+* from empty top plates and is printed as first_track_below_v), and while holding
+* (top_below_input_hold_v, where a large value would open the main switch's drain
+* junction; negative while the top plate stays above).
+let below_p = v(vinp) - v(xadc.topp)
+let below_n = v(vinn) - v(xadc.topn)
+let below = (below_p + below_n + abs(below_p - below_n))/2
+meas tran first_below max below from=1u to=1.25u
+echo "first_track_below_v = $&first_below"
+let dip_peak = -1
+let hold_below = -1
+let n = 1
+while n < 6
+  let start = n*1u
+  let edge = n*1u + 250n
+  let hold_start = n*1u + 260n
+  let hold_end = n*1u + 1u
+  unlet dip_max below_max
+  meas tran dip_max max below from=$&start to=$&edge
+  meas tran below_max max below from=$&hold_start to=$&hold_end
+  if n > 1 & dip_max > dip_peak
+    let dip_peak = dip_max
+  end
+  if below_max > hold_below
+    let hold_below = below_max
+  end
+  let n = n + 1
+end
+echo "release_dip_v = $&dip_peak"
+echo "top_below_input_hold_v = $&hold_below"
+.endc
+.end

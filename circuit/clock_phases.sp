@@ -1,0 +1,63 @@
+* Clock phases with non-overlap
+
+* static gates of this block
+.subckt cp_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends cp_inv
+
+.subckt cp_nor2 a b y vdd vss wn=0.42 wp=1.26 l=0.15
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends cp_nor2
+
+.subckt clock_phases clk sample conv phis phisb phic clkl vdd vss
+
+* clock input and logic clock
+* clkl drives the logic's clock tree, estimated at 30 fF with its wire
+xclkb clk clkb vdd vss cp_inv wn=0.65 wp=1.3
+xclkl clkb clkl vdd vss cp_inv wn=1.3 wp=2.6
+cwclk clk vss 8f
+cwclkl clkl vss 30f
+
+* evaluate request: conv high and clock low
+xconvb conv convb vdd vss cp_inv
+xeval convb clk evalreq vdd vss cp_nor2
+xsampleb sample sampleb vdd vss cp_inv
+xevalb evalreq evalreqb vdd vss cp_inv
+
+* non-overlap latch
+* Each phase is enabled only once the other has fallen at its buffered output
+* and passed a 4-stage delay, so the gap holds whatever the loads.
+xtrack sampleb phicdly trackreq vdd vss cp_nor2
+xdecide evalreqb phisdly decidereq vdd vss cp_nor2
+
+* phis and phisb buffers
+* phisb also gates the strong DAC pull-downs of both sides, about 40 fF
+xps1 trackreq psn vdd vss cp_inv wn=0.65 wp=1.3
+xps2 psn phis vdd vss cp_inv wn=2 wp=4
+xpsb1 psn psp vdd vss cp_inv wn=0.65 wp=1.3
+xpsb2 psp phisb vdd vss cp_inv wn=3 wp=6
+cwphis phis vss 20f
+cwphisb phisb vss 30f
+
+* phic buffer
+* The comparator's tail and reset devices load phic with about 15 fF.
+xpc1 decidereq pcn vdd vss cp_inv wn=0.65 wp=1.3
+xpc2 pcn phic vdd vss cp_inv wn=1.5 wp=3
+cwphic phic vss 15f
+
+* non-overlap delays
+* L = 1 um stages, about 0.4 ns each, keep the gap above 1 ns at every corner
+xdc1 phic dc1 vdd vss cp_inv wn=0.42 wp=0.84 l=1
+xdc2 dc1 dc2 vdd vss cp_inv wn=0.42 wp=0.84 l=1
+xdc3 dc2 dc3 vdd vss cp_inv wn=0.42 wp=0.84 l=1
+xdc4 dc3 phicdly vdd vss cp_inv wn=0.42 wp=0.84 l=1
+xds1 phis ds1 vdd vss cp_inv wn=0.42 wp=0.84 l=1
+xds2 ds1 ds2 vdd vss cp_inv wn=0.42 wp=0.84 l=1
+xds3 ds2 ds3 vdd vss cp_inv wn=0.42 wp=0.84 l=1
+xds4 ds3 phisdly vdd vss cp_inv wn=0.42 wp=0.84 l=1
+
+.ends clock_phases

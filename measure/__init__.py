@@ -1,0 +1,1 @@
+"""Hoysar measurements: spectrum and code error."""
