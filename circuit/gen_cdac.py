@@ -43,7 +43,7 @@ def driver(bit, pull_up, weak_length, strong):
         mosfet(f"xpull_up{bit}", bottom, gate, "vref", "vref", "pfet_01v8_lvt", pull_up, 0.35,
                "lvt at L 0.35 keeps 0.5 V of drive at ss -40 C, width halves each bit" if first else ""),
         mosfet(f"xweak{bit}", bottom, gate, "vss", "vss", "nfet_01v8", 0.42, weak_length,
-               "about 8 ns into its plate, so the release takes 20 ns" if first else ""),
+               "about 8 ns into its plate, so the release takes about 25 ns" if first else ""),
         mosfet(f"xstrong{bit}", bottom, gate, f"strong{bit}", "vss", "nfet_01v8", strong, 0.15,
                "about 1 ns into its plate with the enable" if first else ""),
         mosfet(f"xenable{bit}", f"strong{bit}", "hold", "vss", "vss", "nfet_01v8", strong, 0.15,

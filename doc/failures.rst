@@ -51,3 +51,41 @@ Input present before the supply
 :Fix: none in the circuit: it is the junction the isolation needs. The stress bench
       brings the input up with the supply, and the datasheet's absolute ratings must
       keep the input within VDDA + 0.3 V.
+
+Timestep collapse at the sampling edge
+--------------------------------------
+:Seen: the first sampler and converter runs stopped with "timestep too small" at a
+       sampling edge (1.25 us in the sampler, 145 ns in the converter), after more
+       than ten minutes. The switch alone with a 3 pF load showed it whenever the input
+       sat near 1.3 V, and took 41 Newton iterations a time point below that.
+:Cause: the kit's isolated p-well to deep n-well diode model
+        (``sky130_fd_pr__model__parasitic__diode_pw2dn``, which warns that its IKR is
+        disabled) does not converge in ngspice 45 at these biases. The same deck with
+        the three diodes taken out ran 1.4 us in 3 s at 3 iterations a point.
+:Fix: each isolated well's junction is a fixed capacitor to VDDA of its estimated
+      value (12 fF for the main switch, 10 fF for each of the others). The junction's
+      leakage is left out. The sampler now runs in under 3 minutes and the converter
+      in about 4.
+
+Bottom plate of C3 below ground at the start of tracking
+--------------------------------------------------------
+:Seen: ``stress`` at tt_27C_1v80, 85 C: ``peak_v = 2.045`` V, across ``xpass_hold``
+       (phis high against pass_gate) 0.6 ns after tracking starts, and 2.02 V at
+       ff_85C_1v89.
+:Cause: the bottom-plate reset let go of C3's bottom plate on the same edge that
+        connects C3 to the gate. The gate's charge and the kick that pulls pass_gate
+        down both came out of the floating bottom plate, which fell to -0.24 V and
+        took pass_gate with it.
+:Fix: the bottom-plate reset is driven by a copy of phisb whose falling edge is
+      delayed by about 2 ns inside the switch (its rising edge stays fast, as R3
+      needs), the reset device is 4 um, the connecting PMOS 1 um and the gate reset
+      0.42 um. The bottom plate now dips 19 mV, and ``peak_v`` is 1.916 V at
+      tt_27C_1v80, 1.840 V at ss_n40C_1v71 and 1.931 V at ff_85C_1v89.
+
+Differential vectors in a measure
+---------------------------------
+:Seen: the converter and sampler runs finished their transients and then failed
+       with "no such vector as v(sourcep,sourcen)".
+:Cause: ``meas ... find`` in the control language takes a vector, not a
+        differential probe.
+:Fix: the difference is formed with ``let`` before the measurement loop.
