@@ -42,7 +42,8 @@ test: setup
 
 # One bench at one corner, no mismatch samples
 converter: setup cosim
-	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0 --out build/signoff/converter
+	cat build/signoff/converter/spec/converter/$(CORNER)/post.log
 
 sampler: setup
 sampler stress:

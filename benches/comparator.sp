@@ -73,6 +73,11 @@ end
 echo "decision_errors = $&errors"
 echo "decision_ns_cm090 = $&worst_low"
 echo "decision_ns_cm135 = $&worst_high"
+let decision = worst_low
+if worst_high > worst_low
+  let decision = worst_high
+end
+echo "decision_ns = $&decision"
 
 * supply current over one period with a decision, at each common mode
 meas tran current_low avg i(vsupply) from=156.25n to=218.75n

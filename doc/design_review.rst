@@ -47,8 +47,10 @@ and that part is listed in ``signoff/pending``.
        at 1.89 V.
      - ``stress`` bench figure ``peak_track_end_v`` (the largest oxide
        voltage from the sampling edge to 30 ns after it) with the input
-       at full scale. The run with the bottom-plate pull-down halved is
-       listed in ``signoff/pending``.
+       at full scale. Run outside CI with the bottom-plate reset halved
+       to 2 um, at ff_85C_1v89: the end-of-track peak stays at 1.924 V,
+       but the start-of-track peak rises from 1.931 V to 1.950 V, so the
+       4 um reset is also what holds the start of tracking.
    * - R4
      - A 10 um switch couples the moving input into the held top plate
        through its drain junction, 0.54 mV rms over the decisions.
@@ -93,7 +95,10 @@ and that part is listed in ``signoff/pending``.
        timing and raises all nine bits of a side held at 0.5 V.
      - ``stress`` bench: the side held at 0.5 V has all nine bits raised
        in every hold and released in cycle 1; figures ``release_dip_v``,
-       ``peak_track_start_v`` and ``peak_v``.
+       ``peak_track_start_v`` and ``peak_v``. Run outside CI with every
+       weak pull-down about twice as strong (half its length), at
+       ff_85C_1v89: ``release_dip_v`` rises from 0.074 V to 0.119 V and
+       ``peak_v`` stays at 1.931 V.
    * - S3
      - Averaging the two conversions of a level halves a 2 LSB error in
        one of them, so it passes the 1 LSB row.

@@ -45,14 +45,60 @@ comparator and synthesisable SAR logic.
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematics
-(no block has an extracted layout yet), with the logic in d_cosim, run by
-`signoff sim signoff/hoysar.toml BENCH --corner CORNER --samples 0`. Nothing here
-is signed off: the sign-off is `signoff run`, and only its last line SIGNOFF PASS
-means signed off. Items that are not met or not built are listed in
-`signoff/pending`.
+Every figure below comes from a transistor-level simulation of the schematics (no
+block has an extracted layout yet), with the logic in d_cosim. None of it is signed
+off. The sign-off tool is `signoff`, and only the last line SIGNOFF PASS of
+`signoff run` means signed off. Until then its last line is SIGNOFF OPEN at best, and
+every item that is not met or not built is listed in `signoff/pending`.
 
-RESULTS_TABLE
+The rows were read from one whole `signoff run signoff/hoysar.toml` over all three
+corners and the five fixed-seed mismatch samples, except the two comparator rows,
+which were added afterwards and come from `signoff sim` of the comparator bench at each
+corner. ngspice's devices are silent in transient, so the sampler's spectrum and the
+converter's codes carry no noise. That run ended SIGNOFF FAIL because
+`signoff/pending` did not exist yet, and its only failing items were the rows of the
+parts not built. Worst is taken over the corners, temperatures or samples named.
+
+| row | limit | worst | where | from |
+|---|---|---|---|---|
+| sampler SFDR | at least 66 dB | 114.2 dB | ss_n40C_1v71 (tt 119.3, ff 123.4) | schematic |
+| sampler SFDR, 5 mismatch samples | at least 66 dB | 109.9 dB | tt_27C_1v80, sample 2 | schematic |
+| sampler SFDR at 1.62 V (stretch) | at least 66 dB | 110.5 dB | ff_85C_1v89 | schematic |
+| switch gate-oxide peak | at most 1.95 V | 1.931 V | ff_85C_1v89, -40 C (tt 1.916, ss 1.840) | schematic |
+| converter code error at typical | at most 1 LSB | 0.251 LSB | tt_27C_1v80 | schematic |
+| converter code error | at most 1 LSB | 0.465 LSB | ss_n40C_1v71 (ff 0.464) | schematic |
+| converter code error, 5 mismatch samples | at most 1 LSB | 0.679 LSB | tt_27C_1v80, sample 1 | schematic |
+| analog plus reference power | at most 150 uW | 17.1 uW | tt_27C_1v80 | schematic |
+| DAC MSB settling 25 ns after the edge | at most 0.84 mV | below 1 uV | every corner | schematic |
+| gap between phis and phic | at least 1 ns | 1.71 ns | ff_85C_1v89 | schematic |
+| comparator wrong decisions at 0.2 mV | 0 | 0 | every corner | schematic |
+| comparator decision time at 0.2 mV | at most 31 ns | 11.2 ns | ss_n40C_1v71 (tt 7.96, ff 5.84) | schematic |
+| model SNDR, DNL, INL, SFDR; model agreement | | not built | | |
+| logic bench and reset test; flow violations and slack | | not built | | |
+
+Other figures of the same benches at tt_27C_1v80 (schematic, `signoff sim`):
+
+| figure | value | bench |
+|---|---|---|
+| LSB | 1.674 mV (alpha times VREF 0.857 V) | converter |
+| held-difference drift, first to tenth decision instant | 247 uV rms, 352 uV peak | sampler |
+| DAC release dip below the input, start of tracking | 66 mV (ff_85C_1v89: 74 mV) | stress |
+| MSB settling error with the weak pull-downs alone | 2.29 mV (ss_n40C_1v71: 3.69 mV) | cdac_step |
+
+### Run times
+
+Wall times on this machine (8 cores), one ngspice thread a run:
+
+| bench | one run |
+|---|---|
+| sampler (137 us) | 2 min 45 s |
+| converter (17.25 us, logic in d_cosim) | 3 min 28 s |
+| stress (6.2 us, two temperatures side by side) | 23 s |
+| cdac_step | 3 s |
+| clock_phases | 10 s |
+| comparator | 3 s |
+| spec group of the whole sign-off | 10 min 2 s |
+| whole `.ci/run` on a clean clone | CI_TIME |
 
 ## Running
 
