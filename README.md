@@ -51,13 +51,12 @@ off. The sign-off tool is `signoff`, and only the last line SIGNOFF PASS of
 `signoff run` means signed off. Until then its last line is SIGNOFF OPEN at best, and
 every item that is not met or not built is listed in `signoff/pending`.
 
-The rows were read from one whole `signoff run signoff/hoysar.toml` over all three
-corners and the five fixed-seed mismatch samples, except the two comparator rows,
-which were added afterwards and come from `signoff sim` of the comparator bench at each
-corner. ngspice's devices are silent in transient, so the sampler's spectrum and the
-converter's codes carry no noise. That run ended SIGNOFF FAIL because
-`signoff/pending` did not exist yet, and its only failing items were the rows of the
-parts not built. Worst is taken over the corners, temperatures or samples named.
+The rows were read from the whole `signoff run signoff/hoysar.toml` that `.ci/run`
+made on a clean clone, over all three corners and the five fixed-seed mismatch
+samples. It ended SIGNOFF OPEN, its only failing items being the rows of the parts
+not built, which `signoff/pending` lists. ngspice's devices are silent in transient,
+so the sampler's spectrum and the converter's codes carry no noise. Worst is taken
+over the corners, temperatures or samples named.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
@@ -97,8 +96,8 @@ Wall times on this machine (8 cores), one ngspice thread a run:
 | cdac_step | 3 s |
 | clock_phases | 10 s |
 | comparator | 3 s |
-| spec group of the whole sign-off | 10 min 2 s |
-| whole `.ci/run` on a clean clone | CI_TIME |
+| spec group of the whole sign-off | 10 min 17 s |
+| whole `.ci/run` on a clean clone, empty HOME | 10 min 40 s |
 
 ## Running
 
