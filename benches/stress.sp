@@ -64,7 +64,8 @@ xadc vinp vinn vref clk sample conv
 xloadp compp 0 0 vddd vddd loadp sky130_fd_sc_hd__inv_1
 xloadn compn 0 0 vddd vddd loadn sky130_fd_sc_hd__inv_1
 
-.tran 0.5n 6.2u 0 1n
+.param maxstep = 1n
+.tran 0.5n 6.2u 0 {maxstep}
 .control
 set num_threads=1
 save vdda vinp vinn xadc.topp xadc.topn xadc.phis xadc.phisb
