@@ -64,107 +64,33 @@ xadc vinp vinn vref clk sample conv
 xloadp compp 0 0 vddd vddd loadp sky130_fd_sc_hd__inv_1
 xloadn compn 0 0 vddd vddd loadn sky130_fd_sc_hd__inv_1
 
+* time step
+* The oxide peaks sit within 2 ns of the edges, so the step is set by the truncation
+* error there (trtol 1, reltol 1e-4), not by a small maximum step over the whole run.
+* With stepcheck = 1 the transient is repeated at half the maximum step.
 .param maxstep = 1n
+.param stepcheck = 0
+.csparam maxstep = {maxstep}
+.csparam stepcheck = {stepcheck}
+.option trtol=1 reltol=1e-4
 .tran 0.5n 6.2u 0 {maxstep}
 .control
 set num_threads=1
 save vdda vinp vinn xadc.topp xadc.topn xadc.phis xadc.phisb
-+ xadc.xswitchp.gate xadc.xswitchp.plate_top xadc.xswitchp.plate_bottom xadc.xswitchp.pass_gate xadc.xswitchp.discharge
-+ xadc.xswitchn.gate xadc.xswitchn.plate_top xadc.xswitchn.plate_bottom xadc.xswitchn.pass_gate xadc.xswitchn.discharge
++ xadc.xswitchp.gate xadc.xswitchp.plate_top xadc.xswitchp.plate_bottom xadc.xswitchp.pass_gate
++ xadc.xswitchp.discharge xadc.xswitchp.late_n xadc.xswitchp.phisb_late
++ xadc.xswitchn.gate xadc.xswitchn.plate_top xadc.xswitchn.plate_bottom xadc.xswitchn.pass_gate
++ xadc.xswitchn.discharge xadc.xswitchn.late_n xadc.xswitchn.phisb_late
 run
 rusage time
 
-* Gate-to-source, gate-to-drain and gate-to-bulk of every MOSFET in both switches.
-* The list follows the bootstrap_switch netlist device by device: gate, drain, source, bulk.
-let worst = 0*time
-let phis = v(xadc.phis)
-let phisb = v(xadc.phisb)
-let vdd = v(vdda)
-let vss = 0*time
-foreach side p n
-  let vin = v(vin{$side})
-  let vout = v(xadc.top{$side})
-  let g = v(xadc.xswitch{$side}.gate)
-  let pt = v(xadc.xswitch{$side}.plate_top)
-  let pb = v(xadc.xswitch{$side}.plate_bottom)
-  let pg = v(xadc.xswitch{$side}.pass_gate)
-  let dis = v(xadc.xswitch{$side}.discharge)
-  * main: gate g, drain vout, source vin, bulk vin
-  let a = abs(g - vin)
-  let worst = (worst + a + abs(worst - a))/2
-  let a = abs(g - vout)
-  let worst = (worst + a + abs(worst - a))/2
-  * charge: gate g, drain pt, source vdd, bulk pt
-  let a = abs(g - pt)
-  let worst = (worst + a + abs(worst - a))/2
-  let a = abs(g - vdd)
-  let worst = (worst + a + abs(worst - a))/2
-  * bottom_reset: gate phisb, drain pb, source and bulk vss
-  let a = abs(phisb - pb)
-  let worst = (worst + a + abs(worst - a))/2
-  let a = abs(phisb - vss)
-  let worst = (worst + a + abs(worst - a))/2
-  * connect: gate pg, drain g, source and bulk pt
-  let a = abs(pg - g)
-  let worst = (worst + a + abs(worst - a))/2
-  let a = abs(pg - pt)
-  let worst = (worst + a + abs(worst - a))/2
-  * bottom_track: gate g, drain vin, source and bulk pb
-  let a = abs(g - vin)
-  let worst = (worst + a + abs(worst - a))/2
-  let a = abs(g - pb)
-  let worst = (worst + a + abs(worst - a))/2
-  * pass_hold: gate phis, drain pg, source and bulk vdd
-  let a = abs(phis - pg)
-  let worst = (worst + a + abs(worst - a))/2
-  let a = abs(phis - vdd)
-  let worst = (worst + a + abs(worst - a))/2
-  * pass_kick: gate phis, drain pg, source pb, bulk vss
-  let a = abs(phis - pb)
-  let worst = (worst + a + abs(worst - a))/2
-  let a = abs(phis - vss)
-  let worst = (worst + a + abs(worst - a))/2
-  * pass_follow: gate g, drain pg, source and bulk pb
-  let a = abs(g - pg)
-  let worst = (worst + a + abs(worst - a))/2
-  * cascode: gate vdd, drain g, source dis, bulk vss
-  let a = abs(vdd - g)
-  let worst = (worst + a + abs(worst - a))/2
-  let a = abs(vdd - dis)
-  let worst = (worst + a + abs(worst - a))/2
-  let a = abs(vdd - vss)
-  let worst = (worst + a + abs(worst - a))/2
-  * gate_reset: gate phisb, drain dis, source and bulk vss
-  let a = abs(phisb - dis)
-  let worst = (worst + a + abs(worst - a))/2
-end
-
-meas tran peak max worst from=0 to=6.2u
-echo "peak_v = $&peak"
-
-* The two edges: the start of tracking with the DAC release in cycle 1 (R2), and
-* the end of tracking, from the sampling edge to 30 ns after it (R3).
-let track_peak = 0
-let hold_peak = 0
-let n = 1
-while n < 6
-  let start = n*1u
-  let release_end = n*1u + 200n
-  let edge = n*1u + 250n
-  let edge_end = n*1u + 280n
-  unlet track_max hold_max
-  meas tran track_max max worst from=$&start to=$&release_end
-  meas tran hold_max max worst from=$&edge to=$&edge_end
-  if track_max > track_peak
-    let track_peak = track_max
-  end
-  if hold_max > hold_peak
-    let hold_peak = hold_max
-  end
-  let n = n + 1
-end
-echo "peak_track_start_v = $&track_peak"
-echo "peak_track_end_v = $&hold_peak"
+* Record every net of both switches; stress_post.py takes the oxide voltage of each
+* MOSFET of the switch netlist from it.
+write stress.raw vdda vinp vinn xadc.topp xadc.topn xadc.phis xadc.phisb
++ xadc.xswitchp.gate xadc.xswitchp.plate_top xadc.xswitchp.plate_bottom xadc.xswitchp.pass_gate
++ xadc.xswitchp.discharge xadc.xswitchp.late_n xadc.xswitchp.phisb_late
++ xadc.xswitchn.gate xadc.xswitchn.plate_top xadc.xswitchn.plate_bottom xadc.xswitchn.pass_gate
++ xadc.xswitchn.discharge xadc.xswitchn.late_n xadc.xswitchn.phisb_late
 
 * How far a top plate falls below its input: while tracking, from the DAC release
 * (release_dip_v, from the second conversion on: the first track after power-up starts
@@ -197,5 +123,16 @@ while n < 6
 end
 echo "release_dip_v = $&dip_peak"
 echo "top_below_input_hold_v = $&hold_below"
+
+* Repeat at half the maximum step for the convergence figure
+if stepcheck > 0
+  let halfstep = maxstep/2
+  tran 0.5n 6.2u 0 $&halfstep
+  write stress_half.raw vdda vinp vinn xadc.topp xadc.topn xadc.phis xadc.phisb
++ xadc.xswitchp.gate xadc.xswitchp.plate_top xadc.xswitchp.plate_bottom xadc.xswitchp.pass_gate
++ xadc.xswitchp.discharge xadc.xswitchp.late_n xadc.xswitchp.phisb_late
++ xadc.xswitchn.gate xadc.xswitchn.plate_top xadc.xswitchn.plate_bottom xadc.xswitchn.pass_gate
++ xadc.xswitchn.discharge xadc.xswitchn.late_n xadc.xswitchn.phisb_late
+end
 .endc
 .end

@@ -29,12 +29,14 @@ xcharge plate_top gate vdd plate_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 
 xbottom_reset plate_bottom phisb_late vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * late release of the bottom plate
-* The bottom plate is let go about 2 ns after the track edge, once the gate has taken
-* its charge from C3 and the kick has pulled pass_gate down; released together, the
-* floating bottom plate took both charges and fell 0.24 V below ground, which put
-* 2.05 V across pass_hold. The rising edge stays fast, as R3 needs.
-xlate_slow late_n phisb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 4 um sets the delay
-xlate_fast late_n phisb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ quick on the hold edge
+* The bottom plate is let go about 1.5 ns after the track edge (ff, -40 C), once the gate
+* has taken its charge from C3 and the kick has pulled pass_gate down; released together,
+* the floating bottom plate took both charges and fell 0.24 V below ground. The delay is a
+* minimum PMOS charging a MOS capacitor: a long-channel delay device kicked late_n to
+* -0.6 V and 2.46 V through its own channel charge. The hold edge stays fast, as R3 needs.
+xlate_slow late_n phisb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlate_cap vdd late_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 170 fF while late_n is below VDD - |VT|
+xlate_fast late_n phisb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the capacitor within the hold edge
 xlate_up phisb_late late_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.04 ps=4.04 $ drives the 4 um reset gate up fast
 xlate_down phisb_late late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -42,26 +44,33 @@ xlate_down phisb_late late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 * 1 um, with the late bottom-plate release, spreads the gate's rise over 2.5 ns, so the
 * top plate follows it and the main switch's gate-to-drain voltage does not overshoot.
 xconnect gate pass_gate plate_top plate_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Carries the input to C3's bottom plate; it charges only C3's bottom side, so the
-* minimum width serves.
-xbottom_track vin gate plate_bottom plate_bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Carries the input to C3's bottom plate. L 0.5 um spreads the bottom plate's rise after
+* the release over about 1 ns, so a top plate 0.4 V below a new input follows the gate
+* (at L 0.15 um the main switch saw 1.95 V gate to drain).
+xbottom_track vin gate plate_bottom plate_bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 cwell_bottom_track plate_bottom vdd 10f $ isolated p-well, 16 um2 and 16 um of edge
 
 * control of the connecting PMOS
-* pass_hold keeps it off in hold; pass_kick pulls its gate to the bottom plate when
-* tracking starts, and pass_follow keeps it there while the bottom plate rises.
-* Minimum sizes: they move only the 3 fF of pass_gate.
-xpass_hold pass_gate phis vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpass_kick pass_gate phis plate_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pass_hold is gated by the switch's own gate, so it pulls pass_gate to VDD only once
+* the gate has fallen below VDD - |VT| in the hold edge: gated by phis, it drew current
+* from VDD into C3's bottom plate through pass_follow while the gate was still boosted.
+* pass_kick pulls pass_gate to the bottom plate when tracking starts, overpowering
+* pass_hold until the gate rises, and pass_follow keeps it there while the bottom plate
+* rises. pass_kick sits in the bottom plate's isolated p-well, so the overshoot of phis
+* above VDD at its falling edge does not add to a gate-to-bulk voltage.
+xpass_hold pass_gate gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpass_kick pass_gate phis plate_bottom plate_bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpass_follow pass_gate gate plate_bottom plate_bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 cwell_pass_follow plate_bottom vdd 10f $ isolated p-well, 16 um2 and 16 um of edge
 
 * gate discharge
 * The cascode's gate at VDD keeps the reset device's drain below VDD while the gate is
-* boosted; the minimum-width reset device sets a 0.15 ns fall, slower than the bottom
-* plate's, as R3 needs.
+* boosted. The reset device holds the gate near ground while pass_gate falls at the start
+* of tracking, against the charge coupled from pass_gate (0.84 um: at 0.42 um the gate
+* dipped 20 mV below ground while pass_gate was still near VDD), and still falls slower
+* than the bottom plate, as R3 needs.
 xcascode gate vdd discharge vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgate_reset discharge phisb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_reset discharge phisb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * wire estimates
 cwire_gate gate vss 1f
