@@ -6,10 +6,8 @@
 * W 2.5 um gives about 180 ohm at 1.2 V of overdrive, 0.7 ns into the 3.8 pF top plate,
 * while its drain overlap and junction stay near 1.2 fF of feedthrough (R4).
 xmain vout gate vin vin sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* Isolated p-well to deep n-well junction, 24 um2 and 20 um of edge: about 6 fF of area and
-* 6 fF of sidewall at 0.5 to 1.3 V reverse bias. A fixed estimate stands in for the kit's
-* pw2dn diode, which stalls ngspice's Newton iterations (see the design failures).
-cwell_main vin vdd 12f
+* The isolated p-wells' junctions to the deep n-well are not in this netlist. The
+* extracted layout carries their overlap capacitance, without the junction leakage.
 
 * boost capacitor C3
 * Four 5 um by 5 um units, about 212 fF: kVDD = VDD*C3/(C3 + C_G) is 1.69 V at 1.8 V
@@ -45,7 +43,6 @@ xconnect gate pass_gate plate_top plate_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 a
 * Carries the input to C3's bottom plate; it charges only C3's bottom side, so the
 * minimum width serves.
 xbottom_track vin gate plate_bottom plate_bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cwell_bottom_track plate_bottom vdd 10f $ isolated p-well, 16 um2 and 16 um of edge
 
 * control of the connecting PMOS
 * pass_hold keeps it off in hold; pass_kick pulls its gate to the bottom plate when
@@ -54,7 +51,6 @@ cwell_bottom_track plate_bottom vdd 10f $ isolated p-well, 16 um2 and 16 um of e
 xpass_hold pass_gate phis vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpass_kick pass_gate phis plate_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpass_follow pass_gate gate plate_bottom plate_bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cwell_pass_follow plate_bottom vdd 10f $ isolated p-well, 16 um2 and 16 um of edge
 
 * gate discharge
 * The cascode's gate at VDD keeps the reset device's drain below VDD while the gate is
@@ -62,10 +58,4 @@ cwell_pass_follow plate_bottom vdd 10f $ isolated p-well, 16 um2 and 16 um of ed
 * plate's, as R3 needs.
 xcascode gate vdd discharge vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgate_reset discharge phisb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire estimates
-cwire_gate gate vss 1f
-cwire_top plate_top vss 2f
-cwire_bottom plate_bottom vss 2f
-cwire_out vout vss 3f
 .ends bootstrap_switch
