@@ -59,6 +59,9 @@ xadc vinp vinn vref clk sample conv
 + dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0 dacn8 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0
 + compp compn clkl vdda 0 hoysar
 .include $ROOT/circuit/hoysar.sp
+.include $ROOT/circuit/clock_phases.sp
+.include $ROOT/circuit/cdac.sp
+.include $ROOT/circuit/comparator.sp
 
 * comparator output loads
 xloadp compp 0 0 vddd vddd loadp sky130_fd_sc_hd__inv_1
