@@ -1,5 +1,6 @@
 # Bootstrapped sampling switch layout
 
+import itertools
 import sys
 
 import klayout.db as db
@@ -56,13 +57,13 @@ WELLS = [
     ("top_nwell", "nwell", "plate_top", "right", False),
     ("substrate", "pwell", "vss", "left", False),
     ("track_pwell", "pwell", "plate_bottom", "left", True),
-    ("main_pwell", "pwell", "vin", "right", True),
+    ("main_pwell", "pwell", "vin", "left", True),
 ]
 
 # The ring around the deep n-well is tied to this net
 RING_NET = "vdd"
 
-# Nets that cross the device row, and the well whose row holds their columns
+# Well whose row holds the columns that take a net across the row
 FEED_WELL = "substrate"
 
 # boost capacitor C3: cap_mim_m3_1 units in a grid
@@ -71,8 +72,8 @@ CAP_COLUMNS = 2
 CAP_ROWS = 2
 
 # Track order away from the row, lower channel (drains, sources, taps) and upper (gates)
-LOWER_ORDER = ["plate_top", "plate_bottom", "gate", "pass_gate", "discharge", "late_n",
-               "phisb_late", "vdd", "vss", "vin", "vout"]
+LOWER_ORDER = ["vout", "plate_top", "plate_bottom", "gate", "pass_gate", "discharge", "late_n",
+               "phisb_late", "vdd", "vss", "vin"]
 UPPER_ORDER = ["gate", "pass_gate", "phisb_late", "late_n", "phisb", "phis", "vdd"]
 
 # Ports: inputs on the left edge, the output on the right edge
@@ -153,23 +154,17 @@ class Switch:
             else:
                 row.append(tap)
 
-        self.wells = []
         x = 0
         previous = None
-        index = 0
-        while index < len(WELLS):
-            name, kind, net, side, deep = WELLS[index]
+        for deep, group in itertools.groupby(WELLS, key=lambda well: well[4]):
+            group = list(group)
             if deep:
-                group = [WELLS[index]]
-                while index + 1 < len(WELLS) and WELLS[index + 1][4]:
-                    index += 1
-                    group.append(WELLS[index])
                 x = self.place_deep(group, items, x + self.gap(previous, "deep"))
                 previous = "deep"
-            else:
-                x = self.place_plain(WELLS[index], items[name], x + self.gap(previous, kind))
-                previous = kind
-            index += 1
+                continue
+            for well in group:
+                x = self.place_plain(well, items[well[0]], x + self.gap(previous, well[1]))
+                previous = well[1]
         self.width = x
 
     def feed_nets(self):
@@ -181,7 +176,7 @@ class Switch:
             lower.add(net)
         if any(deep for *_, deep in WELLS):
             lower.add(RING_NET)
-        return [net for net in UPPER_ORDER if net in lower and net in upper]
+        return sorted(lower & upper)
 
     @staticmethod
     def gap(previous, kind):
@@ -243,14 +238,13 @@ class Switch:
     # devices, taps and feed columns of one well
     def draw_row(self, row):
         for position, item in enumerate(row):
+            if item["kind"] == "feed":
+                self.terminals.append((item["net"], item["x"] + VIA_PAD // 2, None, "both"))
+                continue
             if item["kind"] == "mos":
                 self.draw_mos(item)
-            elif item["kind"] == "tap":
-                self.draw_tap(item)
             else:
-                self.terminals.append((item["net"], item["x"] + VIA_PAD // 2, None, "both"))
-            if item["kind"] == "feed":
-                continue
+                self.draw_tap(item)
 
             # implant meets its neighbour's halfway, or stops 0.125 um out
             implant = "nsdm" if item["type"] == "n" else "psdm"
@@ -311,17 +305,14 @@ class Switch:
 
     # tracks in met2, with met1 stubs from each terminal
     def route(self):
+        # the capacitor's plates land on lower tracks
         nets_down = {net for net, x, y, side in self.terminals if side != "up"}
         nets_up = {net for net, x, y, side in self.terminals if side != "down"}
-        nets_down.add("plate_top")
-        nets_down.add("plate_bottom")
-        for net in nets_down | nets_up:
-            if net not in LOWER_ORDER + UPPER_ORDER:
-                raise SystemExit(f"net {net} has no track order")
+        nets_down.update(("plate_top", "plate_bottom"))
 
         row_top = max(nm(w) for name, kind, w, *_ in DEVICES) + PAD_GAP + PAD // 2 + 85 + 60
-        lower = [net for net in LOWER_ORDER if net in nets_down]
-        upper = [net for net in UPPER_ORDER if net in nets_up]
+        lower = [net for net in LOWER_ORDER if net in nets_down] + sorted(nets_down - set(LOWER_ORDER))
+        upper = [net for net in UPPER_ORDER if net in nets_up] + sorted(nets_up - set(UPPER_ORDER))
         self.lower_y = {net: -CHANNEL_GAP - VIA_PAD // 2 - k * TRACK_PITCH for k, net in enumerate(lower)}
         self.upper_y = {net: row_top + CHANNEL_GAP + VIA_PAD // 2 + k * TRACK_PITCH
                         for k, net in enumerate(upper)}
@@ -390,13 +381,9 @@ class Switch:
                     for vx in (x - 300, x + 100):
                         self.box("via3", vx, uy + k * VIA3_PITCH, vx + 200, uy + k * VIA3_PITCH + 200)
 
-        # columns joined across the gaps
-        for row in range(CAP_ROWS - 1):
-            y = y0 + row * pitch + unit + CAP_SPACE // 2
-            self.box("met4", x0 + unit // 2, y - CAP_STRIP // 4, x0 + width - unit // 2, y + CAP_STRIP // 4)
-        if CAP_ROWS == 1:
-            y = y0 + unit // 2
-            self.box("met4", x0 + unit // 2, y - CAP_STRIP // 4, x0 + width - unit // 2, y + CAP_STRIP // 4)
+        # columns joined in the first gap between rows
+        y = y0 + unit + CAP_SPACE // 2 if CAP_ROWS > 1 else y0 + unit // 2
+        self.box("met4", x0 + unit // 2, y - CAP_STRIP // 4, x0 + width - unit // 2, y + CAP_STRIP // 4)
 
         # bottom plate down to its track, in the gap between the first two columns
         y = self.lower_y["plate_bottom"]
