@@ -22,7 +22,9 @@ rclock clocksource clk 50
 
 * sampling request on the converter's timing
 * sample rises in cycle 0 (at n us) and falls at the start of cycle 4, 250 ns later.
-vsample samplesource 0 pulse(0 {vdd} 1u 0.2n 0.2n 250n 1u)
+* Its edge time is a parameter, to show how far the oxide peaks move with edge timing.
+.param sample_edge = 0.2n
+vsample samplesource 0 pulse(0 {vdd} 1u {sample_edge} {sample_edge} 250n 1u)
 xbsample samplesource 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
 xbconv 0 0 0 vddd vddd conv sky130_fd_sc_hd__buf_2
 

@@ -35,15 +35,15 @@ xtrack sampleb phicdly trackreq vdd vss cp_nor2
 xdecide evalreqb phisdly decidereq vdd vss cp_nor2
 
 * phis and phisb buffers
-* phisb also gates the strong DAC pull-downs of both sides, about 40 fF. A buffer's
-* drain overlap couples its input edge into its output as a bump above VDD (below
-* ground) just before the output falls (rises), which adds to the oxide voltage of every
-* device that phis or phisb drives: 30 mV on phisb at ff, -40 C with a fast input edge.
-* The minimum-width predrivers give each buffer an input edge about as slow as its
-* output, which keeps both bumps near 20 mV.
-xps1 trackreq psn vdd vss cp_inv wn=0.42 wp=0.84
-xps2 psn phis vdd vss cp_inv wn=1.3 wp=1.3
-xpsb1 psn psp vdd vss cp_inv wn=0.42 wp=0.42
+* phisb also gates the strong DAC pull-downs of both sides, about 40 fF. phis must rise
+* ahead of phisb's fall, so that the switch's kick pulls pass_gate down while the gate
+* reset still holds the gate. The phisb buffer's drain overlap couples its input edge into
+* phisb as a bump above VDD just before phisb falls (30 mV at ff, -40 C with a 3/6 um
+* buffer and a fast input); a weak predriver pull-up and a 2/4 um buffer keep it near
+* 20 mV, and delay phisb's fall further behind phis.
+xps1 trackreq psn vdd vss cp_inv wn=0.65 wp=1.3
+xps2 psn phis vdd vss cp_inv wn=2 wp=4
+xpsb1 psn psp vdd vss cp_inv wn=0.65 wp=0.42
 xpsb2 psp phisb vdd vss cp_inv wn=2 wp=4
 cwphis phis vss 20f
 cwphisb phisb vss 30f

@@ -73,9 +73,13 @@ CAP_COLUMNS = 2
 CAP_ROWS = 2
 
 # Track order away from the row, lower channel (drains, sources, taps) and upper (gates)
-LOWER_ORDER = ["vout", "plate_top", "plate_bottom", "gate", "pass_gate", "discharge", "late_n",
-               "phisb_late", "vdd", "vss", "vin"]
-UPPER_ORDER = ["gate", "pass_gate", "phisb_late", "late_n", "phisb", "phis", "vdd"]
+# GAP leaves a track empty. Neighbouring tracks couple about 0.1 fF/um, and a dip of the
+# gate while pass_gate is still near VDD, or a bump of phisb from phis, adds straight to
+# an oxide voltage, so those nets are kept apart.
+GAP = "-"
+LOWER_ORDER = ["vout", "plate_top", "gate", "discharge", "plate_bottom", "pass_gate", "vss",
+               "late_n", "phisb_late", "vdd", "vin"]
+UPPER_ORDER = ["gate", "phisb_late", "vdd", "pass_gate", GAP, "phis", GAP, "late_n", GAP, "phisb"]
 
 # Ports: inputs on the left edge, the output on the right edge
 LEFT_PORTS = ["vin", "phis", "phisb", "vdd", "vss"]
@@ -312,8 +316,10 @@ class Switch:
         nets_down.update(("plate_top", "plate_bottom"))
 
         row_top = max(nm(w) for name, kind, w, *_ in DEVICES) + PAD_GAP + PAD // 2 + 85 + 60
-        lower = [net for net in LOWER_ORDER if net in nets_down] + sorted(nets_down - set(LOWER_ORDER))
-        upper = [net for net in UPPER_ORDER if net in nets_up] + sorted(nets_up - set(UPPER_ORDER))
+        lower = [net for net in LOWER_ORDER if net in nets_down or net == GAP]
+        lower += sorted(nets_down - set(LOWER_ORDER))
+        upper = [net for net in UPPER_ORDER if net in nets_up or net == GAP]
+        upper += sorted(nets_up - set(UPPER_ORDER))
         self.lower_y = {net: -CHANNEL_GAP - VIA_PAD // 2 - k * TRACK_PITCH for k, net in enumerate(lower)}
         self.upper_y = {net: row_top + CHANNEL_GAP + VIA_PAD // 2 + k * TRACK_PITCH
                         for k, net in enumerate(upper)}
