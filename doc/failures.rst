@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while building Hoysar, with its cause and its fix.
-Figures name the run that showed them; all come from schematic simulation.
+Figures name the run that showed them, and say when they come from the extracted
+layout rather than the schematic.
 
 DAC release lost in the SAR logic
 ---------------------------------
@@ -89,3 +90,96 @@ Differential vectors in a measure
 :Cause: ``meas ... find`` in the control language takes a vector, not a
         differential probe.
 :Fix: the difference is formed with ``let`` before the measurement loop.
+
+Delay device that kicked its own output
+---------------------------------------
+:Seen: with every MOSFET of the switch checked, the reduced stress deck (clock phases,
+       both switches, 3.8 pF top plates, ff_85C_1v89, -40 C, 20 ps step) showed 2.50 V
+       across ``xlate_up`` and ``xlate_down``: ``late_n`` fell to -0.61 V when phisb fell
+       and rose to 2.46 V when it rose. The bench's hand-typed device list had left these
+       four devices out (R10), so ``peak_v`` had not shown it.
+:Cause: the 0.42/4 um PMOS that delayed the bottom-plate release had its gate on phisb.
+        Its 14 fF of channel charge, formed and removed at each phisb edge, was shared with
+        the 2 fF of ``late_n``.
+:Fix: the delay is now a minimum PMOS charging a 4/5 um PMOS capacitor (about 170 fF)
+      on ``late_n``, emptied by a 2 um NMOS at the hold edge. Two attempts with a
+      long PMOS kept on as a resistor, in series with a minimum switching device, also
+      failed: on the supply side, the switching device's channel charge lifted the middle
+      node to 1.936 V against the resistor's grounded gate; on the output side, the
+      resistor's channel forming as its source rose pulled ``late_n`` to -0.41 V.
+
+Sampling edge drawing current into C3
+-------------------------------------
+:Seen: R9, and in the reduced deck at ff_85C_1v89 the gate rose 0.135 V above its tracked
+       value and the bottom plate 0.19 V at each sampling edge.
+:Cause: ``xpass_hold`` on phis turned on one inverter before the gate reset, while the
+        boosted gate kept ``xpass_follow`` on.
+:Fix: ``xpass_hold`` is gated by the switch's own gate, so it turns on only once the gate
+      has fallen below VDD - |VT|. The gate now stays at or below its tracked value after
+      the sampling edge (``gate_overshoot_mv`` about -7 mV on the schematic, -40 mV on
+      the extraction).
+
+Gate dipping below ground at the start of tracking
+--------------------------------------------------
+:Seen: with the phase buffers slowed so that phis rose as phisb fell, the reduced deck at
+       ff_85C_1v89 showed the gate at -38 mV while ``pass_gate`` was still at 1.2 V, and
+       1.935 V across ``xcharge``.
+:Cause: the gate reset had let go before the kick pulled ``pass_gate`` down, so the
+        charge coupled from ``pass_gate`` (through ``xpass_hold``, ``xconnect`` and
+        ``xpass_follow``) landed on a floating gate.
+:Fix: phis rises ahead of phisb's fall (the phisb predriver's pull-up is the weaker),
+      and the gate reset is 0.84 um, so the gate is held while ``pass_gate`` falls.
+
+Top plate left behind by the gate
+---------------------------------
+:Seen: a top plate at 0.9 V tracking a new input of 1.3 V (a conversion near mid-scale
+       followed by one near full scale) put 1.949 V across the main switch, gate to
+       drain, in the reduced deck at ff_85C_1v89. The stress bench never tracks upward
+       from a converged top plate, so it did not show this.
+:Cause: before the bottom plate is released the gate sits at about 1.8 V, which barely
+        turns the main switch on from a 0.9 V top plate. The 0.42/0.15 um bottom-plate
+        switch then raised the gate by the input in 0.4 ns, faster than the top plate.
+:Fix: ``xbottom_track`` is 0.42/0.5 um, which spreads the rise over about 1 ns; the peak
+      fell below 1.91 V. A longer release delay alone (2.3 ns) still gave 1.930 V.
+
+Bumps on phis and phisb
+-----------------------
+:Seen: phisb 30 mV and phis 38 mV above VDD at ff_85C_1v89, -40 C, just before each
+       falls, adding to the oxide voltage of every device that they drive.
+:Cause: the buffers' drain overlap couples their fast input edge into the output while
+        the output's pull-up still holds it.
+:Fix: the phisb buffer is 2/4 um with a 0.42 um predriver pull-up; ``xpass_kick`` sits
+      in the bottom plate's p-well, so the bump on phis no longer adds to a gate-to-bulk
+      voltage.
+
+Coupling between the switch's tracks
+------------------------------------
+:Seen: the first extracted switch with the re-sequenced circuit peaked at 2.013 V at
+       ff_85C_1v89, -40 C, across ``xcharge``, and phisb rose 38 mV above VDD.
+:Cause: the extraction put 2.0 fF between ``gate`` and ``pass_gate`` and 2.3 fF between
+        phis and phisb, from neighbouring met2 tracks 0.16 um apart. ``pass_gate``
+        falling pulled the gate 0.12 V below ground, and phis rising lifted phisb.
+:Fix: the layout script orders the tracks so that those nets are never neighbours and
+      leaves empty tracks between the clock nets: 0.95 fF and 0.40 fF remain.
+
+Tap implants swapped
+--------------------
+:Seen: the first drawn switch failed LVS with unmatched well nets, and Magic reported
+       n-tap rule errors.
+:Cause: the tap's implant was chosen from the well type, which gave p-taps in n-wells.
+:Fix: the implant follows the tap's own doping.
+
+Input coupled onto the held top plate
+-------------------------------------
+:Seen: the first drawn switch had 1.49 fF from vin to vout and 536 uV rms of
+       feedthrough in the sampler at tt_27C_1v80 (extracted).
+:Cause: the vin and vout tracks were neighbours, and the vin tap's stub crossed vout.
+:Fix: the vout track runs next to the row, with the main switch's tap on the input
+      side: 0.53 fF.
+
+Extra boost capacitance from the top-plate metal
+------------------------------------------------
+:Seen: 10.9 fF extracted between the plates of C3 beyond its MIM units.
+:Cause: one met4 sheet over the whole capacitor; Magic counts met4 over the MIM
+        layer as coupling to the bottom plate.
+:Fix: one narrow met4 strip over each column of units: 5.75 fF.
