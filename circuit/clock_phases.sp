@@ -13,7 +13,14 @@ xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29}
 xpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends cp_nor2
 
-.subckt clock_phases clk sample conv phis phisb phic clkl vdd vss
+.subckt cp_nand2 a b y vdd vss wn=0.84 wp=0.84 l=0.15
+xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends cp_nand2
+
+.subckt clock_phases clk sample conv bnp8 bnn8 phis phisb dac_hold phic clkl vdd vss
 
 * clock input and logic clock
 * clkl drives the logic's clock tree, estimated at 30 fF with its wire
@@ -35,13 +42,38 @@ xtrack sampleb phicdly trackreq vdd vss cp_nor2
 xdecide evalreqb phisdly decidereq vdd vss cp_nor2
 
 * phis and phisb buffers
-* phisb also gates the strong DAC pull-downs of both sides, about 40 fF
 xps1 trackreq psn vdd vss cp_inv wn=0.65 wp=1.3
 xps2 psn phis vdd vss cp_inv wn=2 wp=4
 xpsb1 psn psp vdd vss cp_inv wn=0.65 wp=1.3
 xpsb2 psp phisb vdd vss cp_inv wn=3 wp=6
 cwphis phis vss 20f
 cwphisb phisb vss 30f
+
+* DAC hold phase
+* While either MSB is raised (bnp8 or bnn8 low), the plates carry a code and the top
+* plates sit near 1.33 V, above the next input. dac_hold then falls about 20 ns after
+* phisb, so the strong DAC pull-downs keep the low bits' plates at VSS while the top
+* plates fall to the new input, and lets go well before the code is released 62.5 ns
+* into tracking. With no MSB raised (after power-up or reset) the top plates may sit
+* below the input, and dac_hold falls with phisb: held plates would make the switches
+* charge the whole array at once.
+xarmed bnp8 bnn8 armed vdd vss cp_nand2
+xrelease phisb armed release_now vdd vss cp_nor2
+
+* delayed fall
+* The slow PMOS charges the MOS capacitor to the next stage's threshold in about
+* 20 ns. The 4 um NMOS gives phisb about the load of the DAC enables it drove before,
+* because the switches' edges are tuned to it: at ff_85C_1v89 phisb rises in 142 ps
+* against 143 ps.
+xhold_slow hold_ramp phisb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_fast hold_ramp phisb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhold_load vdd hold_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_late hold_ramp hold_late vdd vss cp_inv
+xhold_late_b hold_late hold_late_n vdd vss cp_inv
+xhold_gate hold_late_n release_now hold_pre vdd vss cp_nor2
+xhold_buffer hold_pre hold_pre_n vdd vss cp_inv wn=0.65 wp=1.3
+xhold_drive hold_pre_n dac_hold vdd vss cp_inv wn=2 wp=4
+cwhold dac_hold vss 30f
 
 * phic buffer
 * The comparator's tail and reset devices load phic with about 15 fF.

@@ -6,16 +6,17 @@
 + compp compn clkl vdda vss
 
 * clock phases
-xphases clk sample conv phis phisb phic clkl vdda vss clock_phases
+xphases clk sample conv bnp8 bnn8 phis phisb dac_hold phic clkl vdda vss clock_phases
 
 * sampling switches
 xswitchp vinp topp phis phisb vdda vss bootstrap_switch
 xswitchn vinn topn phis phisb vdda vss bootstrap_switch
 
 * capacitor arrays
-* The strong pull-downs follow phisb, so they act only while the switches hold.
-xdacp topp bnp8 bnp7 bnp6 bnp5 bnp4 bnp3 bnp2 bnp1 bnp0 phisb vref vss cdac
-xdacn topn bnn8 bnn7 bnn6 bnn5 bnn4 bnn3 bnn2 bnn1 bnn0 phisb vref vss cdac
+* The strong pull-downs follow dac_hold, so they act while the switches hold and
+* through the top plates' move at the start of tracking.
+xdacp topp bnp8 bnp7 bnp6 bnp5 bnp4 bnp3 bnp2 bnp1 bnp0 dac_hold vref vss cdac
+xdacn topn bnn8 bnn7 bnn6 bnn5 bnn4 bnn3 bnn2 bnn1 bnn0 dac_hold vref vss cdac
 
 * comparator
 xcomparator topp topn phic compp compn vdda vss comparator
