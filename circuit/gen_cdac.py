@@ -9,16 +9,19 @@ ATTENUATION_UNITS = 200
 
 # bit, pull-up width, weak pull-down length, strong pull-down width (um)
 BITS = [
-    (8, 16, 0.5, 2),
-    (7, 8, 1, 1),
-    (6, 4, 2, 0.5),
-    (5, 2, 4, 0.42),
-    (4, 1, 8, 0.42),
-    (3, 0.5, 8, 0.42),
-    (2, 0.42, 8, 0.42),
-    (1, 0.42, 8, 0.42),
-    (0, 0.42, 8, 0.42),
+    (8, 16, 0.5, 24),
+    (7, 8, 1, 12),
+    (6, 4, 2, 6),
+    (5, 2, 4, 3),
+    (4, 1, 4, 1.5),
+    (3, 0.5, 2, 0.75),
+    (2, 0.42, 1, 0.42),
+    (1, 0.42, 0.5, 0.42),
+    (0, 0.42, 0.25, 0.42),
 ]
+
+# edge load on each driver gate, width and length (um)
+EDGE_LOAD = (1, 8)
 
 # wire estimates (fF)
 TOP_WIRE = 15
@@ -38,16 +41,23 @@ def driver(bit, pull_up, weak_length, strong):
     bottom = f"bottom{bit}"
     gate = f"bn{bit}"
     first = bit == 8
+    weak_note = ""
+    if first:
+        weak_note = "about 8 ns into its plate, so the release takes about 25 ns"
+    elif bit == 4:
+        weak_note = ("L halves from here down, so that its gate charge kicks the small plate "
+                     "less than 0.1 V below VSS when the bit rises")
     return [
         f"* bit {bit} driver",
         mosfet(f"xpull_up{bit}", bottom, gate, "vref", "vref", "pfet_01v8_lvt", pull_up, 0.35,
                "lvt at L 0.35 keeps 0.5 V of drive at ss -40 C, width halves each bit" if first else ""),
-        mosfet(f"xweak{bit}", bottom, gate, "vss", "vss", "nfet_01v8", 0.42, weak_length,
-               "about 8 ns into its plate, so the release takes about 25 ns" if first else ""),
+        mosfet(f"xweak{bit}", bottom, gate, "vss", "vss", "nfet_01v8", 0.42, weak_length, weak_note),
         mosfet(f"xstrong{bit}", bottom, gate, f"strong{bit}", "vss", "nfet_01v8", strong, 0.15,
-               "about 1 ns into its plate with the enable" if first else ""),
+               "keeps its plate within 25 mV of VSS while the top plate falls 0.8 V as tracking starts, width halves each bit" if first else ""),
         mosfet(f"xenable{bit}", f"strong{bit}", "hold", "vss", "vss", "nfet_01v8", strong, 0.15,
-               "sized as its pull-down, 6 um of hold load in all" if first else ""),
+               "sized as its pull-down, 49 um of hold load in all" if first else ""),
+        mosfet(f"xedge{bit}", "vss", gate, "vss", "vss", "nfet_01v8", *EDGE_LOAD,
+               "about 70 fF slows the bn edge, so the driver overshoots VDD by under 20 mV" if first else ""),
         "",
     ]
 
@@ -63,8 +73,10 @@ def netlist():
     ]
 
     # drivers
-    lines.append("* While hold is low only the weak pull-downs act, so the release at the start of")
-    lines.append("* tracking is slow enough for the sampling switch to hold the top plate.")
+    lines.append("* hold stays high for about 20 ns into tracking, so the strong pull-downs keep the")
+    lines.append("* low bits' plates at VSS while the top plate moves to the new input. Once it is low,")
+    lines.append("* only the weak pull-downs act, so the release of the code in cycle 1 is slow enough")
+    lines.append("* for the sampling switch to hold the top plate.")
     lines.append("")
     for bit, pull_up, weak_length, strong in BITS:
         lines += driver(bit, pull_up, weak_length, strong)
@@ -104,7 +116,7 @@ def main():
     text = netlist()
     target.write_text(text)
     capacitors = sum(1 for line in text.splitlines() if "cap_mim_m3_1" in line)
-    print(f"wrote {target}: {capacitors} capacitor units, {4 * len(BITS)} driver devices")
+    print(f"wrote {target}: {capacitors} capacitor units, {5 * len(BITS)} driver devices")
 
 
 if __name__ == "__main__":
