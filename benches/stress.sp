@@ -71,6 +71,13 @@ set num_threads=1
 save vdda vinp vinn xadc.topp xadc.topn xadc.phis xadc.phisb
 + xadc.xswitchp.gate xadc.xswitchp.plate_top xadc.xswitchp.plate_bottom xadc.xswitchp.pass_gate xadc.xswitchp.discharge
 + xadc.xswitchn.gate xadc.xswitchn.plate_top xadc.xswitchn.plate_bottom xadc.xswitchn.pass_gate xadc.xswitchn.discharge
+save vref xadc.dac_hold
++ xadc.bnp8 xadc.bnp7 xadc.bnp6 xadc.bnp5 xadc.bnp4 xadc.bnp3 xadc.bnp2 xadc.bnp1 xadc.bnp0
++ xadc.xdacp.bottom8 xadc.xdacp.bottom7 xadc.xdacp.bottom6 xadc.xdacp.bottom5 xadc.xdacp.bottom4 xadc.xdacp.bottom3 xadc.xdacp.bottom2 xadc.xdacp.bottom1 xadc.xdacp.bottom0
++ xadc.xdacp.strong8 xadc.xdacp.strong7 xadc.xdacp.strong6 xadc.xdacp.strong5 xadc.xdacp.strong4 xadc.xdacp.strong3 xadc.xdacp.strong2 xadc.xdacp.strong1 xadc.xdacp.strong0
++ xadc.bnn8 xadc.bnn7 xadc.bnn6 xadc.bnn5 xadc.bnn4 xadc.bnn3 xadc.bnn2 xadc.bnn1 xadc.bnn0
++ xadc.xdacn.bottom8 xadc.xdacn.bottom7 xadc.xdacn.bottom6 xadc.xdacn.bottom5 xadc.xdacn.bottom4 xadc.xdacn.bottom3 xadc.xdacn.bottom2 xadc.xdacn.bottom1 xadc.xdacn.bottom0
++ xadc.xdacn.strong8 xadc.xdacn.strong7 xadc.xdacn.strong6 xadc.xdacn.strong5 xadc.xdacn.strong4 xadc.xdacn.strong3 xadc.xdacn.strong2 xadc.xdacn.strong1 xadc.xdacn.strong0
 run
 rusage time
 
@@ -197,5 +204,44 @@ while n < 6
 end
 echo "release_dip_v = $&dip_peak"
 echo "top_below_input_hold_v = $&hold_below"
+
+* DAC drivers of both sides, every bit
+* Gate-to-source, gate-to-drain and gate-to-bulk of each MOSFET of the cdac netlist
+* over the whole run, and the lowest bottom plate over the whole run, power-up included.
+let dac_worst = 0*time
+let bottom_lowest = 10
+let reference_level = v(vref)
+let dac_enable = v(xadc.dac_hold)
+foreach side p n
+  foreach bit 8 7 6 5 4 3 2 1 0
+    let plate = v(xadc.xdac{$side}.bottom{$bit})
+    let drive = v(xadc.bn{$side}{$bit})
+    let series = v(xadc.xdac{$side}.strong{$bit})
+    let low = vecmin(plate)
+    if low < bottom_lowest
+      let bottom_lowest = low
+    end
+    * xpull_up{bit}: gate bn, drain bottom, source and bulk vref
+    let a = abs(drive - plate)
+    let dac_worst = (dac_worst + a + abs(dac_worst - a))/2
+    let a = abs(drive - reference_level)
+    let dac_worst = (dac_worst + a + abs(dac_worst - a))/2
+    * xweak{bit}: gate bn, drain bottom, source and bulk vss
+    * xedge{bit}: gate bn, drain, source and bulk vss
+    let a = abs(drive)
+    let dac_worst = (dac_worst + a + abs(dac_worst - a))/2
+    * xstrong{bit}: gate bn, drain bottom, source strong, bulk vss
+    let a = abs(drive - series)
+    let dac_worst = (dac_worst + a + abs(dac_worst - a))/2
+    * xenable{bit}: gate hold, drain strong, source and bulk vss
+    let a = abs(dac_enable - series)
+    let dac_worst = (dac_worst + a + abs(dac_worst - a))/2
+    let a = abs(dac_enable)
+    let dac_worst = (dac_worst + a + abs(dac_worst - a))/2
+  end
+end
+let dac_peak = vecmax(dac_worst)
+echo "dac_peak_v = $&dac_peak"
+echo "bottom_lowest_v = $&bottom_lowest"
 .endc
 .end
