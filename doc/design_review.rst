@@ -77,14 +77,38 @@ and that part is listed in ``signoff/pending``.
      - alpha times VREF is capped at 0.87 V and the sampler THD is budgeted
        at -70 dBc.
      - Model SNDR row, with the model (listed in ``signoff/pending``).
+   * - R13
+     - A side converted to code 0 holds up to 1.3 V on its top plate. When
+       tracking starts onto a 0.5 V input, the switch pulls that plate down
+       0.8 V in about 2.5 ns after ``phisb`` has disabled the strong
+       pull-downs, so the low bits' bottom plates follow it below ground
+       (``cdac_step`` on the schematic at ff_85C_1v89: -0.52 V, and 2.41 V
+       across ``xpull_up8``, ``xweak8`` and ``xstrong8``). A rising bit's
+       8 um long weak pull-down also kicks its own small plate to -0.71 V,
+       which drags the strong path's middle node down and puts 2.12 V
+       across ``xenable0``.
+     - Blocks the specification's purpose
+     - The strong pull-downs follow ``dac_hold``, which falls about 20 ns
+       after ``phisb`` while either MSB is raised, and with ``phisb`` after
+       power-up or reset. They are twelve times wider for bits 8 to 6
+       (24 um for bit 8, halving down to 0.75 um for bit 3). The weak
+       pull-downs of bits 4 to 0 are 4 um down to 0.25 um long, and each
+       driver gate carries a 1 by 8 um MOS load that slows its edge, so the
+       driver overshoots VDD by less than 20 mV.
+     - ``cdac_step`` figures ``track_start_bottom_lowest_v``,
+       ``track_start_dac_peak_v``, ``rise_bottom_lowest_v`` and
+       ``rise_dac_peak_v`` at every corner; ``stress`` rows ``dac_stress``
+       and ``dac_bottom_plate`` at -40 C and 85 C;
+       ``tests/test_stress_dac_devices.py``.
    * - S1
      - With only weak pull-downs, the bottom plates of the lower side are
        carried up when its MSB rises, and at 0.43 V differential the top
        plate is still about 2 LSB off 25 ns later.
      - Blocks the specification
      - Each bit has a strong pull-down in series with a device gated by
-       ``phisb``, so it acts only while the switches hold. The weak one
-       alone shapes the release during tracking.
+       ``dac_hold``, so it acts while the switches hold and through the
+       start of tracking (R13). The weak one alone shapes the release in
+       cycle 1.
      - ``cdac_step`` bench case at 0.43 V differential.
    * - S2
      - The stress bench as planned never releases a fully raised DAC

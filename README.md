@@ -28,7 +28,7 @@ comparator and synthesisable SAR logic.
 | `bootstrap_switch` | `circuit/bootstrap_switch.sp` | Abo-Gray switch with its MIM boost capacitor, isolated p-wells on deep n-well |
 | `cdac` | `circuit/cdac.sp` (typed out by `circuit/gen_cdac.py`) | 512 cap_mim_m3_1 units a side, attenuation capacitor, lvt pull-ups to VREF, weak and strong pull-downs |
 | `comparator` | `circuit/comparator.sp` | NMOS-input StrongARM latch with an SR output latch |
-| `clock_phases` | `circuit/clock_phases.sp` | clock buffer, sampling phases and comparator clock with non-overlap |
+| `clock_phases` | `circuit/clock_phases.sp` | clock buffer, sampling phases and comparator clock with non-overlap, DAC hold phase |
 | `hoysar` | `circuit/hoysar.sp` | analog top level |
 | `sar_logic` | `rtl/sar_logic.sv` | conversion sequence, 16 clock cycles a conversion |
 
