@@ -17,7 +17,7 @@ xbc creq 0 0 vdd vdd conv sky130_fd_sc_hd__buf_2
 xdut clk sample conv 0 vdd phis phisb dac_hold phic clkl vdd 0 clock_phases
 cphis phis 0 20f
 cphisb phisb 0 20f
-cdac_hold dac_hold 0 160f
+cdac_hold dac_hold 0 170f
 cphic phic 0 15f
 cclkl clkl 0 10f
 
@@ -25,7 +25,7 @@ cclkl clkl 0 10f
 xidle clk sample conv vdd vdd idle_phis idle_phisb idle_hold idle_phic idle_clkl vdd 0 clock_phases
 cidle_phis idle_phis 0 20f
 cidle_phisb idle_phisb 0 20f
-cidle_hold idle_hold 0 160f
+cidle_hold idle_hold 0 170f
 cidle_phic idle_phic 0 15f
 cidle_clkl idle_clkl 0 10f
 

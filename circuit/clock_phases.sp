@@ -63,8 +63,8 @@ xrelease phisb armed release_now vdd vss cp_nor2
 * delayed fall
 * The slow PMOS charges the MOS capacitor to the next stage's threshold in about
 * 20 ns. The 4 um NMOS gives phisb about the load of the DAC enables it drove before,
-* because the switches' edges are tuned to it: at ff_85C_1v89 phisb rises in 142 ps
-* against 143 ps.
+* because the switches' edges are tuned to it: phisb rises in 142 ps against 143 ps
+* (stress bench on the schematic, ff_85C_1v89 at -40 C).
 xhold_slow hold_ramp phisb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_fast hold_ramp phisb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold_load vdd hold_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -72,7 +72,14 @@ xhold_late hold_ramp hold_late vdd vss cp_inv
 xhold_late_b hold_late hold_late_n vdd vss cp_inv
 xhold_gate hold_late_n release_now hold_pre vdd vss cp_nor2
 xhold_buffer hold_pre hold_pre_n vdd vss cp_inv wn=0.65 wp=1.3
-xhold_drive hold_pre_n dac_hold vdd vss cp_inv wn=2 wp=4
+
+* driver of both DACs' enables, about 170 fF of gates and 30 fF of wire
+* The narrow NMOS lets dac_hold fall over about 1 ns. A fast fall kicked the strong
+* pull-downs' middle nodes 33 mV below ground through the enables' gate charge
+* (stress bench on the schematic, ff_85C_1v89 at 85 C).
+xhold_drive hold_pre_n dac_hold vdd vss cp_inv wn=0.42 wp=4
+* With no code on the plates, this one takes dac_hold down at once as tracking starts.
+xhold_idle dac_hold release_now vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwhold dac_hold vss 30f
 
 * phic buffer
