@@ -62,9 +62,9 @@ xpass_follow pass_gate gate plate_bottom plate_bottom sky130_fd_pr__nfet_01v8 w=
 * gate discharge
 * The cascode's gate at VDD keeps the reset device's drain below VDD while the gate is
 * boosted. The reset device holds the gate near ground while pass_gate falls at the start
-* of tracking, against the charge coupled from pass_gate (0.84 um: at 0.42 um the gate
+* of tracking, against the charge coupled from pass_gate (1.26 um: at 0.42 um the gate
 * dipped 20 mV below ground while pass_gate was still near VDD), and still falls slower
 * than the bottom plate, as R3 needs.
 xcascode gate vdd discharge vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgate_reset discharge phisb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgate_reset discharge phisb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends bootstrap_switch

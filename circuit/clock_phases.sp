@@ -46,13 +46,15 @@ xdecide evalreqb phisdly decidereq vdd vss cp_nor2
 * while the gate reset still holds the gate. The phisb buffer's drain overlap couples its
 * input edge into phisb as a bump above VDD just before phisb falls (30 mV at ff, -40 C
 * with a 3/6 um buffer and a fast input); a weak predriver pull-up and a 2/4 um buffer
-* keep it near 20 mV, and delay phisb's fall further behind phis.
+* keep it near 20 mV, and delay phisb's fall further behind phis. The MOS capacitor on
+* phisb (about 75 fF) takes it to 15 mV on the extracted switch at ff_85C_1v89, -40 C.
 xps1 trackreq psn vdd vss cp_inv wn=0.65 wp=1.3
 xps2 psn phis vdd vss cp_inv wn=2 wp=4
 xpsb1 psn psp vdd vss cp_inv wn=0.65 wp=0.42
 xpsb2 psp phisb vdd vss cp_inv wn=2 wp=4
 cwphis phis vss 20f
 cwphisb phisb vss 30f
+xphisb_load vss phisb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * DAC hold phase
 * While either MSB is raised (bnp8 or bnn8 low), the plates carry a code and the top

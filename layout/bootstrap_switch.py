@@ -43,7 +43,7 @@ DEVICES = [
     ("xlate_down", "n", 0.42, 0.15, "phisb_late", "late_n", "vss", "vss", "substrate"),
     ("xbottom_reset", "n", 4.0, 0.15, "plate_bottom", "phisb_late", "vss", "vss", "substrate"),
     ("xpass_kick", "n", 0.42, 0.15, "pass_gate", "phis", "plate_bottom", "plate_bottom", "track_pwell"),
-    ("xgate_reset", "n", 0.84, 0.15, "discharge", "phisb", "vss", "vss", "substrate"),
+    ("xgate_reset", "n", 1.26, 0.15, "discharge", "phisb", "vss", "vss", "substrate"),
     ("xcascode", "n", 1.0, 0.15, "gate", "vdd", "discharge", "vss", "substrate"),
     ("xbottom_track", "n", 0.42, 0.5, "vin", "gate", "plate_bottom", "plate_bottom", "track_pwell"),
     ("xpass_follow", "n", 0.42, 0.15, "pass_gate", "gate", "plate_bottom", "plate_bottom", "track_pwell"),
