@@ -58,7 +58,7 @@ xphisb_load vss phisb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd
 
 * DAC hold phase
 * While either MSB is raised (bnp8 or bnn8 low), the plates carry a code and the top
-* plates sit near 1.33 V, above the next input. dac_hold then falls about 20 ns after
+* plates sit near 1.33 V, above the next input. dac_hold then falls about 14 to 25 ns after
 * phisb, so the strong DAC pull-downs keep the low bits' plates at VSS while the top
 * plates fall to the new input, and lets go well before the code is released 62.5 ns
 * into tracking. With no MSB raised (after power-up or reset) the top plates may sit
@@ -68,13 +68,14 @@ xarmed bnp8 bnn8 armed vdd vss cp_nand2
 xrelease phisb armed release_now vdd vss cp_nor2
 
 * delayed fall
-* The slow PMOS charges the MOS capacitor to the next stage's threshold in about
-* 20 ns. The 4 um NMOS gives phisb about the load of the DAC enables it drove before,
-* because the switches' edges are tuned to it: phisb rises in 142 ps against 143 ps
-* (stress bench on the schematic, ff_85C_1v89 at -40 C).
-xhold_slow hold_ramp phisb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The slow PMOS charges the MOS capacitor to the next stage's threshold in about 14 ns
+* (ff_85C_1v89, -40 C). Its channel charge, formed and removed at each phisb edge, kicks
+* hold_ramp past the rails: 0.11 V above VDD with a 0.42/4 um PMOS into a 2/4 um
+* capacitor, 20 mV with 0.42/1.5 um into 5/4 um. The 4 um NMOS gives phisb about the load
+* of the DAC enables it drove before, because the switches' edges are tuned to it.
+xhold_slow hold_ramp phisb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_fast hold_ramp phisb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhold_load vdd hold_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_load vdd hold_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xhold_late hold_ramp hold_late vdd vss cp_inv
 xhold_late_b hold_late hold_late_n vdd vss cp_inv
 xhold_gate hold_late_n release_now hold_pre vdd vss cp_nor2
