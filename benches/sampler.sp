@@ -70,8 +70,10 @@ run
 * tenth: the last decision instant, 593.75 ns after it
 let count = 128
 let held = v(xadc.topp) - v(xadc.topn)
+* every decision instant, 62.5 ns apart, for the drift over all ten
 let first = vector(count)
 let tenth = vector(count)
+let every = vector(count*10)
 let k = 0
 while k < count
   let t1 = 9.2815e-6 + k*1e-6
@@ -81,15 +83,28 @@ while k < count
   meas tran held10 find held at=$&t10
   let first[k] = held1
   let tenth[k] = held10
+  let j = 0
+  while j < 10
+    let tj = t1 + j*(t10 - t1)/9
+    unlet heldj
+    meas tran heldj find held at=$&tj
+    let every[k*10 + j] = heldj
+    let j = j + 1
+  end
   let k = k + 1
 end
 let tran1.first = first
 let tran1.tenth = tenth
+let tran1.every = every
+* each record in a plot of its own: wrdata cuts a vector to its plot's first one
 setplot new
 let held_first = tran1.first
 let held_tenth = tran1.tenth
 wrdata held_first.txt held_first
 wrdata held_tenth.txt held_tenth
+setplot new
+let held_every = tran1.every
+wrdata held_every.txt held_every
 echo "samples_written = 128"
 .endc
 .end

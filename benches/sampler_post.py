@@ -6,10 +6,12 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from measure.drift import drift_figures  # noqa: E402
 from measure.spectrum import MeasureError, coherent_figures, read_record  # noqa: E402
 
 CYCLES = 57
 SAMPLES = 128
+INSTANTS = 10
 
 
 def main():
@@ -19,6 +21,13 @@ def main():
         tenth = read_record(os.path.join(folder, "held_tenth.txt"))
         if len(first) != SAMPLES or len(tenth) != SAMPLES:
             raise MeasureError(f"expected {SAMPLES} held samples, got {len(first)} and {len(tenth)}")
+
+        every = read_record(os.path.join(folder, "held_every.txt"))
+        if len(every) != SAMPLES * INSTANTS:
+            raise MeasureError(f"expected {SAMPLES * INSTANTS} held values, got {len(every)}")
+        if abs(every[0] - first[0]) > 1e-9 or abs(every[INSTANTS - 1] - tenth[0]) > 1e-9:
+            raise MeasureError("the record of every instant does not start at the first and tenth ones")
+        over_all = drift_figures(every, INSTANTS)
 
         # spectrum at the MSB decision instant
         print(f"reading {SAMPLES} held samples from {folder}")
@@ -38,6 +47,11 @@ def main():
     rms = math.sqrt(sum((d - mean) ** 2 for d in drift) / len(drift))
     print(f"feedthrough_uv_rms = {rms * 1e6:.2f}")
     print(f"feedthrough_uv_max = {max(abs(d - mean) for d in drift) * 1e6:.2f}")
+
+    # drift over every decision instant after the first
+    print(f"feedthrough_all_uv_rms = {over_all['rms'] * 1e6:.2f}")
+    print(f"feedthrough_all_uv_max = {over_all['peak'] * 1e6:.2f}")
+    print(f"largest drift at decision {over_all['peak_instant']}")
     return 0
 
 

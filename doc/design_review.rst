@@ -77,6 +77,57 @@ and that part is listed in ``signoff/pending``.
      - alpha times VREF is capped at 0.87 V and the sampler THD is budgeted
        at -70 dBc.
      - Model SNDR row, with the model (listed in ``signoff/pending``).
+   * - R8
+     - The switch's start-of-track oxide peak was 1.96 to 1.975 V once the
+       bench resolved it, from a race between ``phis`` and ``phisb`` at
+       ``pass_hold``, ``xconnect`` and ``pass_follow``. With every device of
+       the switch checked, the late-release delay device put 2.5 V across
+       ``xlate_up`` and ``xlate_down``.
+     - Blocks the specification
+     - The kit's standard cells are simulated from their extracted layouts.
+       ``pass_hold`` is gated by the switch's own gate, ``pass_kick`` sits in
+       the bottom plate's p-well, phis rises ahead of phisb's fall while a
+       1.26 um gate reset holds the gate, the release delay is a minimum
+       PMOS into a MOS capacitor, ``xbottom_track`` is 0.5 um long, the phisb
+       buffer carries a load capacitor, and the layout keeps the gate,
+       ``pass_gate``, phis and phisb on tracks that are not neighbours.
+       ``peak_v`` on the extracted switch is 1.917 V at ff_85C_1v89. The
+       plan's 1.90 V aim is not reached (``oxide_margin`` in
+       ``signoff/pending``).
+     - ``switch_stress`` and ``switch_stress_drawn`` at -40 C and 85 C on the
+       extracted switch; the stress bench prints which device and terminal
+       pair sets ``peak_v``. Run outside CI with ``sample_edge`` at 100 ps
+       and 1 ns (``signoff sim signoff/bootstrap_switch.toml stress --corner
+       ff_85C_1v89 --at sample_edge=100p,1n``): 1.9171 V and 1.9172 V at
+       -40 C, 1.9155 V at 85 C for both.
+   * - R9
+     - At the sampling edge ``pass_hold`` turned on before the gate was
+       discharged and drew current from VDD into C3's bottom plate.
+     - Costs margin
+     - ``pass_hold`` is gated by the switch's gate, so it turns on only once
+       the gate is below VDD - |VT|; the gate still falls ahead of the bottom
+       plate (R3).
+     - ``stress`` figures ``gate_overshoot_mv`` (the gate above its tracked
+       value in the 1 ns after each sampling edge: -41 mV at ff_85C_1v89 on
+       the extracted switch) and ``peak_track_end_v``; the sampler rows.
+   * - R10
+     - The stress bench's device list, typed by hand, left out four devices
+       of the switch.
+     - Hides a failure
+     - The bench records every net of both switches and
+       ``benches/stress_post.py`` takes the MOSFETs, with their terminals,
+       from ``circuit/bootstrap_switch.sp`` itself.
+     - ``tests/test_oxide.py``: every MOSFET of the switch is parsed, every
+       net it touches is recorded by the deck, a planted peak is found and a
+       missing net fails.
+   * - R11
+     - Ideal capacitors sat inside the cell to be drawn.
+     - Blocks the layout
+     - The switch's schematic holds only kit devices; Magic's extraction
+       supplies the wiring and the isolated p-wells' overlap capacitance,
+       without the junctions' leakage.
+     - LVS of the drawn switch in ``signoff/bootstrap_switch.toml``; the
+       sampler, stress and converter rows on its extraction.
    * - R13
      - A side converted to code 0 holds up to 1.3 V on its top plate. When
        tracking starts onto a 0.5 V input, the switch pulls that plate down
@@ -88,7 +139,7 @@ and that part is listed in ``signoff/pending``.
        which drags the strong path's middle node down and puts 2.12 V
        across ``xenable0``.
      - Blocks the specification's purpose
-     - The strong pull-downs follow ``dac_hold``, which falls about 20 ns
+     - The strong pull-downs follow ``dac_hold``, which falls 14 to 25 ns
        after ``phisb`` while either MSB is raised, and with ``phisb`` after
        power-up or reset. They are twelve times wider for bits 8 to 6
        (24 um for bit 8, halving down to 0.75 um for bit 3). The weak
@@ -100,6 +151,17 @@ and that part is listed in ``signoff/pending``.
        ``rise_dac_peak_v`` at every corner; ``stress`` rows ``dac_stress``
        and ``dac_bottom_plate`` at -40 C and 85 C;
        ``tests/test_stress_dac_devices.py``.
+   * - R14
+     - The stress figure depended on the time step, and the 1 ns step read
+       low.
+     - Hides a failure
+     - The stress transient's step is set by truncation error at the edges
+       (trtol 1, reltol 1e-4) with a 1 ns maximum step. A reduced deck read
+       1.9199 V this way, 1.9196 V at a 10 ps and 1.9208 V at a 5 ps fixed
+       maximum step.
+     - Row ``stress_convergence``: the peak at half the maximum step, at
+       ff_85C_1v89 and both temperatures (0.084 mV of change on the
+       extracted switch).
    * - S1
      - With only weak pull-downs, the bottom plates of the lower side are
        carried up when its MSB rises, and at 0.43 V differential the top
