@@ -27,6 +27,7 @@ splate_n plate_n inn track 0 plate_switch
 
 * plate levels
 * Cycles 0 to 7: decisions of +/-0.2 mV, four at 0.9 V and four at 1.35 V common mode.
+* These hold only without mismatch, since a mismatch sample's offset is several mV.
 * Cycles 8 to 23 and 24 to 39: offset searches at 0.9 V and 1.35 V.
 * Cycle 40: the plates 0.27 V apart at 0.98 V and 1.25 V.
 vcommon common 0 pwl(0 0.9 260n 0.9 261n 1.35 510n 1.35 511n 0.9 1510n 0.9 1511n 1.35
