@@ -55,9 +55,12 @@ cdac-step comparator clock-phases:
 	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER) --samples 0
 
 # Mismatch and crossing runs, outside CI
-# Each runs two simulations at a time and fails when a run or one of its figures is missing.
+# Two simulations run at a time. A failed run, a missed row or a missing figure fails
+# the target, but only after every run and the summary, so the record is whole.
 SAMPLES := 30
 JOBS := 2
+MISMATCH_DIR := build/mismatch
+CROSSINGS_DIR := build/crossings
 CROSSINGS := ss_85C_1v71,ff_n40C_1v89,ff_85C_1v71,ff_27C_1v80_rc_high,ss_27C_1v80_rc_low
 COMPARATOR_FIGURES := offset_0v9_mv,offset_1v35_mv,offset_shift_mv,offset_drift_mv,kick_cm_0v9_mv,kick_diff_0v9_mv,kick_diff_0v9_lsb,kick_diff_peak_0v9_mv,kick_cm_1v35_mv,kick_diff_1v35_mv,kick_diff_1v35_lsb,kick_diff_peak_1v35_mv,kick_diff_far_mv
 CONVERTER_FIGURES := code_error_lsb,lsb_mv,offset_codes,power_uw
@@ -67,26 +70,30 @@ mismatch crossings: SHELL := /bin/bash
 
 mismatch: setup cosim
 	signoff validate benches/mismatch.toml
-	mkdir -p build/mismatch
-	set -o pipefail; signoff sim benches/mismatch.toml comparator --corner $(CORNER) --samples $(SAMPLES) \
-		-j $(JOBS) --out build/mismatch/comparator | tee build/mismatch/comparator.log
-	set -o pipefail; signoff sim benches/mismatch.toml converter --corner $(CORNER) --samples $(SAMPLES) \
-		-j $(JOBS) --out build/mismatch/converter | tee build/mismatch/converter.log
+	mkdir -p $(MISMATCH_DIR)
+	set -o pipefail; status=0; \
+	signoff sim benches/mismatch.toml comparator --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) \
+		--out $(MISMATCH_DIR)/comparator | tee $(MISMATCH_DIR)/comparator.log || status=1; \
+	signoff sim benches/mismatch.toml converter --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) \
+		--out $(MISMATCH_DIR)/converter | tee $(MISMATCH_DIR)/converter.log || status=1; \
 	$(PYTHON) benches/distribution.py --corner $(CORNER) --samples $(SAMPLES) --commit "$(RUN_COMMIT)" \
-		--out build/mismatch/summary.json \
-		--bench build/mismatch/comparator/spec/comparator $(COMPARATOR_FIGURES) \
-		--bench build/mismatch/converter/spec/converter $(CONVERTER_FIGURES)
+		--out $(MISMATCH_DIR)/summary.json \
+		--bench $(MISMATCH_DIR)/comparator/spec/comparator $(COMPARATOR_FIGURES) \
+		--bench $(MISMATCH_DIR)/converter/spec/converter $(CONVERTER_FIGURES) || status=1; \
+	exit $$status
 
 crossings: setup cosim
 	signoff validate benches/crossings.toml
-	mkdir -p build
-	set -o pipefail; signoff sim benches/crossings.toml stress cdac_step comparator clock_phases converter \
-		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
-	$(PYTHON) benches/crossings_table.py --spec build/crossings/spec --corners $(CROSSINGS) \
-		--commit "$(RUN_COMMIT)" --out build/crossings/summary.json \
+	mkdir -p $(dir $(CROSSINGS_DIR))
+	set -o pipefail; status=0; \
+	signoff sim benches/crossings.toml stress cdac_step comparator clock_phases converter \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(CROSSINGS_DIR) | tee $(CROSSINGS_DIR).log || status=1; \
+	$(PYTHON) benches/crossings_table.py --spec $(CROSSINGS_DIR)/spec --corners $(CROSSINGS) \
+		--commit "$(RUN_COMMIT)" --out $(CROSSINGS_DIR)/summary.json \
 		--bench stress peak_v --bench cdac_step msb_error_mv --bench clock_phases nonoverlap_ns \
 		--bench comparator decision_errors,decision_ns,$(COMPARATOR_FIGURES) \
-		--bench converter code_error_lsb,lsb_mv,power_uw
+		--bench converter code_error_lsb,lsb_mv,power_uw || status=1; \
+	exit $$status
 
 # Whole sign-off
 signoff: setup all
