@@ -14,6 +14,8 @@ vreference reference 0 1.2
 * Each input is a real DAC top plate with its bottom plates held low, plus the
 * switch junction and the top-level wiring. The plates are driven from 5 ns to
 * 25 ns of each reset phase and float through every evaluation, as in hold.
+* The ideal switch stands in for the sampling switch, which is off while the
+* comparator evaluates.
 xdac_p inp vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda reference 0 cdac
 xdac_n inn vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda reference 0 cdac
 cswitch_p inp 0 2f

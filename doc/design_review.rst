@@ -116,10 +116,11 @@ and that part is listed in ``signoff/pending``.
      - Measured before any resizing. On held DAC top plates near
        threshold, the differential kick stays below 0.006 LSB once
        settled and below 0.08 LSB at its peak during the evaluation in
-       every one of 30 mismatch samples, so the comparator is unchanged.
-       The offset still moves with common mode through the input pair's
-       own mismatch, by up to 1.19 mV between 0.9 V and 1.35 V, and the
-       model must carry it.
+       every one of 30 mismatch samples at tt_27C_1v80, so the comparator
+       is unchanged. Held and driven plates give the same offset to
+       within 8 uV. The offset still moves with common mode through the
+       input pair's own mismatch, by up to 1.19 mV between 0.9 V and
+       1.35 V, and the model must carry it.
      - ``comparator`` bench figures ``kick_cm_0v9_mv``,
        ``kick_diff_0v9_lsb``, ``kick_cm_1v35_mv``, ``kick_diff_1v35_lsb``,
        ``offset_0v9_mv``, ``offset_1v35_mv`` and ``offset_drift_mv`` at

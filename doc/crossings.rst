@@ -1,0 +1,439 @@
+Crossing and mismatch runs
+==========================
+
+The sign-off runs every bench at three corners and a few mismatch samples. Two
+longer records sit beside it and are not part of CI: the benches at the
+crossings of the supply, temperature and passive ranges, and 30 fixed-seed
+mismatch samples of the comparator and the converter. You run each with one
+command:
+
+.. code-block:: sh
+
+   make crossings
+   make mismatch
+
+Both run two simulations at a time and leave a machine-readable summary in
+``build/crossings/summary.json`` and ``build/mismatch/summary.json``, with the
+commit that was run. A failed run, a missing figure or a missed row fails the
+target, but only after every run has finished and the summary is written, so
+the record is always whole. Set ``SAMPLES``, ``JOBS``, ``CROSSINGS_DIR`` or
+``MISMATCH_DIR`` on the command line to change them.
+
+Every figure on this page comes from ngspice on the schematics of the project's
+blocks. The kit's standard cells (the DAC bit drivers, the comparator's loads
+and the benches' buffers) are taken from their extracted layouts, capacitance
+only, as ``signoff/hoysar.toml`` sets for every bench. No block has an
+extracted layout yet. All runs used the circuits of commit ``0e0fc7e``, since
+nothing under ``circuit/`` has changed after it. The commit of the benches is
+given with each table.
+
+Comparator kick and offset
+--------------------------
+
+The comparator bench drives each input through a real ``cdac`` top plate with
+its bottom plates held low, plus the switch junction and top-level wiring
+estimates. The plates are driven through 50 ohm in the reset phase and float
+through every evaluation, as they do in hold. After the eight decisions of the
+comparator rows, the bench finds the input-referred offset at 0.9 V and 1.35 V
+common mode by a binary search of the plate difference, one step in each reset
+phase, from 32 mV down to about 2 uV. The last four evaluations of each search
+have the plates within 16 uV of the threshold, and the kick is read from them.
+The offset is the plate difference, inp minus inn, at which the decision
+changes.
+
+The kick of one evaluation is the move of each plate from 0.3 ns before the
+clock rises to 0.3 ns before it falls. The bench prints its common-mode part
+(the mean of the two plates, negative when pulled down), the settled
+differential part (largest of the four evaluations, in mV and in LSB of
+1.674 mV) and the largest differential move at any instant of the evaluation
+(``kick_diff_peak``). A last evaluation repeats the review's case with the
+plates 0.27 V apart (0.98 V and 1.25 V).
+
+Without mismatch, from ``signoff sim signoff/hoysar.toml comparator --corner
+CORNER --samples 0`` (benches of commit ``9f9bce5`` at tt, ``0aba8ed`` at ss and ff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_n40C_1v71
+     - ff_85C_1v89
+   * - ``kick_cm_0v9_mv``
+     - -1.145
+     - -0.784
+     - -1.644
+   * - ``kick_cm_1v35_mv``
+     - -2.008
+     - -1.480
+     - -2.730
+   * - ``kick_diff_0v9_mv``
+     - 0.00002
+     - 0.00001
+     - 0.00009
+   * - ``kick_diff_1v35_mv``
+     - 0.00002
+     - 0.00001
+     - 0.00004
+   * - ``kick_diff_peak_0v9_mv``
+     - 0.074
+     - 0.060
+     - 0.110
+   * - ``kick_diff_peak_1v35_mv``
+     - 0.105
+     - 0.053
+     - 0.193
+   * - ``kick_far_p_mv`` / ``kick_far_n_mv`` (0.98 V / 1.25 V)
+     - -1.373 / -1.801
+     - -0.966 / -1.317
+     - -1.934 / -2.465
+   * - ``kick_diff_far_mv``
+     - 0.428
+     - 0.350
+     - 0.532
+   * - ``decision_ns``
+     - 7.98
+     - 11.28
+     - 5.86
+
+The case 0.27 V apart reproduces the kick that the design review (R12) read in
+the converter at tt_27C_1v80 (1.4 mV and 1.8 mV, 0.44 mV apart), so the bench's
+held plates load the comparator as the converter does.
+
+Near threshold the settled differential kick is below 0.0001 mV, because both
+pair drains end at ground whichever way the latch goes. The peak during the
+evaluation comes from the regeneration itself, and reaches 0.193 mV
+(0.115 LSB) at ff_85C_1v89 and 1.35 V. The deck of that run was rerun with the
+latch and pair nodes saved: in each of the last four evaluations the peak falls
+0.1 to 0.16 ns after the latch nodes are already 10% of VDD apart, and it is
+gone when the evaluation ends. It follows the decision and does not set it.
+
+The kick's share of the offset was checked directly. The same bench with the
+plates kept on their 50 ohm sources through the evaluation (a copy of the deck
+outside the project, seeds 1 to 10 at tt_27C_1v80) gives the same offsets as
+held plates to within 8 uV, and the same drift between the two common modes.
+The offset drift therefore comes from the input pair's own mismatch, not from
+the kick.
+
+Mismatch runs
+-------------
+
+``make mismatch`` runs ``signoff sim benches/mismatch.toml BENCH --corner
+tt_27C_1v80 --samples 30 -j 2`` for the comparator and the converter, then
+``benches/distribution.py``, which reads every sample's figures, refuses a
+missing sample, a missing figure or a value that is not a number, and writes
+the mean, sigma (n - 1), range and the value of largest magnitude with its
+sample number. signoff draws sample N with seed N, so the samples repeat from
+run to run (sample 1 of the converter gives 0.679 LSB, as in the sign-off's
+five samples).
+
+``benches/mismatch.toml`` adds the comparator's rows for these runs: the kick
+near threshold at most 0.1 LSB at each common mode (R12), and the plan's offset
+drift budget of 0.3 mV, which is printed against every sample but gates nothing.
+
+Comparator, 30 samples at tt_27C_1v80 (benches of commit ``9f9bce5``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Min
+     - Max
+     - Worst (sample)
+   * - ``offset_0v9_mv``
+     - -1.977
+     - 4.410
+     - -11.951
+     - 5.466
+     - -11.951 (4)
+   * - ``offset_1v35_mv``
+     - -2.034
+     - 4.538
+     - -11.860
+     - 5.875
+     - -11.860 (4)
+   * - ``offset_shift_mv`` (1.35 V less 0.9 V)
+     - -0.057
+     - 0.482
+     - -1.194
+     - 0.808
+     - -1.194 (30)
+   * - ``offset_drift_mv``
+     - 0.363
+     - 0.315
+     - 0.013
+     - 1.194
+     - 1.194 (30)
+   * - ``kick_cm_0v9_mv``
+     - -1.147
+     - 0.005
+     - -1.156
+     - -1.135
+     - -1.156 (28)
+   * - ``kick_cm_1v35_mv``
+     - -2.010
+     - 0.005
+     - -2.020
+     - -1.998
+     - -2.020 (28)
+   * - ``kick_diff_0v9_lsb``
+     - 0.0013
+     - 0.0010
+     - 0.00004
+     - 0.0039
+     - 0.0039 (30)
+   * - ``kick_diff_1v35_lsb``
+     - 0.0017
+     - 0.0014
+     - 0.00001
+     - 0.0055
+     - 0.0055 (30)
+   * - ``kick_diff_peak_0v9_mv``
+     - 0.093
+     - 0.015
+     - 0.074
+     - 0.128
+     - 0.128 (30)
+   * - ``kick_diff_peak_1v35_mv``
+     - 0.108
+     - 0.003
+     - 0.102
+     - 0.113
+     - 0.113 (18)
+   * - ``kick_diff_far_mv``
+     - 0.425
+     - 0.008
+     - 0.407
+     - 0.437
+     - 0.437 (24)
+
+Both kick rows are met in every sample: the settled differential kick near
+threshold is at most 0.0055 LSB, and its peak at most 0.128 mV (0.077 LSB). The
+drift budget is missed in 16 of the 30 samples. The model must take its offset
+against common mode from this record. The ``decision_errors`` and
+``decision_ns`` that the comparator bench prints in a mismatch sample are not
+judged, since its 0.2 mV decisions lie inside the sample's offset.
+
+Converter, 30 samples at tt_27C_1v80 (benches of commit ``80fe1dc``; the
+converter bench is unchanged since ``1cc2f2e``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Min
+     - Max
+     - Worst (sample)
+   * - ``code_error_lsb``
+     - 0.415
+     - 0.189
+     - 0.251
+     - 0.751
+     - 0.751 (6)
+   * - ``lsb_mv``
+     - 1.6732
+     - 0.0005
+     - 1.6726
+     - 1.6736
+     - 1.6736 (3)
+   * - ``offset_codes``
+     - 511.01
+     - 4.89
+     - 499.5
+     - 519.0
+     - 519.0 (10)
+   * - ``power_uw``
+     - 17.10
+     - 0.02
+     - 17.06
+     - 17.14
+     - 17.14 (14)
+
+The code-error row (at most 1 LSB) is met in all 30 samples.
+
+Crossings
+---------
+
+``make crossings`` runs ``signoff sim benches/crossings.toml stress cdac_step
+comparator clock_phases converter --corner CROSSINGS --samples 0 -j 2``, then
+``benches/crossings_table.py``, which reads every figure of every run and fails
+when a run or a row's figure is missing. ``benches/crossings.toml`` includes the
+sign-off configuration and adds these corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_85C_1v71
+     - ss
+     - 1.71 V
+     - 85 C
+     - high, as in the slow corner
+   * - ff_n40C_1v89
+     - ff
+     - 1.89 V
+     - -40 C
+     - low, as in the fast corner
+   * - ff_85C_1v71
+     - ff
+     - 1.71 V
+     - 85 C
+     - low
+   * - ff_27C_1v80_rc_high
+     - ff
+     - 1.80 V
+     - 27 C
+     - high
+   * - ss_27C_1v80_rc_low
+     - ss
+     - 1.80 V
+     - 27 C
+     - low
+
+The stress row sets its own temperatures, -40 C and 85 C, so at each crossing
+the stress bench runs at both and the corner's temperature does not apply. Its
+run at ff_n40C_1v89 is therefore the same as at the sign-off's ff_85C_1v89.
+
+Results, from ``make crossings`` on commit ``0aba8ed``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss_85C_1v71
+     - ff_n40C_1v89
+     - ff_85C_1v71
+     - ff_27C_1v80_rc_high
+     - ss_27C_1v80_rc_low
+   * - ``switch_stress``, -40 C (at most 1.95 V)
+     - 1.836
+     - **1.975, missed**
+     - 1.768
+     - 1.916
+     - 1.914
+   * - ``switch_stress``, 85 C (at most 1.95 V)
+     - 1.790
+     - **1.973, missed**
+     - 1.797
+     - 1.898
+     - 1.916
+   * - ``converter_code_error`` (at most 1 LSB)
+     - 0.608
+     - 0.464
+     - 0.464
+     - 0.465
+     - 0.464
+   * - ``power`` (at most 150 uW)
+     - 17.78
+     - 16.51
+     - 15.49
+     - 19.12
+     - 15.43
+   * - ``dac_msb_settling`` (at most 0.84 mV)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.001
+   * - ``phase_gap`` (at least 1 ns)
+     - 2.550
+     - 1.458
+     - 2.058
+     - 1.773
+     - 2.200
+   * - ``comparator_errors`` (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``comparator_decision`` (at most 31 ns)
+     - 12.03
+     - 5.31
+     - 6.29
+     - 7.22
+     - 8.90
+
+``converter_typical`` gives the same figure as ``converter_code_error`` at each
+corner. Every row is met at every crossing except the switch's oxide stress at
+1.89 V, which is the failure of the design review's R8 (the start-of-track
+peak with the kit cells extracted). It is not special to the crossing:
+``signoff sim signoff/hoysar.toml stress --corner ff_85C_1v89`` on the same
+commit gives the same 1.975 V and 1.973 V. A ``dac_msb_settling`` of 0 is below
+the bench's 1 uV resolution.
+
+Other figures of the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_85C_1v71
+     - ff_n40C_1v89
+     - ff_85C_1v71
+     - ff_27C_1v80_rc_high
+     - ss_27C_1v80_rc_low
+   * - converter ``lsb_mv``
+     - 1.6756
+     - 1.6696
+     - 1.6696
+     - 1.6756
+     - 1.6696
+   * - comparator ``kick_cm_0v9_mv``
+     - -0.929
+     - -1.415
+     - -1.584
+     - -0.960
+     - -1.382
+   * - comparator ``kick_cm_1v35_mv``
+     - -1.615
+     - -2.517
+     - -2.670
+     - -1.655
+     - -2.467
+   * - comparator ``kick_diff_peak_0v9_mv``
+     - 0.053
+     - 0.106
+     - 0.101
+     - 0.056
+     - 0.100
+   * - comparator ``kick_diff_peak_1v35_mv``
+     - 0.078
+     - 0.138
+     - 0.151
+     - 0.090
+     - 0.122
+   * - comparator ``kick_diff_far_mv``
+     - 0.338
+     - 0.550
+     - 0.532
+     - 0.344
+     - 0.540
+
+Run times
+---------
+
+Wall times on this machine, two ngspice runs at a time, with other work sharing
+the 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+   * - comparator bench, one run
+     - 28 s
+   * - comparator, 30 samples and the typical run
+     - 7 min 7 s
+   * - converter, 30 samples and the typical run
+     - 1 h 5 min
+   * - ``make crossings``, five corners
+     - 14 min 37 s

@@ -95,7 +95,7 @@ Wall times on this machine (8 cores), one ngspice thread a run:
 | stress (6.2 us, two temperatures side by side) | 23 s |
 | cdac_step | 3 s |
 | clock_phases | 10 s |
-| comparator | 3 s |
+| comparator (with its offset searches on held top plates) | 28 s |
 | spec group of the whole sign-off | 10 min 17 s |
 | whole `.ci/run` on a clean clone, empty HOME | 10 min 40 s |
 
@@ -123,7 +123,14 @@ make test
 time with `make sampler`, `make stress`, `make cdac-step`, `make comparator` and
 `make clock-phases`, at `CORNER=tt_27C_1v80` unless you set another.
 
+Two longer records are kept outside CI: `make crossings` runs the short benches and
+the converter at the crossings of the supply, temperature and passive ranges
+(about 13 minutes), and `make mismatch` runs 30 fixed-seed mismatch samples of the
+comparator and the converter (about 70 minutes). `doc/crossings.rst` holds their
+figures.
+
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, with the test or run for each finding.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
+- `doc/crossings.rst`: the crossing and mismatch runs, with the comparator's kick and offset.
