@@ -9,6 +9,7 @@ PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
 
 .PHONY: all setup cosim cdac layout layout-plot test converter sampler stress cdac-step comparator clock-phases signoff clean
+.PHONY: mismatch crossings
 
 all: cosim cdac layout
 
@@ -63,6 +64,47 @@ sampler stress: layout
 # Block benches
 cdac-step comparator clock-phases: layout
 	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER) --samples 0
+
+# Mismatch and crossing runs, outside CI
+# Two simulations run at a time. A failed run, a missed row or a missing figure fails
+# the target, but only after every run and the summary, so the record is whole.
+SAMPLES := 30
+JOBS := 2
+MISMATCH_DIR := build/mismatch
+CROSSINGS_DIR := build/crossings
+CROSSINGS := ss_85C_1v71,ff_n40C_1v89,ff_85C_1v71,ff_27C_1v80_rc_high,ss_27C_1v80_rc_low
+COMPARATOR_FIGURES := offset_0v9_mv,offset_1v35_mv,offset_shift_mv,offset_drift_mv,kick_cm_0v9_mv,kick_diff_0v9_mv,kick_diff_0v9_lsb,kick_diff_peak_0v9_mv,kick_cm_1v35_mv,kick_diff_1v35_mv,kick_diff_1v35_lsb,kick_diff_peak_1v35_mv,kick_diff_far_mv
+CONVERTER_FIGURES := code_error_lsb,lsb_mv,offset_codes,power_uw
+RUN_COMMIT = $(shell git rev-parse --short HEAD)$(shell git status --porcelain -- circuit benches signoff | grep -q . && echo +changes)
+
+mismatch crossings: SHELL := /bin/bash
+
+mismatch: setup cosim
+	signoff validate benches/mismatch.toml
+	mkdir -p $(MISMATCH_DIR)
+	set -o pipefail; status=0; \
+	signoff sim benches/mismatch.toml comparator --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) \
+		--out $(MISMATCH_DIR)/comparator | tee $(MISMATCH_DIR)/comparator.log || status=1; \
+	signoff sim benches/mismatch.toml converter --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) \
+		--out $(MISMATCH_DIR)/converter | tee $(MISMATCH_DIR)/converter.log || status=1; \
+	$(PYTHON) benches/distribution.py --corner $(CORNER) --samples $(SAMPLES) --commit "$(RUN_COMMIT)" \
+		--out $(MISMATCH_DIR)/summary.json \
+		--bench $(MISMATCH_DIR)/comparator/spec/comparator $(COMPARATOR_FIGURES) \
+		--bench $(MISMATCH_DIR)/converter/spec/converter $(CONVERTER_FIGURES) || status=1; \
+	exit $$status
+
+crossings: setup cosim
+	signoff validate benches/crossings.toml
+	mkdir -p $(dir $(CROSSINGS_DIR))
+	set -o pipefail; status=0; \
+	signoff sim benches/crossings.toml stress cdac_step comparator clock_phases converter \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(CROSSINGS_DIR) | tee $(CROSSINGS_DIR).log || status=1; \
+	$(PYTHON) benches/crossings_table.py --spec $(CROSSINGS_DIR)/spec --corners $(CROSSINGS) \
+		--commit "$(RUN_COMMIT)" --out $(CROSSINGS_DIR)/summary.json \
+		--bench stress peak_v --bench cdac_step msb_error_mv --bench clock_phases nonoverlap_ns \
+		--bench comparator decision_errors,decision_ns,$(COMPARATOR_FIGURES) \
+		--bench converter code_error_lsb,lsb_mv,power_uw || status=1; \
+	exit $$status
 
 # Whole sign-off
 signoff: setup all
