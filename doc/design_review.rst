@@ -128,6 +128,26 @@ and that part is listed in ``signoff/pending``.
        without the junctions' leakage.
      - LVS of the drawn switch in ``signoff/bootstrap_switch.toml``; the
        sampler, stress and converter rows on its extraction.
+   * - R12
+     - Each evaluation pulls both held top plates down by about 1 LSB and
+       lets them back at reset. With the input pair's mismatch, the
+       differential part could act as an offset that moves with the
+       common mode.
+     - Costs margin
+     - Measured before any resizing. On held DAC top plates near
+       threshold, the differential kick stays below 0.006 LSB once
+       settled and below 0.08 LSB at its peak during the evaluation in
+       every one of 30 mismatch samples at tt_27C_1v80, so the comparator
+       is unchanged. Held and driven plates give the same offset to
+       within 8 uV. The offset still moves with common mode through the
+       input pair's own mismatch, by up to 1.19 mV between 0.9 V and
+       1.35 V, and the model must carry it.
+     - ``comparator`` bench figures ``kick_cm_0v9_mv``,
+       ``kick_diff_0v9_lsb``, ``kick_cm_1v35_mv``, ``kick_diff_1v35_lsb``,
+       ``offset_0v9_mv``, ``offset_1v35_mv`` and ``offset_drift_mv`` at
+       every corner; ``make mismatch`` records their 30-sample
+       distributions (``doc/crossings.rst``). The model's offset against
+       common mode comes with the model (listed in ``signoff/pending``).
    * - R13
      - A side converted to code 0 holds up to 1.3 V on its top plate. When
        tracking starts onto a 0.5 V input, the switch pulls that plate down
@@ -193,23 +213,3 @@ and that part is listed in ``signoff/pending``.
        the 16 codes is compared with the line at its own input.
      - ``tests/test_code_error.py`` (one bad conversion of a pair, both
        signs).
-   * - R12
-     - Each evaluation pulls both held top plates down by about 1 LSB and
-       lets them back at reset. With the input pair's mismatch, the
-       differential part could act as an offset that moves with the
-       common mode.
-     - Costs margin
-     - Measured before any resizing. On held DAC top plates near
-       threshold, the differential kick stays below 0.006 LSB once
-       settled and below 0.08 LSB at its peak during the evaluation in
-       every one of 30 mismatch samples at tt_27C_1v80, so the comparator
-       is unchanged. Held and driven plates give the same offset to
-       within 8 uV. The offset still moves with common mode through the
-       input pair's own mismatch, by up to 1.19 mV between 0.9 V and
-       1.35 V, and the model must carry it.
-     - ``comparator`` bench figures ``kick_cm_0v9_mv``,
-       ``kick_diff_0v9_lsb``, ``kick_cm_1v35_mv``, ``kick_diff_1v35_lsb``,
-       ``offset_0v9_mv``, ``offset_1v35_mv`` and ``offset_drift_mv`` at
-       every corner; ``make mismatch`` records their 30-sample
-       distributions (``doc/crossings.rst``). The model's offset against
-       common mode comes with the model (listed in ``signoff/pending``).

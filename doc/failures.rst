@@ -183,3 +183,44 @@ Extra boost capacitance from the top-plate metal
 :Cause: one met4 sheet over the whole capacitor; Magic counts met4 over the MIM
         layer as coupling to the bottom plate.
 :Fix: one narrow met4 strip over each column of units: 5.75 fF.
+
+DAC bottom plates pulled below ground at the start of tracking
+--------------------------------------------------------------
+:Seen: R13; in ``cdac_step`` at ff_85C_1v89 (schematic) a side at code 0 tracking from
+       1.3 V onto 0.5 V took ``bottom8`` to -0.52 V and put 2.41 V across its drivers.
+:Cause: ``phisb`` had already disabled the strong pull-downs, so only the weak ones held
+        the unraised bits' plates while the top plate fell 0.8 V.
+:Fix: the strong pull-downs follow ``dac_hold``, which falls 14 to 25 ns after phisb
+      while a code is on the plates. Tripling only bits 8 and 7 first left -0.18 V on
+      bit 6, whose drive per unit was then the weakest; every strong pull-down now
+      scales with its bit (24 um for bit 8). The lowest bottom plate is now -0.10 V.
+
+Weak pull-down kicking its own plate
+------------------------------------
+:Seen: when a small bit rose, its 8 um long weak pull-down's gate charge took its plate to
+       -0.70 V, and the strong path's middle node with it: 2.12 V across ``xenable0``
+       at ff_85C_1v89 (schematic).
+:Cause: a long device's channel charge against a 5 fF plate.
+:Fix: the weak pull-downs of bits 4 to 0 are 4 um down to 0.25 um long. That exposed the
+      drivers' overshoot above VDD on the lightly loaded ``bn`` lines (1.989 V at a
+      20 ps step), which a 1 by 8 um MOS load on each driver gate holds under 20 mV.
+
+Held plates at the first track after power-up
+---------------------------------------------
+:Seen: holding the plates also when no code was on them raised the main switch's
+       gate-to-drain voltage at the first track from 1.889 V to 2.028 V (ff_85C_1v89,
+       -40 C, 10 ps step, schematic).
+:Cause: after power-up the top plates start below the input, and the switches then
+        charged the whole array at once.
+:Fix: ``dac_hold`` stays up only while either MSB is raised, and falls with phisb
+      otherwise.
+
+DAC hold ramp kicked past the rails
+-----------------------------------
+:Seen: the hold ramp inside the clock phases reached 1.997 V and -0.074 V (stress bench,
+       extracted switch, ff_85C_1v89, -40 C), across the gate of the inverter that it
+       drives.
+:Cause: the same channel-charge kick as the switch's first release delay: a 0.42/4 um
+        PMOS gated by phisb into a 2/4 um capacitor.
+:Fix: 0.42/1.5 um into a 5/4 um capacitor: 1.926 V at 0.42/2 um into 4/4 um in the
+      same run, and about 20 mV over VDD as drawn. The delay is about 14 ns at ff.
