@@ -223,4 +223,4 @@ DAC hold ramp kicked past the rails
 :Cause: the same channel-charge kick as the switch's first release delay: a 0.42/4 um
         PMOS gated by phisb into a 2/4 um capacitor.
 :Fix: 0.42/1.5 um into a 5/4 um capacitor: 1.926 V at 0.42/2 um into 4/4 um in the
-      same run, and about 20 mV over VDD as drawn. The delay is about 14 ns at ff.
+      same run, and 1.913 V and -0.022 V as drawn. The delay is about 13.5 ns at ff.
