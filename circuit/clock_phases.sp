@@ -71,7 +71,7 @@ xrelease phisb armed release_now vdd vss cp_nor2
 * The slow PMOS charges the MOS capacitor to the next stage's threshold in about 14 ns
 * (ff_85C_1v89, -40 C). Its channel charge, formed and removed at each phisb edge, kicks
 * hold_ramp past the rails: 0.11 V above VDD with a 0.42/4 um PMOS into a 2/4 um
-* capacitor, 20 mV with 0.42/1.5 um into 5/4 um. The 4 um NMOS gives phisb about the load
+* capacitor, 23 mV with 0.42/1.5 um into 5/4 um. The 4 um NMOS gives phisb about the load
 * of the DAC enables it drove before, because the switches' edges are tuned to it.
 xhold_slow hold_ramp phisb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_fast hold_ramp phisb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
