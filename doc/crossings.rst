@@ -19,13 +19,12 @@ target, but only after every run has finished and the summary is written, so
 the record is always whole. Set ``SAMPLES``, ``JOBS``, ``CROSSINGS_DIR`` or
 ``MISMATCH_DIR`` on the command line to change them.
 
-Every figure on this page comes from ngspice on the schematics of the project's
-blocks. The kit's standard cells (the DAC bit drivers, the comparator's loads
-and the benches' buffers) are taken from their extracted layouts, capacitance
-only, as ``signoff/hoysar.toml`` sets for every bench. No block has an
-extracted layout yet. All runs used the circuits of commit ``0e0fc7e``, since
-nothing under ``circuit/`` has changed after it. The commit of the benches is
-given with each table.
+Every figure on this page comes from ngspice. The sampling switch is simulated
+from its extracted layout (Magic, capacitance only) wherever the runs are of
+commit ``c96b4a0``; the other blocks from their schematics. The kit's standard
+cells (the DAC bit drivers, the comparator's loads and the benches' buffers) are
+taken from their extracted layouts, as ``signoff/hoysar.toml`` sets for every
+bench. Each table names the commit that it was run on.
 
 Comparator kick and offset
 --------------------------
@@ -302,7 +301,8 @@ The stress row sets its own temperatures, -40 C and 85 C, so at each crossing
 the stress bench runs at both and the corner's temperature does not apply. Its
 run at ff_n40C_1v89 is therefore the same as at the sign-off's ff_85C_1v89.
 
-Results, from ``make crossings`` on commit ``0aba8ed``:
+Results, from ``make crossings JOBS=4`` on commit ``c96b4a0``, with the switch
+from its extracted layout:
 
 .. list-table::
    :header-rows: 1
@@ -314,39 +314,51 @@ Results, from ``make crossings`` on commit ``0aba8ed``:
      - ff_27C_1v80_rc_high
      - ss_27C_1v80_rc_low
    * - ``switch_stress``, -40 C (at most 1.95 V)
-     - 1.836
-     - **1.975, missed**
-     - 1.768
-     - 1.916
-     - 1.914
+     - 1.740
+     - 1.917
+     - 1.735
+     - 1.827
+     - 1.829
    * - ``switch_stress``, 85 C (at most 1.95 V)
-     - 1.790
-     - **1.973, missed**
-     - 1.797
-     - 1.898
+     - 1.736
      - 1.916
+     - 1.735
+     - 1.826
+     - 1.826
+   * - ``dac_stress``, worse of -40 C and 85 C (at most 1.95 V)
+     - 1.732
+     - 1.914
+     - 1.735
+     - 1.821
+     - 1.822
+   * - ``dac_bottom_plate``, lower of -40 C and 85 C (at least -0.3 V)
+     - -0.075
+     - -0.105
+     - -0.093
+     - -0.076
+     - -0.105
    * - ``converter_code_error`` (at most 1 LSB)
      - 0.608
      - 0.464
-     - 0.464
+     - 0.536
      - 0.465
      - 0.464
    * - ``power`` (at most 150 uW)
-     - 17.78
-     - 16.51
-     - 15.49
-     - 19.12
-     - 15.43
+     - 20.92
+     - 20.37
+     - 18.89
+     - 22.73
+     - 18.85
    * - ``dac_msb_settling`` (at most 0.84 mV)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0.001
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
    * - ``phase_gap`` (at least 1 ns)
      - 2.550
      - 1.458
-     - 2.058
+     - 2.059
      - 1.773
      - 2.200
    * - ``comparator_errors`` (0)
@@ -356,19 +368,29 @@ Results, from ``make crossings`` on commit ``0aba8ed``:
      - 0
      - 0
    * - ``comparator_decision`` (at most 31 ns)
-     - 12.03
+     - 12.02
      - 5.31
      - 6.29
      - 7.22
      - 8.90
+   * - ``stress_convergence``, larger of -40 C and 85 C (at most 2 mV)
+     - 0.020
+     - 0.084
+     - 0.039
+     - 0.091
+     - 0.020
 
-``converter_typical`` gives the same figure as ``converter_code_error`` at each
-corner. Every row is met at every crossing except the switch's oxide stress at
-1.89 V, which is the failure of the design review's R8 (the start-of-track
-peak with the kit cells extracted). It is not special to the crossing:
-``signoff sim signoff/hoysar.toml stress --corner ff_85C_1v89`` on the same
-commit gives the same 1.975 V and 1.973 V. A ``dac_msb_settling`` of 0 is below
-the bench's 1 uV resolution.
+Every row is met at every crossing. ``converter_typical`` gives the same
+figure as ``converter_code_error`` at each corner, and a ``dac_msb_settling`` of
+0 is below the bench's 1 uV resolution. The oxide peaks at ff_n40C_1v89 are those
+of the sign-off's ff_85C_1v89 (1.917 V at -40 C), since the stress row sets its
+own temperatures. ``stress_convergence`` ran at every crossing here because its
+only corner is not one of them.
+
+The same target on commit ``0aba8ed``, before the switch was re-sequenced and
+drawn (switch from its schematic), met every row except ``switch_stress`` at
+1.89 V: 1.975 V at -40 C and 1.973 V at 85 C, the start-of-track failure of the
+design review's R8. Every other row was met there too.
 
 Other figures of the same runs:
 
@@ -384,45 +406,45 @@ Other figures of the same runs:
    * - converter ``lsb_mv``
      - 1.6756
      - 1.6696
-     - 1.6696
+     - 1.6716
      - 1.6756
      - 1.6696
-   * - comparator ``kick_cm_0v9_mv``
-     - -0.929
-     - -1.415
-     - -1.584
-     - -0.960
-     - -1.382
+   * - stress ``peak_track_end_v``, larger of -40 C and 85 C
+     - 1.730
+     - 1.891
+     - 1.717
+     - 1.802
+     - 1.817
+   * - stress ``gate_overshoot_mv``, larger of -40 C and 85 C
+     - -26.7
+     - -41.1
+     - -33.8
+     - -37.0
+     - -31.9
+   * - stress ``release_dip_v``, larger of -40 C and 85 C
+     - 0.066
+     - 0.074
+     - 0.071
+     - 0.073
+     - 0.070
    * - comparator ``kick_cm_1v35_mv``
-     - -1.615
+     - -1.614
      - -2.517
      - -2.670
      - -1.655
-     - -2.467
-   * - comparator ``kick_diff_peak_0v9_mv``
-     - 0.053
-     - 0.106
-     - 0.101
-     - 0.056
-     - 0.100
+     - -2.466
    * - comparator ``kick_diff_peak_1v35_mv``
+     - 0.046
      - 0.078
-     - 0.138
-     - 0.151
-     - 0.090
-     - 0.122
-   * - comparator ``kick_diff_far_mv``
-     - 0.338
-     - 0.550
-     - 0.532
-     - 0.344
-     - 0.540
+     - 0.085
+     - 0.051
+     - 0.070
 
 Run times
 ---------
 
-Wall times on this machine, two ngspice runs at a time, with other work sharing
-the 8 cores:
+Wall times on this machine, two ngspice runs at a time on commit ``0aba8ed``
+and earlier, with other work sharing the 8 cores:
 
 .. list-table::
    :header-rows: 1
