@@ -123,14 +123,14 @@ tt_27C_1v80 --samples 30 -j 2`` for the comparator and the converter, then
 missing sample, a missing figure or a value that is not a number, and writes
 the mean, sigma (n - 1), range and the value of largest magnitude with its
 sample number. signoff draws sample N with seed N, so the samples repeat from
-run to run (sample 1 of the converter gives 0.679 LSB, as in the sign-off's
-five samples).
+run to run; the first five give the same code errors as the sign-off's five.
 
 ``benches/mismatch.toml`` adds the comparator's rows for these runs: the kick
 near threshold at most 0.1 LSB at each common mode (R12), and the plan's offset
 drift budget of 0.3 mV, which is printed against every sample but gates nothing.
 
-Comparator, 30 samples at tt_27C_1v80 (benches of commit ``9f9bce5``):
+Comparator, 30 samples at tt_27C_1v80 (``make mismatch JOBS=4`` on commit
+``c96b4a0``):
 
 .. list-table::
    :header-rows: 1
@@ -142,81 +142,82 @@ Comparator, 30 samples at tt_27C_1v80 (benches of commit ``9f9bce5``):
      - Max
      - Worst (sample)
    * - ``offset_0v9_mv``
-     - -1.977
-     - 4.410
-     - -11.951
-     - 5.466
-     - -11.951 (4)
+     - -0.585
+     - 6.160
+     - -16.131
+     - 11.309
+     - -16.131 (7)
    * - ``offset_1v35_mv``
-     - -2.034
-     - 4.538
-     - -11.860
-     - 5.875
-     - -11.860 (4)
+     - -0.551
+     - 6.451
+     - -16.773
+     - 11.342
+     - -16.773 (7)
    * - ``offset_shift_mv`` (1.35 V less 0.9 V)
-     - -0.057
-     - 0.482
-     - -1.194
-     - 0.808
-     - -1.194 (30)
+     - 0.034
+     - 0.511
+     - -0.969
+     - 0.872
+     - -0.969 (14)
    * - ``offset_drift_mv``
-     - 0.363
-     - 0.315
-     - 0.013
-     - 1.194
-     - 1.194 (30)
+     - 0.417
+     - 0.287
+     - 0.014
+     - 0.969
+     - 0.969 (14)
    * - ``kick_cm_0v9_mv``
-     - -1.147
-     - 0.005
-     - -1.156
-     - -1.135
-     - -1.156 (28)
+     - -1.145
+     - 0.004
+     - -1.152
+     - -1.133
+     - -1.152 (12)
    * - ``kick_cm_1v35_mv``
-     - -2.010
+     - -2.008
      - 0.005
-     - -2.020
-     - -1.998
-     - -2.020 (28)
+     - -2.016
+     - -1.994
+     - -2.016 (12)
    * - ``kick_diff_0v9_lsb``
      - 0.0013
-     - 0.0010
-     - 0.00004
-     - 0.0039
-     - 0.0039 (30)
+     - 0.0008
+     - 0.0002
+     - 0.0032
+     - 0.0032 (14)
    * - ``kick_diff_1v35_lsb``
-     - 0.0017
-     - 0.0014
-     - 0.00001
-     - 0.0055
-     - 0.0055 (30)
+     - 0.0019
+     - 0.0012
+     - 0.0001
+     - 0.0044
+     - 0.0044 (14)
    * - ``kick_diff_peak_0v9_mv``
-     - 0.093
-     - 0.015
-     - 0.074
-     - 0.128
-     - 0.128 (30)
+     - 0.073
+     - 0.011
+     - 0.054
+     - 0.095
+     - 0.095 (14)
    * - ``kick_diff_peak_1v35_mv``
-     - 0.108
+     - 0.064
      - 0.003
-     - 0.102
-     - 0.113
-     - 0.113 (18)
+     - 0.056
+     - 0.069
+     - 0.069 (16)
    * - ``kick_diff_far_mv``
-     - 0.425
-     - 0.008
-     - 0.407
-     - 0.437
-     - 0.437 (24)
+     - 0.427
+     - 0.009
+     - 0.405
+     - 0.446
+     - 0.446 (27)
 
 Both kick rows are met in every sample: the settled differential kick near
-threshold is at most 0.0055 LSB, and its peak at most 0.128 mV (0.077 LSB). The
-drift budget is missed in 16 of the 30 samples. The model must take its offset
-against common mode from this record. The ``decision_errors`` and
-``decision_ns`` that the comparator bench prints in a mismatch sample are not
-judged, since its 0.2 mV decisions lie inside the sample's offset.
+threshold is at most 0.0044 LSB, and its peak at most
+0.095 mV. The drift budget (0.3 mV) is missed in 17 of the 30 samples, by
+up to 0.97 mV. The model must take its offset against common mode
+from this record. The ``decision_errors`` and ``decision_ns`` that the
+comparator bench prints in a mismatch sample are not judged, since its 0.2 mV
+decisions lie inside the sample's offset.
 
-Converter, 30 samples at tt_27C_1v80 (benches of commit ``80fe1dc``; the
-converter bench is unchanged since ``1cc2f2e``):
+Converter, 30 samples at tt_27C_1v80 (the same run, switch from its extracted
+layout):
 
 .. list-table::
    :header-rows: 1
@@ -228,31 +229,38 @@ converter bench is unchanged since ``1cc2f2e``):
      - Max
      - Worst (sample)
    * - ``code_error_lsb``
-     - 0.415
-     - 0.189
+     - 0.332
+     - 0.153
      - 0.251
-     - 0.751
-     - 0.751 (6)
+     - 0.679
+     - 0.679 (28)
    * - ``lsb_mv``
-     - 1.6732
-     - 0.0005
+     - 1.6734
+     - 0.0004
      - 1.6726
      - 1.6736
-     - 1.6736 (3)
+     - 1.6736 (1)
    * - ``offset_codes``
-     - 511.01
-     - 4.89
-     - 499.5
-     - 519.0
-     - 519.0 (10)
+     - 511.08
+     - 3.76
+     - 504.00
+     - 517.50
+     - 517.50 (17)
    * - ``power_uw``
-     - 17.10
-     - 0.02
-     - 17.06
-     - 17.14
-     - 17.14 (14)
+     - 20.60
+     - 0.04
+     - 20.54
+     - 20.75
+     - 20.75 (18)
 
-The code-error row (at most 1 LSB) is met in all 30 samples.
+The code-error row (at most 1 LSB) is met in all 30 samples; 23 of them read
+0.251 LSB, the quantization of the 16 test levels alone.
+
+An earlier run on commit ``80fe1dc`` (comparator at ``9f9bce5``), before the
+DAC's bottom plates were held at the start of tracking and before the switch was
+drawn, gave a code error of 0.415 LSB mean and 0.751 LSB worst, and an offset
+drift of up to 1.19 mV (16 of 30 samples over 0.3 mV), with offsets of
+4.4 mV sigma.
 
 Crossings
 ---------
@@ -459,3 +467,7 @@ and earlier, with other work sharing the 8 cores:
      - 1 h 5 min
    * - ``make crossings``, five corners
      - 14 min 37 s
+   * - ``make crossings JOBS=4`` on ``c96b4a0``
+     - about 12 min
+   * - ``make mismatch JOBS=4`` on ``c96b4a0``, beside a whole CI run
+     - about 46 min

@@ -176,9 +176,10 @@ and that part is listed in ``signoff/pending``.
        low.
      - Hides a failure
      - The stress transient's step is set by truncation error at the edges
-       (trtol 1, reltol 1e-4) with a 1 ns maximum step. A reduced deck read
-       1.9199 V this way, 1.9196 V at a 10 ps and 1.9208 V at a 5 ps fixed
-       maximum step.
+       (trtol 1, reltol 1e-4) with a 1 ns maximum step. While the switch was
+       being re-sequenced, a reduced deck (clock phases, both switches and
+       3.8 pF top plates, ff_85C_1v89, -40 C) read 1.9199 V this way,
+       1.9196 V at a 10 ps and 1.9208 V at a 5 ps fixed maximum step.
      - Row ``stress_convergence``: the peak at half the maximum step, at
        ff_85C_1v89 and both temperatures (0.084 mV of change on the
        extracted switch).

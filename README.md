@@ -25,7 +25,7 @@ comparator and synthesisable SAR logic.
 
 | block | file | function |
 |---|---|---|
-| `bootstrap_switch` | `circuit/bootstrap_switch.sp` | Abo-Gray switch with its MIM boost capacitor, isolated p-wells on deep n-well |
+| `bootstrap_switch` | `circuit/bootstrap_switch.sp`, drawn by `layout/bootstrap_switch.py` | bootstrapped switch with its MIM boost capacitor, isolated p-wells on deep n-well |
 | `cdac` | `circuit/cdac.sp` (typed out by `circuit/gen_cdac.py`) | 512 cap_mim_m3_1 units a side, attenuation capacitor, lvt pull-ups to VREF, weak and strong pull-downs |
 | `comparator` | `circuit/comparator.sp` | NMOS-input StrongARM latch with an SR output latch |
 | `clock_phases` | `circuit/clock_phases.sp` | clock buffer, sampling phases and comparator clock with non-overlap, DAC hold phase |
@@ -45,59 +45,92 @@ comparator and synthesisable SAR logic.
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematics (no
-block has an extracted layout yet), with the logic in d_cosim. None of it is signed
-off. The sign-off tool is `signoff`, and only the last line SIGNOFF PASS of
-`signoff run` means signed off. Until then its last line is SIGNOFF OPEN at best, and
-every item that is not met or not built is listed in `signoff/pending`.
+Every figure below comes from a transistor-level simulation with the logic in
+d_cosim. The sampling switch is simulated from its drawn and extracted layout
+(Magic, capacitance only), the kit's standard cells from their extracted layouts,
+and the DAC, comparator and clock phases from their schematics. None of it is
+signed off as a whole: the sign-off tool is `signoff`, and only the last line
+SIGNOFF PASS of `signoff run` means signed off. `signoff/bootstrap_switch.toml`,
+the drawn switch judged alone, ends SIGNOFF PASS. `signoff/hoysar.toml` ends
+SIGNOFF OPEN, its only failing items being the rows of the parts not built,
+which `signoff/pending` lists with every unmet budget.
 
-The rows were read from the whole `signoff run signoff/hoysar.toml` that `.ci/run`
-made on a clean clone, over all three corners and the five fixed-seed mismatch
-samples. It ended SIGNOFF OPEN, its only failing items being the rows of the parts
-not built, which `signoff/pending` lists. ngspice's devices are silent in transient,
-so the sampler's spectrum and the converter's codes carry no noise. Worst is taken
-over the corners, temperatures or samples named.
+The rows were read from the whole `signoff run` of both configurations that
+`.ci/run` made on a clean clone of commit `20d7996`, over all three corners and
+the five fixed-seed mismatch samples. ngspice's devices are silent in transient,
+so the sampler's spectrum and the converter's codes carry no noise. Worst is
+taken over the corners, temperatures or samples named.
 
-| row | limit | worst | where | from |
+| row | limit | worst | where | netlist |
 |---|---|---|---|---|
-| sampler SFDR | at least 66 dB | 114.2 dB | ss_n40C_1v71 (tt 119.3, ff 123.4) | schematic |
-| sampler SFDR, 5 mismatch samples | at least 66 dB | 109.9 dB | tt_27C_1v80, sample 2 | schematic |
-| sampler SFDR at 1.62 V (stretch) | at least 66 dB | 110.5 dB | ff_85C_1v89 | schematic |
-| switch gate-oxide peak | at most 1.95 V | 1.931 V | ff_85C_1v89, -40 C (tt 1.916, ss 1.840) | schematic |
-| converter code error at typical | at most 1 LSB | 0.251 LSB | tt_27C_1v80 | schematic |
-| converter code error | at most 1 LSB | 0.465 LSB | ss_n40C_1v71 (ff 0.464) | schematic |
-| converter code error, 5 mismatch samples | at most 1 LSB | 0.679 LSB | tt_27C_1v80, sample 1 | schematic |
-| analog plus reference power | at most 150 uW | 17.1 uW | tt_27C_1v80 | schematic |
+| sampler SFDR | at least 66 dB | 107.9 dB | ss_n40C_1v71 (tt 113.6, ff 120.4) | extracted switch |
+| sampler SFDR, 5 mismatch samples | at least 66 dB | 111.5 dB | tt_27C_1v80, sample 4 | extracted switch |
+| sampler SFDR at 1.62 V (stretch) | at least 66 dB | 107.3 dB | ss_n40C_1v71 | extracted switch |
+| switch gate-oxide peak, every device | at most 1.95 V | 1.917 V | ff_85C_1v89, -40 C (tt 1.827, ss 1.740) | extracted switch |
+| same, on the drawn switch's own configuration | at most 1.95 V | 1.917 V | ff_85C_1v89, -40 C | extracted switch |
+| oxide peak at half the maximum step, change | at most 2 mV | 0.084 mV | ff_85C_1v89, -40 C | extracted switch |
+| DAC gate-oxide peak, every device | at most 1.95 V | 1.914 V | ff_85C_1v89, -40 C | extracted switch |
+| lowest DAC bottom plate | at least -0.3 V | -0.105 V | ff_85C_1v89, -40 C | extracted switch |
+| converter code error at typical | at most 1 LSB | 0.251 LSB | tt_27C_1v80 | extracted switch |
+| converter code error | at most 1 LSB | 0.465 LSB | ss_n40C_1v71 (ff 0.464) | extracted switch |
+| converter code error, 5 mismatch samples | at most 1 LSB | 0.251 LSB | every sample | extracted switch |
+| analog plus reference power | at most 150 uW | 20.6 uW | tt_27C_1v80 | extracted switch |
 | DAC MSB settling 25 ns after the edge | at most 0.84 mV | below 1 uV | every corner | schematic |
 | gap between phis and phic | at least 1 ns | 1.71 ns | ff_85C_1v89 | schematic |
 | comparator wrong decisions at 0.2 mV | 0 | 0 | every corner | schematic |
-| comparator decision time at 0.2 mV | at most 31 ns | 11.2 ns | ss_n40C_1v71 (tt 7.96, ff 5.84) | schematic |
+| comparator decision time at 0.2 mV | at most 31 ns | 11.3 ns | ss_n40C_1v71 (tt 7.98, ff 5.86) | schematic |
 | model SNDR, DNL, INL, SFDR; model agreement | | not built | | |
 | logic bench and reset test; flow violations and slack | | not built | | |
 
-Other figures of the same benches at tt_27C_1v80 (schematic, `signoff sim`):
+The drawn switch, from the same run of `signoff/bootstrap_switch.toml`:
 
-| figure | value | bench |
+| check | result |
+|---|---|
+| DRC, KLayout's deck and Magic's full rules | no errors |
+| LVS, Magic and netgen | match |
+| cell | 33.17 um by 14.92 um, 494.9 um2 |
+| extracted wiring and well capacitance | 85.0 fF |
+| planted faults (no deep n-well under the main switch; cascode gate on the boosted node) | both caught, by LVS and by the stress row |
+
+![Drawn sampling switch](doc/bootstrap_switch_layout.png)
+
+The layout is drawn by `layout/bootstrap_switch.py` (`make layout`) and plotted
+from the built GDS by `layout/plot.py` (`make layout-plot`). Inputs enter on the
+left and the output leaves on the right, so the converter's two switches are
+mirrored copies. The main switch, and the two NMOS of the bottom plate and the
+kick, sit in isolated p-wells on one deep n-well with its ring on VDDA. The
+isolated wells' junctions are simulated as their extracted overlap capacitance,
+without their leakage.
+
+Other figures of the same runs:
+
+| figure | value | bench and netlist |
 |---|---|---|
 | LSB | 1.674 mV (alpha times VREF 0.857 V) | converter |
-| held-difference drift, first to tenth decision instant | 247 uV rms, 352 uV peak | sampler |
-| DAC release dip below the input, start of tracking | 66 mV (ff_85C_1v89: 74 mV) | stress |
-| MSB settling error with the weak pull-downs alone | 2.29 mV (ss_n40C_1v71: 3.69 mV) | cdac_step |
+| held-difference drift over the nine decision instants after the first | 222 uV rms at tt_27C_1v80, 255 uV rms at ff_85C_1v89 | sampler, extracted switch |
+| gate above its tracked value in the 1 ns after sampling | -26.7 mV at most (below it at every edge) | stress, extracted switch |
+| end-of-track oxide peak | 1.891 V | stress, ff_85C_1v89, extracted switch |
+| DAC release dip below the input, start of tracking | 72 mV at tt_27C_1v80 (ff_85C_1v89: 74 mV) | stress, extracted switch |
+
+The crossings of the supply, temperature and passive ranges and 30 mismatch
+samples of the comparator and converter are recorded in `doc/crossings.rst`.
 
 ### Run times
 
-Wall times on this machine (8 cores), one ngspice thread a run:
+Wall times on this machine (8 cores), one ngspice thread a run, read from the CI
+run above, which shared the machine with a four-job mismatch run, so a quiet
+machine is faster:
 
-| bench | one run |
+| bench | one run at tt_27C_1v80 (stress at ff_85C_1v89) |
 |---|---|
-| sampler (137 us) | 2 min 45 s |
-| converter (17.25 us, logic in d_cosim) | 3 min 28 s |
-| stress (6.2 us, two temperatures side by side) | 23 s |
-| cdac_step | 3 s |
-| clock_phases | 10 s |
-| comparator (with its offset searches on held top plates) | 28 s |
-| spec group of the whole sign-off | 10 min 17 s |
-| whole `.ci/run` on a clean clone, empty HOME | 10 min 40 s |
+| sampler (137 us) | 5 min 30 s |
+| converter (17.25 us, logic in d_cosim) | 6 min 42 s |
+| stress (6.2 us, extracted switch) | 60 s |
+| cdac_step | 17 s |
+| clock_phases | 46 s |
+| comparator (with its offset searches on held top plates) | 41 s |
+| whole `.ci/run` on a clean clone, empty HOME | 21 min 24 s |
+| of which the spec group of `signoff/hoysar.toml` | 18 min 33 s |
 
 ## Running
 
@@ -125,8 +158,8 @@ time with `make sampler`, `make stress`, `make cdac-step`, `make comparator` and
 
 Two longer records are kept outside CI: `make crossings` runs the short benches and
 the converter at the crossings of the supply, temperature and passive ranges
-(about 13 minutes), and `make mismatch` runs 30 fixed-seed mismatch samples of the
-comparator and the converter (about 70 minutes). `doc/crossings.rst` holds their
+(about 12 minutes with `JOBS=4`), and `make mismatch` runs 30 fixed-seed mismatch samples of the
+comparator and the converter (about 46 minutes with `JOBS=4`). `doc/crossings.rst` holds their
 figures.
 
 ## Documents
