@@ -144,8 +144,10 @@ Top plate left behind by the gate
 
 Bumps on phis and phisb
 -----------------------
-:Seen: phisb 30 mV and phis 38 mV above VDD at ff_85C_1v89, -40 C, just before each
-       falls, adding to the oxide voltage of every device that they drive.
+:Seen: phisb 30 mV and phis 38 mV above VDD just before each falls, in the reduced
+       stress deck (clock phases, both switches, 3.8 pF top plates, ff_85C_1v89,
+       -40 C, 20 ps step, schematic), adding to the oxide voltage of every device that
+       they drive.
 :Cause: the buffers' drain overlap couples their fast input edge into the output while
         the output's pull-up still holds it.
 :Fix: the phisb buffer is 2/4 um with a 0.42 um predriver pull-up; ``xpass_kick`` sits
@@ -179,7 +181,8 @@ Input coupled onto the held top plate
 
 Extra boost capacitance from the top-plate metal
 ------------------------------------------------
-:Seen: 10.9 fF extracted between the plates of C3 beyond its MIM units.
+:Seen: 10.9 fF between the plates of C3 beyond its MIM units, in signoff's Magic
+       extraction of the first drawn switch.
 :Cause: one met4 sheet over the whole capacitor; Magic counts met4 over the MIM
         layer as coupling to the bottom plate.
 :Fix: one narrow met4 strip over each column of units: 5.75 fF.
@@ -224,3 +227,34 @@ DAC hold ramp kicked past the rails
         PMOS gated by phisb into a 2/4 um capacitor.
 :Fix: 0.42/1.5 um into a 5/4 um capacitor: 1.926 V at 0.42/2 um into 4/4 um in the
       same run, and 1.913 V and -0.022 V as drawn. The delay is about 13.5 ns at ff.
+
+Comparator kick read in steps of 1 uV
+-------------------------------------
+:Seen: the first comparator bench with held plates printed the differential kick in
+       steps of 1 uV at tt_27C_1v80 (schematic).
+:Cause: ``meas`` keeps six digits, and the kick was taken as the difference of two
+        plate voltages near 1 V.
+:Fix: the bench reads the plate difference directly.
+
+Offset search on the wrong period
+---------------------------------
+:Seen: the comparator's offset search stepped every 66.6 ns instead of 62.5 ns.
+:Cause: an ngspice PWL with ``r=`` repeats from that time to its last point.
+:Fix: the last point sits 62.5 ns after the repeat time. The offset is also read 8 ns
+      after the last decision, after the search's final half step.
+
+Mismatch and crossing targets stopping before their summary
+-----------------------------------------------------------
+:Seen: ``make crossings`` stopped at the first missed row without writing its summary.
+:Cause: ``signoff sim`` exits 1 on a missed row, and ``pipefail`` ended the recipe.
+:Fix: the recipe keeps the status, runs everything, writes the summary and fails at
+      the end.
+
+Drift record cut to the first record's length
+---------------------------------------------
+:Seen: the sampler's record of all ten decision instants came out with 128 values
+       instead of 1280 (``signoff sim ... sampler`` at tt_27C_1v80), and the post
+       script refused it.
+:Cause: ``wrdata`` cuts every vector to the length of the first vector of its plot.
+:Fix: that record is written from a plot of its own. The instants are now spread
+      exactly from the first to the tenth, which the post script checks.
