@@ -131,6 +131,7 @@ machine is faster:
 | comparator (with its offset searches on held top plates) | 41 s |
 | whole `.ci/run` on a clean clone, empty HOME | 21 min 24 s |
 | of which the spec group of `signoff/hoysar.toml` | 18 min 33 s |
+| whole `.ci/run` again on a clean clone of `7f6e83d`, quiet machine | 15 min 26 s (spec group 12 min 58 s) |
 
 ## Running
 
