@@ -19,19 +19,24 @@ def _record(samples):
     return record
 
 
-def coherent_figures(samples, cycles):
+def coherent_figures(samples, cycles, repeated=False):
     """SFDR, SNDR and THD of a coherently sampled tone.
 
     The tone must sit exactly in bin `cycles`, so no window is used. DC is
     left out, and the signal is that one bin. Harmonics are folded into the
-    first Nyquist zone for the THD (second to fifth).
+    first Nyquist zone for the THD (second to fifth). With `repeated`, the
+    record may repeat a shorter coherent pattern (cycles and samples then
+    share a factor), so its deterministic errors fall on that pattern's bins
+    while noise spreads over all of them.
     """
     record = _record(samples)
     count = record.size
     if not 0 < cycles < count / 2:
         raise MeasureError("the tone's bin must lie between DC and Nyquist")
-    if math.gcd(int(cycles), count) != 1:
+    if not repeated and math.gcd(int(cycles), count) != 1:
         raise MeasureError("cycles and samples must be coprime for a coherent record")
+    if repeated and (count // math.gcd(int(cycles), count)) < 16:
+        raise MeasureError("the repeated pattern is shorter than 16 samples")
 
     # one-sided power spectrum
     spectrum = np.fft.rfft(record - record.mean())
@@ -78,6 +83,32 @@ def read_record(path):
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number: {text!r}") from None
     return values
+
+
+def read_draws(path, samples):
+    """Read 'draw index code' lines into one record of codes for each draw, in order."""
+    draws = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 3:
+                raise MeasureError(f"{path}:{number}: expected 'draw index code', got {line.strip()!r}")
+            try:
+                draw, index, code = (int(field) for field in fields)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not an integer") from None
+            record = draws.setdefault(draw, [])
+            if index != len(record):
+                raise MeasureError(f"{path}:{number}: sample {index} of draw {draw} is out of order")
+            record.append(code)
+    if not draws:
+        raise MeasureError(f"{path}: no codes")
+    for draw, record in draws.items():
+        if len(record) != samples:
+            raise MeasureError(f"{path}: draw {draw} has {len(record)} of {samples} samples")
+    return draws
 
 
 def main(argv):

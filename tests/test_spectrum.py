@@ -93,3 +93,41 @@ def test_files_missing_or_garbled_fail(tmp_path, capsys):
     assert main(["spectrum", str(tmp_path / "absent.txt"), "57"]) == 1
     assert main(["spectrum", str(good), "57"]) == 0
     assert "sfdr_db = " in capsys.readouterr().out
+
+
+def test_repeated_pattern_needs_its_flag_and_keeps_noise():
+    # 32 periods of the 57-in-128 pattern, as the model's record
+    count = 4096
+    cycles = 57 * 32
+    rng = np.random.default_rng(7)
+    noise = 0.75 / math.sqrt(2) * dbc(-55)
+    record = tone(cycles, 0.75, count) + rng.normal(0.0, noise, count)
+    with pytest.raises(MeasureError):
+        coherent_figures(record, cycles)
+    figures = coherent_figures(record, cycles, repeated=True)
+    assert figures["sndr_db"] == pytest.approx(55.0, abs=0.3)
+    spur = tone(3 * 32, 0.75 * dbc(-70), count)
+    figures = coherent_figures(tone(cycles, 0.75, count) + spur, cycles, repeated=True)
+    assert figures["sfdr_db"] == pytest.approx(70.0, abs=0.01)
+    assert figures["spur_bin"] == 96
+
+
+def test_repeated_pattern_too_short_fails():
+    with pytest.raises(MeasureError):
+        coherent_figures(tone(128, 0.75, 1024), 128, repeated=True)
+
+
+def test_draw_reader(tmp_path):
+    from measure.spectrum import read_draws
+    path = tmp_path / "codes.txt"
+    path.write_text("0 0 512\n0 1 700\n1 0 3\n1 1 1023\n")
+    assert read_draws(path, 2) == {0: [512, 700], 1: [3, 1023]}
+    path.write_text("0 0 512\n0 2 700\n")
+    with pytest.raises(MeasureError):
+        read_draws(path, 2)
+    path.write_text("0 0 512\n0 1 7.5\n")
+    with pytest.raises(MeasureError):
+        read_draws(path, 2)
+    path.write_text("0 0 512\n0 1 700\n1 0 3\n")
+    with pytest.raises(MeasureError):
+        read_draws(path, 2)
