@@ -258,3 +258,13 @@ Drift record cut to the first record's length
 :Cause: ``wrdata`` cuts every vector to the length of the first vector of its plot.
 :Fix: that record is written from a plot of its own. The instants are now spread
       exactly from the first to the tenth, which the post script checks.
+
+Model too slow for a hundred draws
+----------------------------------
+:Seen: one draw of the model (4096 samples and 1023 transition levels) took 2.8 s in
+       Icarus, nearly five minutes for the hundred draws of a corner (``vvp`` on a
+       stand-in parameter file, not a corner's).
+:Cause: the raised bits' steps were summed in a loop over a real array, in a task
+        called at every decision: about 580 us a conversion, against 68 us for the
+        logic alone.
+:Fix: the sums are written out bit by bit inside the decision block, about 1 s a draw.

@@ -153,6 +153,16 @@ module hoysar_model (
     end
   endtask
 
+  // Replace the measured sampler by an ideal switch, to split its distortion
+  // from the noise floor
+  task automatic make_switch_ideal();
+    sampler_a0 = 0.0;
+    sampler_a1 = 1.0;
+    sampler_a2 = 0.0;
+    sampler_a3 = 0.0;
+    feedthrough = 0.0;
+  endtask
+
   task automatic set_noise(input bit on, input integer seed);
     noise_on = on;
     noise_state = seed;

@@ -92,8 +92,8 @@ module model_tb;
   endtask
 
   initial begin
-    string params, codes_path, transitions_path, inputs_path, outputs_path;
-    integer codes_file, transitions_file, inputs_file, outputs_file, status;
+    string params, codes_path, transitions_path, inputs_path, outputs_path, ideal_path;
+    integer codes_file, transitions_file, inputs_file, outputs_file, ideal_file, status;
     int draws, samples, code, count;
     real lsb, found, previous, value;
 
@@ -160,6 +160,23 @@ module model_tb;
         previous = found;
       end
       $display("model_tb: draw %0d of %0d done at %0t", draw + 1, draws, $realtime);
+    end
+
+    // Record draw 0 again through an ideal switch, with the same noise
+    if ($value$plusargs("ideal_codes=%s", ideal_path)) begin
+      ideal_file = $fopen(ideal_path, "w");
+      if (ideal_file == 0) $fatal(1, "model_tb: cannot open %0s", ideal_path);
+      converter.make_switch_ideal();
+      converter.draw_mismatch(1000);
+      converter.set_noise(1'b1, 5000);
+      tone = 1'b1;
+      next_code(code);
+      for (int n = 0; n < samples; n++) begin
+        next_code(code);
+        $fdisplay(ideal_file, "0 %0d %0d", n, code);
+      end
+      $fclose(ideal_file);
+      $display("model_tb: draw 0 recorded again through an ideal switch");
     end
 
     $fclose(codes_file);

@@ -1,0 +1,117 @@
+"""Model bench: block parameters at the corner, then 100 seeded draws of the model"""
+
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure.linearity import linearity, read_transitions, worst  # noqa: E402
+from measure.spectrum import MeasureError, coherent_figures, read_draws  # noqa: E402
+
+DRAWS = 100
+SAMPLES = 4096
+CYCLES = 57 * SAMPLES // 128
+MODEL_SOURCES = ["model/hoysar_model.sv", "model/model_tb.sv", "rtl/sar_logic.sv"]
+
+
+def run(command, folder, log_name):
+    """Run one step, keep its output in the run folder, and stop on a failure."""
+    print(f"running {' '.join(command)}", flush=True)
+    with open(os.path.join(folder, log_name), "w") as log:
+        result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        log.write(result.stdout)
+    if result.returncode != 0:
+        sys.stdout.write(result.stdout[-4000:])
+        raise MeasureError(f"{command[0]} failed with status {result.returncode}")
+    return result.stdout
+
+
+def compile_model(folder):
+    """Compile the model, its testbench and the logic for Icarus."""
+    image = os.path.join(folder, "model.vvp")
+    run(["iverilog", "-g2012", "-o", image] + [os.path.join(ROOT, source) for source in MODEL_SOURCES],
+        folder, "iverilog.log")
+    return image
+
+
+def record_figures(codes_path, transitions_path, draws=DRAWS, samples=SAMPLES):
+    """Worst SNDR and SFDR, and worst DNL and INL magnitudes, over the draws."""
+    records = read_draws(codes_path, samples)
+    levels = read_transitions(transitions_path)
+    if sorted(records) != list(range(draws)) or sorted(levels) != list(range(draws)):
+        raise MeasureError(f"expected draws 0 to {draws - 1} in both records")
+    figures = {}
+    for draw in range(draws):
+        spectrum = coherent_figures(records[draw], CYCLES, repeated=True)
+        dnl, inl = linearity(levels[draw])
+        figures[draw] = {
+            "sndr_db": spectrum["sndr_db"],
+            "sfdr_db": spectrum["sfdr_db"],
+            "dnl_lsb": abs(worst(dnl)[0]),
+            "inl_lsb": abs(worst(inl)[0]),
+        }
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    parameters = os.path.join(folder, "params.txt")
+    codes = os.path.join(folder, "codes.txt")
+    transitions = os.path.join(folder, "transitions.txt")
+    ideal_codes = os.path.join(folder, "codes_ideal_switch.txt")
+    try:
+        # Measure the blocks at this corner
+        output = run([sys.executable, os.path.join(ROOT, "model/parameters.py"), folder], folder, "parameters.log")
+        sys.stdout.write(output)
+        if not os.path.exists(parameters):
+            raise MeasureError("the parameter run wrote no params.txt")
+
+        # Run the draws
+        image = compile_model(folder)
+        output = run(["vvp", "-n", image, f"+params={parameters}", f"+codes={codes}",
+                      f"+transitions={transitions}", f"+ideal_codes={ideal_codes}",
+                      f"+draws={DRAWS}", f"+samples={SAMPLES}"],
+                     folder, "model.log")
+        summary = [line for line in output.splitlines() if line.startswith("model_tb:")]
+        if not summary or f"{DRAWS} draws" not in summary[-1]:
+            raise MeasureError("the model run did not finish its draws")
+        print(summary[-1])
+
+        # Judge every draw
+        figures = record_figures(codes, transitions)
+        ideal = coherent_figures(read_draws(ideal_codes, SAMPLES)[0], CYCLES, repeated=True)
+    except (OSError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    draws = sorted(figures)
+    sndr_draw = min(draws, key=lambda d: figures[d]["sndr_db"])
+    sfdr_draw = min(draws, key=lambda d: figures[d]["sfdr_db"])
+    dnl_draw = max(draws, key=lambda d: figures[d]["dnl_lsb"])
+    inl_draw = max(draws, key=lambda d: figures[d]["inl_lsb"])
+    print(f"sndr_db = {figures[sndr_draw]['sndr_db']:.2f}")
+    print(f"sfdr_db = {figures[sfdr_draw]['sfdr_db']:.2f}")
+    print(f"dnl_lsb = {figures[dnl_draw]['dnl_lsb']:.3f}")
+    print(f"inl_lsb = {figures[inl_draw]['inl_lsb']:.3f}")
+    print(f"worst_sndr_draw = {sndr_draw}")
+    print(f"worst_sfdr_draw = {sfdr_draw}")
+    print(f"worst_dnl_draw = {dnl_draw}")
+    print(f"worst_inl_draw = {inl_draw}")
+    ordered = sorted(figures[d]["sndr_db"] for d in draws)
+    print(f"median_sndr_db = {ordered[len(ordered) // 2]:.2f}")
+
+    # Draw 0 through the measured and an ideal switch, with the same noise
+    print(f"draw0_sndr_db = {figures[0]['sndr_db']:.2f}")
+    print(f"draw0_ideal_switch_sndr_db = {ideal['sndr_db']:.2f}")
+    print(f"draw0_sfdr_db = {figures[0]['sfdr_db']:.2f}")
+    print(f"draw0_ideal_switch_sfdr_db = {ideal['sfdr_db']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
