@@ -1,0 +1,372 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from model import parameters
+from model.parameters import ParameterError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "model_parameters")
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def ideal_weights(lsb_p, lsb_n):
+    weights = {}
+    for bit in parameters.BITS:
+        weights[f"weight_p{bit}_v"] = lsb_p * 2 ** bit
+        weights[f"weight_n{bit}_v"] = lsb_n * 2 ** bit
+    return weights
+
+
+def conversion(start, weights, first_side):
+    """Held differences at ten decision instants of a conversion with these weights."""
+    held = [start]
+    side = first_side
+    for bit in parameters.BITS:
+        weight = weights[f"weight_{side}{bit}_v"]
+        held.append(held[-1] + (weight if side == "p" else -weight))
+        side = "n" if side == "p" else "p"
+    return held
+
+
+def valid_parameters():
+    values = {name: 0.0 for name in parameters.INTERFACE}
+    values.update(ideal_weights(1.6729e-3, 1.6731e-3))
+    values.update({
+        "reference_v": 1.2, "sampler_a1": 0.9998, "attenuation": 0.7138,
+        "top_capacitance_f": 3.905e-12, "ktc_v": 4.6e-5, "unit_capacitance_f": 5.445e-15,
+        "unit_sigma": 2.85e-3, "comparator_noise_v": 2.9e-4, "kick_cm_v": -1.6e-3,
+        "kick_ratio": -1.6e-3,
+    })
+    return values
+
+
+# sampler fit
+
+def test_cubic_fit_returns_known_coefficients_with_their_signs():
+    source = np.linspace(-0.8, 0.8, 9)
+    held = 1e-4 + 0.9998 * source - 2e-3 * source ** 2 + 5e-3 * source ** 3
+    (a0, a1, a2, a3), residual = parameters.fit_cubic(source, held)
+    assert a0 == pytest.approx(1e-4, abs=1e-12)
+    assert a1 == pytest.approx(0.9998, abs=1e-12)
+    assert a2 == pytest.approx(-2e-3, abs=1e-12)
+    assert a3 == pytest.approx(5e-3, abs=1e-12)
+    assert residual < 1e-12
+
+
+def test_cubic_fit_worst_residual_sees_one_bad_level():
+    source = np.linspace(-0.8, 0.8, 9)
+    held = 0.9998 * source
+    held[4] += 10e-6
+    _, residual = parameters.fit_cubic(source, held)
+    assert 5e-6 < residual < 10e-6
+
+
+def test_cubic_fit_needs_five_levels():
+    with pytest.raises(ParameterError):
+        parameters.fit_cubic([-0.8, -0.4, 0.4, 0.8], [-0.8, -0.4, 0.4, 0.8])
+
+
+def test_cubic_fit_refuses_a_value_that_is_not_a_number():
+    source = np.linspace(-0.8, 0.8, 9)
+    held = source.copy()
+    held[3] = math.nan
+    with pytest.raises(ParameterError):
+        parameters.fit_cubic(source, held)
+
+
+# feedthrough
+
+def test_feedthrough_per_volt_less_the_unstepped_drift():
+    # +0.4 V and -0.4 V steps with 4.8e-4 of feedthrough on drifts of their own
+    stepped = [(-5e-7 + 4.8e-4 * 0.4, -5e-7, 0.4), (3e-7 - 4.8e-4 * 0.4, 3e-7, -0.4)]
+    assert parameters.feedthrough(stepped) == pytest.approx(4.8e-4, rel=1e-9)
+
+
+def test_feedthrough_keeps_its_sign():
+    stepped = [(-2e-4, 0.0, 0.4), (2e-4, 0.0, -0.4)]
+    assert parameters.feedthrough(stepped) == pytest.approx(-5e-4, rel=1e-9)
+
+
+def test_feedthrough_refuses_a_missing_step():
+    with pytest.raises(ParameterError):
+        parameters.feedthrough([(1e-4, 0.0, 0.0)])
+
+
+# bit weights
+
+def test_weights_from_both_conversions():
+    known = ideal_weights(1.6729e-3, 1.6731e-3)
+    known["weight_p8_v"] *= 1.001
+    known["weight_n3_v"] *= 0.999
+    found = parameters.bit_weights(conversion(-0.286, known, "p"), "p")
+    found.update(parameters.bit_weights(conversion(0.286, known, "n"), "n"))
+    assert set(found) == set(known)
+    for name, value in known.items():
+        assert found[name] == pytest.approx(value, rel=1e-9)
+
+
+def test_weights_of_the_wrong_path_are_negative_and_refused():
+    known = ideal_weights(1.6729e-3, 1.6729e-3)
+    found = parameters.bit_weights(conversion(-0.286, known, "p"), "n")
+    found.update(parameters.bit_weights(conversion(0.286, known, "n"), "p"))
+    assert found["weight_n8_v"] < 0
+    with pytest.raises(ParameterError):
+        parameters.check_binary(found)
+
+
+def test_weights_need_ten_readings():
+    with pytest.raises(ParameterError):
+        parameters.bit_weights([0.0] * 9, "p")
+
+
+def test_binary_weights_pass():
+    parameters.check_binary(ideal_weights(1.6729e-3, 1.6731e-3))
+
+
+@pytest.mark.parametrize("name, factor", [("weight_p5_v", 2.0), ("weight_n0_v", 0.5),
+                                          ("weight_n7_v", 0.0)])
+def test_weights_that_are_not_binary_fail(name, factor):
+    weights = ideal_weights(1.6729e-3, 1.6731e-3)
+    weights[name] *= factor
+    with pytest.raises(ParameterError):
+        parameters.check_binary(weights)
+
+
+def test_attenuation_of_ideal_weights():
+    alpha = 0.7138
+    lsb = alpha * 1.2 / parameters.ARRAY_UNITS
+    assert parameters.attenuation(ideal_weights(lsb, lsb), 1.2) == pytest.approx(alpha, rel=1e-12)
+
+
+def test_attenuation_is_the_mean_of_both_sides():
+    lsb = 0.7 * 1.2 / 512
+    weights = ideal_weights(lsb * 0.99, lsb * 1.01)
+    assert parameters.attenuation(weights, 1.2) == pytest.approx(0.7, rel=1e-12)
+
+
+# capacitors
+
+def test_ktc_of_two_plates():
+    # sqrt(2 k T / C) at 27 C and 3.905 pF
+    assert parameters.ktc_noise(3.905e-12, 27) == pytest.approx(4.606969e-5, rel=1e-6)
+
+
+def test_ktc_falls_with_capacitance_and_rises_with_temperature():
+    assert parameters.ktc_noise(4e-12, 27) == pytest.approx(
+        parameters.ktc_noise(1e-12, 27) / 2, rel=1e-12)
+    assert parameters.ktc_noise(4e-12, 85) > parameters.ktc_noise(4e-12, -40)
+
+
+def test_ktc_refuses_a_capacitance_that_is_not_positive():
+    with pytest.raises(ParameterError):
+        parameters.ktc_noise(-3.9e-12, 27)
+
+
+def test_unit_sigma_of_a_drawn_unit():
+    # 0.47 %um over the square root of 1.65 um by 1.65 um
+    assert parameters.unit_sigma(4.7e-3, 1.65 * 1.65) == pytest.approx(2.848485e-3, rel=1e-6)
+
+
+def test_unit_sigma_refuses_no_area():
+    with pytest.raises(ParameterError):
+        parameters.unit_sigma(4.7e-3, 0.0)
+
+
+def test_unit_size_from_the_cdac_netlist():
+    with open(os.path.join(ROOT, "circuit", "cdac.sp")) as handle:
+        assert parameters.unit_size(handle.read()) == (1.5, 1.5)
+
+
+def test_unit_size_refuses_units_of_two_sizes():
+    netlist = (".subckt cdac top b vss\n"
+               "xunit0_0 top b sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5\n"
+               "xunit0_1 top b sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5\n"
+               ".ends cdac\n")
+    with pytest.raises(ParameterError):
+        parameters.unit_size(netlist)
+
+
+def test_unit_size_refuses_a_netlist_without_the_array():
+    with pytest.raises(ParameterError):
+        parameters.unit_size(".subckt comparator inp inn\n.ends comparator\n")
+
+
+# comparator noise
+
+def white_spectrum(density, gain):
+    frequency = np.geomspace(1e3, 1e11, 161)
+    return frequency, np.full(frequency.size, density * gain), np.full(frequency.size, density)
+
+
+def test_white_noise_over_the_window_bandwidth():
+    window = 4.7e-9
+    frequency, output, density = white_spectrum(16.5e-9, 227.0)
+    expected = 16.5e-9 * math.sqrt(1 / (2 * window))
+    assert parameters.window_noise(frequency, output, density, window) == pytest.approx(
+        expected, rel=3e-3)
+
+
+def test_flicker_adds_to_the_window_noise():
+    window = 4.7e-9
+    frequency, output, density = white_spectrum(16.5e-9, 227.0)
+    flicker = np.sqrt(1 + 1e8 / frequency)
+    white = parameters.window_noise(frequency, output, density, window)
+    assert parameters.window_noise(frequency, output * flicker, density * flicker,
+                                   window) > 1.5 * white
+
+
+def test_window_noise_is_referred_by_the_low_frequency_gain():
+    window = 2e-9
+    frequency, output, density = white_spectrum(12e-9, 425.0)
+    referred = parameters.window_noise(frequency, output, density, window)
+    assert parameters.window_noise(frequency, 2 * output, 2 * density, window) == pytest.approx(
+        2 * referred, rel=1e-12)
+    assert parameters.window_noise(frequency, 2 * output, density, window) == pytest.approx(
+        referred, rel=1e-12)
+
+    # a gain that rises far above the window's bandwidth does not refer the noise
+    rising = np.where(frequency > 1e10, density / 4, density)
+    assert parameters.window_noise(frequency, output, rising, window) == pytest.approx(
+        referred, rel=1e-12)
+
+
+def test_window_noise_needs_a_grid_past_the_window():
+    frequency = np.geomspace(1e3, 1e9, 121)
+    output = np.full(frequency.size, 1e-6)
+    with pytest.raises(ParameterError):
+        parameters.window_noise(frequency, output, output / 200, 4.7e-9)
+
+
+@pytest.mark.parametrize("values", [[2.5e-4, 2.9e-4], [2.9e-4, 2.5e-4]])
+def test_the_larger_noise_is_picked_in_either_order(values):
+    assert parameters.largest(values) == 2.9e-4
+
+
+def test_noise_spectrum_is_read():
+    frequency, output, density = parameters.read_spectrum(os.path.join(CASES, "noise_spectrum.txt"))
+    assert frequency.size == 12
+    assert frequency[0] == 1e3
+    assert output[0] / density[0] == pytest.approx(227.07, rel=1e-4)
+
+
+def test_garbled_noise_spectrum_fails():
+    with pytest.raises(ParameterError):
+        parameters.read_spectrum(os.path.join(CASES, "noise_spectrum_garbled.txt"))
+
+
+def test_short_or_missing_noise_spectrum_fails(tmp_path):
+    short = tmp_path / "short.txt"
+    short.write_text("".join(case("noise_spectrum.txt").splitlines(keepends=True)[:5]))
+    with pytest.raises(ParameterError):
+        parameters.read_spectrum(short)
+    with pytest.raises(ParameterError):
+        parameters.read_spectrum(tmp_path / "absent.txt")
+
+
+# ngspice output
+
+def test_figures_are_read_from_a_run():
+    figures = parameters.read_figures(case("weights_run.log"),
+                                      ["weights_low_1", "weights_high_10", "reference_v"])
+    assert figures == {"weights_low_1": -0.2859368, "weights_high_10": -1.795667e-4,
+                       "reference_v": 1.2}
+
+
+def test_a_run_is_clean():
+    parameters.check_log(case("weights_run.log"))
+
+
+def test_a_failed_measure_fails():
+    with pytest.raises(ParameterError):
+        parameters.check_log(case("weights_failed_measure.log"))
+
+
+@pytest.mark.parametrize("line", ["Error: Can't evaluate \"held\"",
+                                  "Warning from checkvalid: vector x is not available or has zero length.",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-06"])
+def test_ngspice_errors_fail(line):
+    with pytest.raises(ParameterError):
+        parameters.check_log("weights_low_1 = 1.0\n" + line + "\n")
+
+
+def test_a_missing_figure_fails():
+    with pytest.raises(ParameterError):
+        parameters.read_figures(case("weights_run.log"), ["weights_low_11"])
+
+
+@pytest.mark.parametrize("value", ["1.0,0.0", "nan", "1.2.3"])
+def test_a_garbled_figure_fails(value):
+    with pytest.raises(ParameterError):
+        parameters.read_figures(f"reference_v = {value}\n", ["reference_v"])
+
+
+def test_a_figure_printed_twice_fails():
+    with pytest.raises(ParameterError):
+        parameters.read_figures("reference_v = 1.2\nreference_v = 1.3\n", ["reference_v"])
+
+
+# decks and parameters
+
+def test_tokens_are_filled_and_unknown_ones_fail():
+    deck = parameters.substitute(".include $SIGNOFF_HEADER\nw=$UNIT_W\n",
+                                 {"SIGNOFF_HEADER": "/tmp/h.spice", "UNIT_W": 1.5})
+    assert deck == ".include /tmp/h.spice\nw=1.5\n"
+    with pytest.raises(ParameterError):
+        parameters.substitute(".include $SIGNOFF_NETLIST\n", {"SIGNOFF_HEADER": "/tmp/h.spice"})
+
+
+@pytest.mark.parametrize("name", sorted(os.listdir(os.path.join(ROOT, "model", "decks"))))
+def test_each_deck_has_a_title_the_cells_and_one_thread(name):
+    with open(os.path.join(ROOT, "model", "decks", name)) as handle:
+        text = handle.read()
+    assert text.startswith("* ")
+    assert ".include $SIGNOFF_HEADER" in text and ".include $SIGNOFF_NETLIST" in text
+    assert "set num_threads=1" in text
+
+
+def test_the_noise_deck_leaves_klu_off():
+    with open(os.path.join(ROOT, "model", "decks", "comparator_noise.sp")) as handle:
+        assert ".options sparse" in handle.read()
+
+
+def test_the_interface_has_every_name_once():
+    assert len(parameters.INTERFACE) == len(set(parameters.INTERFACE)) == 34
+
+
+def test_valid_parameters_pass():
+    parameters.check_ranges(valid_parameters())
+
+
+@pytest.mark.parametrize("name, value", [("top_capacitance_f", -3.9e-12), ("unit_sigma", 0.0),
+                                         ("comparator_noise_v", math.nan), ("attenuation", 1.3),
+                                         ("weight_p0_v", -1.6e-3)])
+def test_parameters_out_of_range_fail(name, value):
+    values = valid_parameters()
+    values[name] = value
+    with pytest.raises(ParameterError):
+        parameters.check_ranges(values)
+
+
+def test_a_missing_parameter_fails():
+    values = valid_parameters()
+    del values["kick_ratio"]
+    with pytest.raises(ParameterError):
+        parameters.check_ranges(values)
+
+
+def test_the_command_fails_outside_a_bench(tmp_path):
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "parameters.py"),
+                             str(tmp_path)], env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "params.txt").exists()
