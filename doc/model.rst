@@ -1,0 +1,140 @@
+Real-number model
+=================
+
+``model/hoysar_model.sv`` is a real-number SystemVerilog model of the analog
+top level ``hoysar``. It runs in Icarus Verilog around the same
+``rtl/sar_logic.sv`` that the transistor-level benches run through d_cosim, so
+every decision, DAC move and output code comes from the product's own logic.
+Its parameters are measured at each corner by the ``model`` and ``agreement``
+benches, through the corner's models and the netlists that sign-off simulates
+(the switch as its extraction, the kit's standard cells from their extracted
+layouts, the DAC, comparator and clock phases from their schematics).
+
+Equations
+---------
+
+When ``sample`` falls, the top plates hold the input difference
+:math:`x_s = v_{inp} - v_{inn}` through the switch's static transfer, with
+kT/C noise:
+
+.. math::
+
+   h = a_0 + a_1 x_s + a_2 x_s^2 + a_3 x_s^3 + n_{kT/C},
+   \qquad \sigma_{kT/C} = \sqrt{2kT / C_{top}}
+
+At each falling clock edge while ``conv`` is high, the comparator sees the held
+difference, the input's feedthrough since the sample, and the steps of every
+bit raised since the sample, each bit's step being its measured weight:
+
+.. math::
+
+   d_k = h + f\,(x(t_k) - x_s) + \sum_i w_{p,i} b_{p,i} - \sum_i w_{n,i} b_{n,i}
+
+   c_k = \frac{v_{inp} + v_{inn}}{2} + \frac{1}{2}\Big(\sum_i w_{p,i} b_{p,i} + \sum_i w_{n,i} b_{n,i}\Big)
+
+   \mathrm{comp} = \big[(1 + \kappa)\, d_k - V_{os}(c_k) + n_{cmp} > 0\big]
+
+where :math:`V_{os}` is linear between the offsets measured at 0.9 V and 1.35 V
+common mode, :math:`\kappa` is the differential part of the comparator's kick,
+and :math:`n_{cmp}` is the comparator's input-referred noise. ``comp`` holds
+between decisions, as the comparator's output latch does.
+
+Parameters
+----------
+
+``model/parameters.py`` runs five plain ngspice decks from ``model/decks/`` at
+the corner, one at a time on one thread, checks every figure they print, and
+writes ``params.txt``. Nothing in it is typed in that a run at the corner can
+give. It takes about 70 s a corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Parameters
+     - Measured by
+   * - ``sampler_a0_v`` to ``sampler_a3_per_v2``
+     - ``sampler.sp``: the sampler bench's arrangement (only the sampling edges
+       switch, the MSB of both sides raised after each sample) with nine DC
+       levels from -0.8 V to +0.8 V. The held difference at the first decision
+       instant is fitted with a cubic in the source difference.
+   * - ``feedthrough``
+     - ``sampler.sp``: two further samples whose source difference steps by
+       0.4 V while the switches hold, each against an unstepped twin, read at
+       the tenth decision instant.
+   * - ``weight_p8_v`` to ``weight_n0_v``, ``attenuation``
+     - ``weights.sp``: the transistor-level ``hoysar`` with its switches and
+       the clocked comparator, bits driven through kit buffers as the logic
+       drives them, in two conversions that raise the sides alternately as a
+       real conversion near +/-0.29 V does. Each weight is the change of the
+       top-plate difference from the decision instant before its move to the
+       next one, so it is read as the next decision sees it, not settled.
+   * - ``top_capacitance_f``, ``ktc_v``, ``unit_capacitance_f``, ``unit_sigma``
+     - ``top_plate.sp``: an AC probe into one top plate in hold, and the kit's
+       MIM parameters evaluated at the corner for the unit's drawn size.
+       ``ktc_v`` is the difference's kT/C at the corner's temperature.
+   * - ``comparator_offset_0v9_v``, ``comparator_offset_1v35_v``, ``kick_cm_v``, ``kick_ratio``
+     - ``comparator.sp``: offset searches on held DAC top plates at 0.9 V and
+       1.35 V common mode, and the kick of evaluations near threshold and with
+       the plates 0.27 V apart. Without mismatch the offsets are a few uV.
+   * - ``comparator_noise_v``
+     - ``comparator_noise.sp``: a ``.noise`` estimate at the start of
+       evaluation (clock high, pair drains at their reset level), weighted by
+       the integration window and referred to the input, with the window taken
+       from a transient of the comparator at the corner. The larger of the two
+       common modes is used. ngspice's devices are silent in transient, so this
+       is the only noise figure, and it is an estimate. It leaves out the
+       latch's own noise, the reset's kT/C on the pair drains and the flicker
+       noise below 1 kHz.
+
+Capacitor mismatch
+------------------
+
+Each draw gives every unit capacitor of both arrays a relative error of
+standard deviation :math:`\sigma_u`, the kit's MIM mismatch at the unit's
+size. A bit of :math:`2^i` units then moves by :math:`\sigma_u / \sqrt{2^i}`,
+and the sum of all the units' changes, the dummy's included, alters the
+top-plate capacitance that divides every step:
+
+.. math::
+
+   w'_i = w_i \frac{1 + \sigma_u g_i / \sqrt{2^i}}{1 + (C_u / C_{top})\,\Delta N}
+
+with :math:`g_i` standard normal and :math:`\Delta N` the change in unit counts.
+
+Records and figures
+-------------------
+
+The ``model`` bench runs 100 draws with fixed seeds. Each draw converts a
+coherent record of 4096 samples of the specification's input, -0.5 dBFS of
+1.6 Vppd at 57/128 of the sample rate (32 periods of the 128-sample pattern),
+with kT/C and comparator noise from seeded generators, and gives ``sndr_db``
+and ``sfdr_db`` from ``measure/spectrum.py``. Because the record repeats its
+pattern, the codes' deterministic error lands on every 32nd bin while noise
+spreads over all of them. With noise off, the same draw's 1023 transition
+levels give ``dnl_lsb`` and ``inl_lsb`` (endpoint fit) from
+``measure/linearity.py``. Each level is found from one conversion near it: the
+margin of the decision that separates its two codes gives the exact input at
+which that decision flips. The bench prints the worst figure over the draws
+and the draw that set it. Draw 0 is also recorded through an ideal switch with
+the same noise, which splits the switch's distortion from the noise floor.
+
+What the model leaves out
+-------------------------
+
+The sampler is its static transfer at the first decision instant plus a
+linear feedthrough. Its tracking bandwidth, whose time constant is a few
+nanoseconds against the tone's 2.2 us period, is not modelled. The
+comparator's offset against common mode is the nominal one at the corner: the
+part that comes from the input pair's mismatch (up to about 1 mV between 0.9 V
+and 1.35 V in 30 samples, Crossing and mismatch runs, Mismatch runs) is not
+drawn, so the draws carry capacitor mismatch only, as the specification's
+model rows ask. The weights are measured on one path of the top plates' common
+mode, that of a conversion near +/-0.29 V.
+
+Agreement
+---------
+
+The ``agreement`` bench converts the converter bench's sixteen DC inputs on the
+transistors, in a converter transient of its own, and in the model with that
+corner's parameters and noise off, and prints the largest code difference.
