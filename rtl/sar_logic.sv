@@ -25,6 +25,16 @@ module sar_logic (
   logic [3:0] cycle;
   logic [3:0] next_cycle;
   logic [8:0] step;
+  logic       releasing;
+  logic       done;
+  logic [8:0] dacp_held;
+  logic [8:0] dacn_held;
+  logic [8:0] dacp_next;
+  logic [8:0] dacn_low;
+  logic [8:0] dacn_low_next;
+  logic [8:0] code_high;
+  logic       lsb_low;
+  logic       lsb_low_next;
 
   // Count cycles of the conversion
   assign next_cycle = cycle + 4'd1;
@@ -48,36 +58,90 @@ module sar_logic (
     else
       running <= 1'b1;
 
-  // Sequence the phases and the DAC
+  // Keep the plates, or release them for tracking
+  assign releasing = (next_cycle == Release);
+  assign done      = (next_cycle == Done);
+  assign dacp_held = releasing ? '0 : dacp;
+  assign dacn_held = releasing ? '0 : dacn;
+
+  // Put this cycle's decision on its capacitor
+  // comp settles a fraction of a nanosecond before the rising edge, so it passes
+  // one inverting multiplexer into each register that takes it, and the n side
+  // and the last code bit are registered inverted for that. The capacitor goes
+  // up on the lower side, and its bit is still low before the decision, since
+  // the release clears every bit.
+  for (genvar bit_index = 0; bit_index < 9; bit_index++) begin : decide
+    sar_pick pick_p (
+      .select   (step[bit_index]),
+      .decision (comp),
+      .kept     (!dacp_held[bit_index]),
+      .picked_n (dacp_next[bit_index])
+    );
+    sar_pick pick_n (
+      .select   (step[bit_index]),
+      .decision (comp),
+      .kept     (dacn_held[bit_index]),
+      .picked_n (dacn_low_next[bit_index])
+    );
+  end
+
+  // Take the last decision into the code
+  sar_pick pick_lsb (
+    .select   (done),
+    .decision (comp),
+    .kept     (data[0]),
+    .picked_n (lsb_low_next)
+  );
+
+  assign dacn    = ~dacn_low;
+  assign data    = {code_high, !lsb_low};
+
+  // Sequence the phases
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       cycle  <= Idle;
       sample <= 1'b0;
       conv   <= 1'b0;
       valid  <= 1'b0;
-      dacp   <= '0;
-      dacn   <= '0;
-      data   <= '0;
     end else if (running) begin
       cycle  <= next_cycle;
       sample <= (next_cycle <= TrackLast);
       conv   <= (next_cycle >= DecideFirst && next_cycle <= DecideLast);
-      valid  <= (next_cycle == Done);
-
-      // Release the plates or move one capacitor
-      // After each decision the capacitor goes up on the lower side.
-      if (next_cycle == Release) begin
-        dacp <= '0;
-        dacn <= '0;
-      end else if (comp)
-        dacn <= dacn | step;
-      else
-        dacp <= dacp | step;
-
-      // Register the code
-      // The bits of dacn raised so far are decisions 1 to 9, MSB first.
-      if (next_cycle == Done)
-        data <= {dacn, comp};
+      valid  <= done;
     end
+
+  // Move the DAC and register the code
+  // These registers need no running enable: until running is set the cycle
+  // stays Idle, which neither releases, steps nor registers, so they keep
+  // their reset values. The bits of dacn raised so far are decisions 1 to 9,
+  // MSB first.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      dacp      <= '0;
+      dacn_low  <= '1;
+      code_high <= '0;
+      lsb_low   <= 1'b1;
+    end else begin
+      dacp     <= dacp_next;
+      dacn_low <= dacn_low_next;
+      lsb_low  <= lsb_low_next;
+      if (done)
+        code_high <= dacn;
+    end
+
+endmodule
+
+// Decision selection
+// Kept as a block of its own so that synthesis maps it to one inverting
+// multiplexer, the only gate between the comparator and a register.
+(* keep_hierarchy *)
+module sar_pick (
+  input  logic select,
+  input  logic decision,
+  input  logic kept,
+  output logic picked_n
+);
+
+  assign picked_n = !(select ? decision : kept);
 
 endmodule
