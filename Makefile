@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
 
 .PHONY: all setup cosim cdac layout layout-plot test converter sampler stress cdac-step comparator clock-phases signoff clean
-.PHONY: mismatch crossings
+.PHONY: mismatch crossings logic flow
 
 all: cosim cdac layout
 
@@ -65,6 +65,14 @@ sampler stress: layout
 cdac-step comparator clock-phases: layout
 	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER) --samples 0
 
+# Logic bench around the model, on the RTL and on its gate netlist
+logic:
+	$(PYTHON) benches/logic.py build/logic
+
+# Logic through the stock OpenROAD flow, timed at the slow and fast Liberty
+flow:
+	flow/run.sh build/flow
+
 # Mismatch and crossing runs, outside CI
 # Two simulations run at a time. A failed run, a missed row or a missing figure fails
 # the target, but only after every run and the summary, so the record is whole.
@@ -111,4 +119,4 @@ signoff: setup all
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf $(COSIM_DIR) build/cdac build/setup.stamp $(LAYOUT_DIR)
+	rm -rf $(COSIM_DIR) build/cdac build/setup.stamp $(LAYOUT_DIR) build/logic build/flow
