@@ -136,8 +136,9 @@ machine is faster:
 ## Running
 
 You need the machine's sign-off command `signoff`, which this project uses as its
-sign-off tool and does not contain, along with ngspice 45, Verilator, the SKY130 kit
-under `$PDK_ROOT` and Python 3.
+sign-off tool and does not contain, along with ngspice 45, Verilator, Icarus Verilog,
+Yosys with its built-in `read_slang`, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and Python 3.
 
 Run the converter at typical and print its codes (builds the logic and installs the
 Python packages first):
@@ -157,6 +158,10 @@ make test
 time with `make sampler`, `make stress`, `make cdac-step`, `make comparator` and
 `make clock-phases`, at `CORNER=tt_27C_1v80` unless you set another.
 
+`make logic` runs the logic's self-checking bench and reset test around the model,
+and `make flow` takes the logic through the stock OpenROAD flow and times it
+(`doc/logic.rst`).
+
 Two longer records are kept outside CI: `make crossings` runs the short benches and
 the converter at the crossings of the supply, temperature and passive ranges
 (about 12 minutes with `JOBS=4`), and `make mismatch` runs 30 fixed-seed mismatch samples of the
@@ -168,3 +173,4 @@ figures.
 - `doc/design_review.rst`: the review of the plan, with the test or run for each finding.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/crossings.rst`: the crossing and mismatch runs, with the comparator's kick and offset.
+- `doc/logic.rst`: the SAR logic, its bench and reset test, and its flow.
