@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
 
 .PHONY: all setup cosim cdac layout layout-plot test converter sampler stress cdac-step comparator clock-phases signoff clean
-.PHONY: mismatch crossings
+.PHONY: mismatch crossings plots plot-runs
 
 all: cosim cdac layout
 
@@ -106,9 +106,34 @@ crossings: setup cosim
 		--bench converter code_error_lsb,lsb_mv,power_uw || status=1; \
 	exit $$status
 
+# Datasheet plots from run folders
+# plot-runs makes the stress and sampler runs that the committed plots come from. The model's
+# plots are made only when MODEL_RUN names a run folder of the model bench.
+PLOT_RUNS := build/plots
+STRESS_RUN := $(PLOT_RUNS)/stress/spec/stress/ff_85C_1v89_temp_-40
+SAMPLER_RUN := $(PLOT_RUNS)/sampler/spec/sampler/tt_27C_1v80
+MODEL_RUN :=
+STRESS_NAME := extracted switch, ff_85C_1v89, -40 C
+SAMPLER_NAME := extracted switch, tt_27C_1v80
+MODEL_NAME := tt_27C_1v80
+
+plot-runs: setup layout
+	signoff sim $(CONFIG) stress --corner ff_85C_1v89 --samples 0 --out $(PLOT_RUNS)/stress
+	signoff sim $(CONFIG) sampler --corner tt_27C_1v80 --samples 0 --out $(PLOT_RUNS)/sampler
+
+plots: build/plots-setup.stamp
+	$(PYTHON) doc/plots.py --stress $(STRESS_RUN) --name "stress=$(STRESS_NAME)" \
+		--sampler $(SAMPLER_RUN) --name "sampler=$(SAMPLER_NAME)" \
+		$(if $(MODEL_RUN),--model $(MODEL_RUN) --name "model=$(MODEL_NAME)")
+	$(if $(MODEL_RUN),,@echo "MODEL_RUN is not set, so the model's spectrum and linearity are not plotted")
+
+build/plots-setup.stamp: build/setup.stamp
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	touch $@
+
 # Whole sign-off
 signoff: setup all
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf $(COSIM_DIR) build/cdac build/setup.stamp $(LAYOUT_DIR)
+	rm -rf $(COSIM_DIR) build/cdac build/setup.stamp build/plots-setup.stamp $(LAYOUT_DIR)
