@@ -177,20 +177,21 @@ def limit_words(row):
     return " and ".join(parts)
 
 
-def source(row, layouts, netlists):
-    """Model, schematic or extracted layout, from the row's bench and cell."""
+def source(row, layouts):
+    """Model, schematic or extracted layout, from the row's bench and cell.
+
+    The run's netlist column is not used: it reads "schematic" also for rows
+    whose cell was simulated from its extracted layout.
+    """
     bench = row["figure"].split(".", 1)[0]
     if bench in BENCH_SOURCES:
         return BENCH_SOURCES[bench]
-    extracted = sorted(name for name, layout in layouts.items() if layout)
     cell = row.get("cell")
     if cell:
         if cell not in layouts:
             raise TableError(f"row {row['name']}: cell {cell} is not in the configuration")
         return "extracted layout" if layouts[cell] else "schematic"
-    stated = {entry for entry in netlists if entry != "schematic"}
-    if stated:
-        return ", ".join(sorted(stated))
+    extracted = sorted(name for name, layout in layouts.items() if layout)
     if extracted:
         return "schematic, with the extracted " + ", ".join(extracted)
     return "schematic"
@@ -201,8 +202,7 @@ def table_rows(limits_rows, corners, processes, values, layouts, pending, pendin
     lines = []
     for row in limits_rows:
         name = row["name"]
-        words = row.get("about", name)
-        words = words[0].upper() + words[1:]
+        words = f"``{name}``: {row.get('about', name)}"
         if row.get("stretch"):
             words += " (stretch row, gates nothing)"
         expected = judged_corners(row, corners, processes)
@@ -215,7 +215,7 @@ def table_rows(limits_rows, corners, processes, values, layouts, pending, pendin
             if reason is None:
                 raise TableError(f"row {name} is given as pending but the pending list has no reason for it")
             cells = ["" if corner in expected else NOT_JUDGED for corner in corners]
-            lines.append([words, limit_words(row)] + cells + [source(row, layouts, []),
+            lines.append([words, limit_words(row)] + cells + [source(row, layouts),
                                                               f"not measured: {reason}"])
             continue
         if not found:
@@ -241,12 +241,12 @@ def table_rows(limits_rows, corners, processes, values, layouts, pending, pendin
             met = met and all(margin(row, entry[2]) >= 0 for entry in here)
             limit = row.get("max", row.get("min"))
             text = number(worst[2], limit)
-            if len(here) > 1 and worst[1]:
+            if len(here) > 1 and len({entry[2] for entry in here}) == 1:
+                text += f" (all {len(here)})"
+            elif len(here) > 1 and worst[1]:
                 text += f" ({worst[1]})"
             cells.append(text)
-        netlists = [entry[4] for entry in found]
-        lines.append([words, limit_words(row)] + cells
-                     + [source(row, layouts, netlists), "met" if met else "unmet"])
+        lines.append([words, limit_words(row)] + cells + [source(row, layouts), "met" if met else "unmet"])
     return lines
 
 

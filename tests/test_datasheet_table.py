@@ -62,6 +62,7 @@ def test_case_gives_the_known_worst_at_each_corner():
     assert table["sampler_sfdr_mismatch"][2:5] == ["111.5 (sample 2)", "n/a", "n/a"]
     assert table["converter_code_error_mismatch"][2:5] == ["0.679 (sample 2)", "n/a", "n/a"]
     assert table["power"][2:5] == ["20.6", "n/a", "n/a"]
+    assert table["power"][0].startswith("``power``: analog supply plus reference power")
     assert table["switch_stress"][1] == "at most 1.95 V"
     assert table["sampler_sfdr"][1] == "at least 66 dB"
 
@@ -85,6 +86,14 @@ def test_file_names_the_run_and_its_generator(tmp_path):
     assert ".. list-table:: Worst values of the test run of the case" in text
     assert text.count("   * - ") == 1 + 18
     assert "dac_msb_settling" not in text and "MSB top-plate step" not in text
+
+
+def test_equal_values_are_marked_as_all(tmp_path):
+    limits = small_limits(tmp_path, '[[spec]]\nname = "error"\nfigure = "converter.code_error_lsb"\n'
+                                    'max = 1.0\nunit = "LSB"\ncorners = ["tt_27C_1v80"]\n')
+    values = tmp_path / "values.csv"
+    values.write_text(HEADER + "".join(f"error,tt_27C_1v80 sample {n},0.251,LSB,schematic\n" for n in (1, 2, 3)))
+    assert table_by_row(limits, values, [])["error"][2] == "0.251 (all 3)"
 
 
 @pytest.mark.parametrize("first, second, worst", [("1.93", "1.96", "1.96"), ("1.96", "1.93", "1.96")])
