@@ -116,13 +116,14 @@ MODEL_RUN :=
 STRESS_NAME := extracted switch, ff_85C_1v89, -40 C
 SAMPLER_NAME := extracted switch, tt_27C_1v80
 MODEL_NAME := tt_27C_1v80
+PLOTS_DIR := doc
 
 plot-runs: setup layout
-	signoff sim $(CONFIG) stress --corner ff_85C_1v89 --samples 0 --out $(PLOT_RUNS)/stress
-	signoff sim $(CONFIG) sampler --corner tt_27C_1v80 --samples 0 --out $(PLOT_RUNS)/sampler
+	signoff sim $(CONFIG) stress --corner ff_85C_1v89 --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/stress
+	signoff sim $(CONFIG) sampler --corner tt_27C_1v80 --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/sampler
 
 plots: build/plots-setup.stamp
-	$(PYTHON) doc/plots.py --stress $(STRESS_RUN) --name "stress=$(STRESS_NAME)" \
+	$(PYTHON) doc/plots.py --out $(PLOTS_DIR) --stress $(STRESS_RUN) --name "stress=$(STRESS_NAME)" \
 		--sampler $(SAMPLER_RUN) --name "sampler=$(SAMPLER_NAME)" \
 		$(if $(MODEL_RUN),--model $(MODEL_RUN) --name "model=$(MODEL_NAME)")
 	$(if $(MODEL_RUN),,@echo "MODEL_RUN is not set, so the model's spectrum and linearity are not plotted")
