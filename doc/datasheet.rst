@@ -1,0 +1,474 @@
+Hoysar datasheet
+================
+
+Hoysar is a 10-bit, 1 MS/s differential successive-approximation ADC, delivered
+as hard IP for SKY130 with 1.8 V devices and sky130_fd_sc_hd logic. Each input
+is sampled by a bootstrapped switch onto the top plate of a binary capacitor DAC.
+A StrongARM comparator makes ten decisions, and synthesisable SAR logic steps
+the DAC and delivers an offset-binary code 16 clock cycles after the conversion
+starts. The sampling switch keeps the gate-to-source, gate-to-drain and
+gate-to-bulk voltage of every one of its devices at or below 1.95 V on every
+edge, at the top of a 1.89 V supply, so the converter can sit on a 1.8 V rail
+for the life of a battery product.
+
+Features
+--------
+
+- 10 bits at 1 MS/s from a 16 MHz clock, 16 cycles a conversion.
+- Differential input of 1.6 Vppd full scale at 0.9 V common mode.
+- Bootstrapped sampling switches whose devices sit in isolated p-wells on a deep
+  n-well, with the gate oxide of every device held within 1.95 V at every corner.
+- Top-plate sampling on a 512-unit MIM capacitor DAC a side, with monotonic,
+  upward switching from a 1.2 V reference.
+- NMOS-input StrongARM comparator with an SR output latch.
+- No trimming and no calibration.
+- Analog supply plus reference power far below the specification's 150 uW (see
+  `Electrical characteristics`_).
+
+The block diagram and the list of blocks and their netlists are in the README.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 64
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - ``vinp``, ``vinn``
+     - input
+     - VDDA
+     - Differential analog input. Each pin charges its DAC top plate (about
+       3.8 pF) through the sampling switch while the converter tracks.
+   * - ``vref``
+     - input
+     - VREF
+     - DAC reference, 1.2 V. It feeds only the DAC pull-ups, so its current is
+       the reference's share of the power.
+   * - ``clk``
+     - input
+     - VDDA
+     - Conversion clock, 16 MHz. It is buffered inside the clock-phase block,
+       which also clocks the logic.
+   * - ``rst_n``
+     - input
+     - VDDD
+     - Active-low reset of the logic, asserted asynchronously.
+   * - ``data[9:0]``
+     - output
+     - VDDD
+     - Conversion result, offset binary, ``data[9]`` first. Held from cycle 14
+       of one conversion to cycle 14 of the next.
+   * - ``valid``
+     - output
+     - VDDD
+     - High for cycle 14, the clock cycle in which a new code appears on
+       ``data``.
+   * - ``vdda``
+     - supply
+     -
+     - Analog supply of the switches, the DAC drivers, the comparator and the
+       clock phases.
+   * - ``vddd``
+     - supply
+     -
+     - Logic supply.
+   * - ``vss``
+     - ground
+     -
+     - Common ground of the analog blocks, the reference and the logic.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 30
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Note
+   * - Analog supply VDDA
+     - 1.71 V
+     - 1.80 V
+     - 1.89 V
+     -
+   * - Logic supply VDDD
+     -
+     - VDDA
+     -
+     - Every bench runs VDDD at the VDDA level. The logic's outputs drive the
+       analog blocks without level shifting.
+   * - Reference VREF
+     -
+     - 1.2 V
+     -
+     - Simulated only at 1.2 V, through 10 ohm.
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+     -
+   * - Input common mode
+     -
+     - 0.9 V
+     -
+     -
+   * - Differential input (``vinp`` - ``vinn``)
+     - -0.8 V
+     -
+     - +0.8 V
+     - 1.6 Vppd full scale. The code range extends to about +/-0.857 V.
+   * - Each input
+     - 0.5 V
+     -
+     - 1.3 V
+     - Full scale at 0.9 V common mode.
+   * - Clock ``clk``
+     -
+     - 16 MHz
+     -
+     - 1 MS/s. Simulated with a 50% duty cycle and 200 ps edges through 50 ohm.
+   * - Source impedance, each input
+     -
+     - 50 ohm
+     -
+     - Every figure was simulated with 50 ohm a side. A higher impedance has
+       not been simulated.
+
+The comparator resets while ``clk`` is high and decides at its falling edge, so
+each half of the clock period is a timing budget: keep the duty cycle near 50%.
+
+Absolute maximum ratings
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 30
+
+   * - Parameter
+     - Min
+     - Max
+     - Note
+   * - ``vinp``, ``vinn``
+     - VSS - 0.3 V
+     - VDDA + 0.3 V
+     - At all times, power-up included.
+   * - VDDA, VDDD
+     -
+     - 1.89 V
+     - The top of the simulated range.
+   * - Gate-oxide voltage of any 1.8 V device
+     -
+     - 1.95 V
+     - The specification's rating, which the design holds at VDDA up to 1.89 V.
+
+The input limits come from the wells of the sampling switch. The main switch sits
+in an isolated p-well that is tied to its input, on a deep n-well whose ring is on
+VDDA, so an input above VDDA forward-biases that junction and draws current from
+the source. Below VSS, the junction between the input's diffusion and the
+p-well of the boost capacitor's bottom plate, which is held at VSS while the
+switch is off, starts to conduct. An input must therefore never be driven before VDDA is up.
+
+The bootstrapped gate rides about kVDD above the input (1.69 V at 1.8 V, from the
+boost capacitor's sizing in ``circuit/bootstrap_switch.sp``), so the oxide
+voltages grow with the supply. They have been simulated up to 1.89 V, where the
+worst device peaks at the value of the switch-stress row in the table below. A
+higher supply has not been simulated and is not rated. The oxide figures hold
+for inputs within 0.5 V to 1.3 V a side. Inputs beyond that, up to the limits
+above, have not been simulated for oxide stress.
+
+Conversion timing
+-----------------
+
+A conversion takes 16 cycles of ``clk``, counted from the rising edge that starts
+cycle 0. The logic registers everything on the rising edge of its clock, which is
+``clk`` after two inverters of the clock-phase block.
+
+::
+
+   cycle   15   0    1    2    3    4    5    6     ...  12   13   14   15   0
+   clk     /~~\_/~~\_/~~\_/~~\_/~~\_/~~\_/~~\_/~~\_ ... /~~\_/~~\_/~~\_/~~\_/~~\_
+   sample  _____/~~~~~~~~~~~~~~~~~~~\______________ ... ____________________/~~~~
+   phis    ______/~~~~~~~~~~~~~~~~~~~\_____________ ... _____________________/~~~
+   conv    _________________________/~~~~~~~~~~~~~~ ... ~~~~~~~~~~\______________
+   compare                             ^    ^    ^          ^    ^
+                                      d9   d8   d7   ...   d1   d0
+   valid   ________________________________________ ... __________/~~~~\_________
+   data    === code before ======================== ... ==========X= new code ===
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Cycles
+     - What happens
+   * - 0 to 3
+     - ``sample`` is high and the switches track the input for 250 ns. The DAC's
+       bottom plates keep the previous code until the start of cycle 1, and are
+       then released to VSS on a slow edge.
+   * - 4
+     - ``sample`` falls at the rising edge that starts cycle 4, and the falling
+       edge of ``phis`` that follows is the sampling instant (see below).
+   * - 4 to 13
+     - The comparator decides at each falling edge of ``clk`` (``d9`` to ``d0``
+       above, MSB first). After each decision but the last, the logic raises one
+       capacitor of the lower side at the next rising edge.
+   * - 14
+     - The code is registered on ``data`` and ``valid`` is high for the cycle.
+   * - 15
+     - Idle. The code stays on the DAC plates until cycle 1 of the next
+       conversion.
+
+The sampling instant is the falling edge of ``phis``. In the converter bench it
+follows the rising edge of ``clk`` that starts cycle 4 by 0.87 ns at tt_27C_1v80
+and 1.02 ns at ss_n40C_1v71 (timing probe, below). That delay includes the
+logic's clock-to-output delay, which the bench models as a fixed 300 ps, so it
+will move with the synthesised logic. Aperture jitter has not been simulated.
+
+``data`` changes only at the rising edge that starts cycle 14, so you can read it
+on any rising edge of ``clk`` from the one that ends cycle 14 (while ``valid`` is
+high) to the one that starts cycle 14 of the next conversion. In the converter
+bench ``valid`` rises 0.51 ns after ``clk`` at tt_27C_1v80, with the same fixed
+300 ps in it. The real output delay comes with the OpenROAD flow.
+
+Power-up and reset
+------------------
+
+While ``rst_n`` is low the logic holds the converter idle: ``sample``, ``conv``
+and ``valid`` are low, ``data`` is 0, and every DAC bit is low, so every bottom
+plate is at VSS. Both switches are then off, and each boost capacitor charges to
+VDDA through its recharge device. Hold ``rst_n`` low while VDDA and VDDD come up,
+and keep the inputs within their absolute ratings throughout. The stress bench
+ramps VDDA, VDDD, VREF and the inputs together from 0 V in 100 ns with the
+switches off, and starts the first track 890 ns after the supplies are up. Its
+oxide and bottom-plate figures cover that ramp.
+
+Asserting ``rst_n`` takes effect at once and aborts a conversion in progress.
+Its release is taken up by a single register on the next rising edge of the
+logic's clock, and the first conversion's cycle 0 starts at the rising edge after
+that. The first sampling instant therefore follows the sixth rising edge after
+the release, and the first ``valid`` comes with the sixteenth. A release close to
+a rising edge can delay the start by one cycle, and can leave that one register
+metastable for part of a cycle. Release ``rst_n`` away from the rising edge of
+``clk`` (on its falling edge, for example) if your system needs a known start.
+
+The first track after power-up or reset starts from top plates that are far
+below the input (up to 0.74 V in the stress bench), and its oxide voltages are in
+the stress figures. The converter bench drops the first conversion after reset
+and judges only the ones after it, so no row covers that code. In the timing
+probe the first and second conversions of -0.7 V gave the same code (93 at
+tt_27C_1v80, 94 at ss_n40C_1v71), but that is one input at two corners. Discard
+the first code after a reset if your system can.
+
+Output coding
+-------------
+
+The code is offset binary. ``data[9]`` is the first decision and is 1 when
+``vinp`` is above ``vinn``. The code range spans +/-alpha VREF, where alpha is
+the DAC's attenuation, so one LSB is alpha VREF / 512 (1.674 mV at
+tt_27C_1v80, for alpha VREF of 0.857 V). Ideally, the code changes from k - 1 to
+k at a differential input of (k - 512) LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Differential input
+     - ``data[9:0]``
+   * - at or above +511 LSB (about +0.855 V)
+     - 1023 (11 1111 1111)
+   * - 0 to +1 LSB
+     - 512 (10 0000 0000)
+   * - -1 LSB to 0
+     - 511 (01 1111 1111)
+   * - below -511 LSB (about -0.855 V)
+     - 0 (00 0000 0000)
+
+Because the logic cannot make a code outside 0 to 1023, an input beyond the code
+range reads 0 or 1023. That follows from the logic and has not been simulated on
+transistors: the converter bench converts levels from -0.7 V to +0.7 V only. The
+offset and gain are untrimmed. Over 30 mismatch samples at tt_27C_1v80 the
+endpoint line's code at 0 V lay between 504 and 517.5 (the crossing and mismatch
+record, converter ``offset_codes``).
+
+Electrical characteristics
+--------------------------
+
+The table is generated by ``doc/datasheet_table.py`` from a run's
+``spec/values.csv`` and the locked limits. Each value is the worst at that corner,
+over the temperatures or the mismatch samples named beside it. "n/a" marks a
+corner at which the row is not judged. The Source column says what was simulated.
+Status says whether every value meets the limit. Only the last line of
+``signoff run`` signs the design off.
+
+.. include:: electrical.rst
+
+Other figures, from the benches' logs of the specification run on commit
+``a332d9d`` that is described below the table:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_n40C_1v71
+     - ff_85C_1v89
+     - Bench and netlist
+   * - LSB (mV), from the endpoint fit
+     - 1.6736
+     - 1.6756
+     - 1.6696
+     - converter
+   * - Analog supply plus reference power (uW)
+     - 20.60
+     - 20.24
+     - 23.04
+     - converter
+   * - Drift of the held difference over the nine decision instants after the
+       first (uV rms)
+     - 221.5
+     - 191.8
+     - 254.6
+     - sampler, extracted switch
+   * - Largest oxide voltage in the 30 ns after the sampling edge (V), worse
+       of -40 C and 85 C
+     - 1.808
+     - 1.730
+     - 1.891
+     - stress, extracted switch
+   * - Largest oxide voltage of any DAC device (V), worse of -40 C and 85 C
+     - 1.821
+     - 1.732
+     - 1.914
+     - stress, DAC schematic
+   * - Dip of a top plate below its input as the DAC is released (V)
+     - 0.072
+     - 0.066
+     - 0.074
+     - stress, extracted switch
+   * - Gap between ``phis`` and the comparator clock (ns)
+     - 1.97
+     - 2.38
+     - 1.71
+     - clock_phases, schematic
+   * - Comparator decision time for a 0.2 mV input (ns)
+     - 7.98
+     - 11.28
+     - 5.86
+     - comparator, schematic
+   * - Sampling instant after the rising edge of ``clk`` (ns)
+     - 0.87
+     - 1.02
+     - not run
+     - timing probe
+
+That run was ``signoff run signoff/hoysar.toml --only spec -j 2`` on commit
+``a332d9d``, in a work tree with its own build. It is not a sign-off, since it
+left out every group but the specification's, and its rows of the model, the
+logic and the flow stand open. The timing probe is a copy of that run's resolved
+converter deck at tt_27C_1v80 and ss_n40C_1v71, cut to the first two conversions
+after reset with a 0.5 ns maximum step and probes on ``clk``, ``clkl``,
+``sample``, ``phis``, ``phic`` and ``valid``, run with ngspice outside the
+project.
+
+Plots
+-----
+
+.. figure:: oxide_stress.png
+
+   Largest gate-to-source, gate-to-drain and gate-to-bulk voltage over every
+   device of both switches, through one sample period at ff_85C_1v89 and -40 C,
+   with ``phis`` and the input and top plate of the side that sets the peak.
+   The lower row magnifies the three ``phis`` edges. Extracted switch, from
+   ``signoff sim signoff/hoysar.toml stress --corner ff_85C_1v89 --samples 0``
+   on commit ``a332d9d`` (its run at -40 C), drawn by ``make plots``.
+
+.. figure:: sampler_spectrum.png
+
+   Spectrum of the 128 held top-plate differences at the MSB decision instant,
+   for a -0.5 dBFS input at 445.3 kHz, at tt_27C_1v80. Extracted switch, without
+   device noise, from ``signoff sim signoff/hoysar.toml sampler --corner
+   tt_27C_1v80 --samples 0`` on commit ``a332d9d``, drawn by ``make plots``.
+
+.. figure:: bootstrap_switch_layout.png
+
+   Drawn sampling switch, 33.17 um by 14.92 um, plotted from the GDS that
+   ``layout/bootstrap_switch.py`` draws (``make layout-plot``). The converter's
+   two switches are mirrored copies of this cell.
+
+How the figures were obtained
+-----------------------------
+
+Every transistor-level figure comes from ngspice with the kit's device models at
+the corner named. The sampling switch is simulated from its drawn layout,
+extracted by Magic with capacitance only, wherever the Source column says
+extracted layout. The sampler, stress and converter benches all use that
+extraction. The DAC, the comparator and the clock phases are simulated from their
+schematics, with junction areas and estimated wire loads. The kit's standard
+cells (the DAC bit drivers, the logic's output buffers and the comparator's loads)
+are taken from their extracted layouts. In the converter bench the logic is the
+RTL itself, compiled by Verilator and run through d_cosim, with ideal bridges at
+its boundary.
+
+ngspice's devices are silent in transient. The sampler's spectrum and the
+converter's codes therefore carry no thermal or flicker noise, and the SNDR of a
+transistor-level run is not the converter's. The noise figures belong to the
+real-number model, which adds kT/C noise and a comparator noise taken from a
+``.noise`` estimate. Because ngspice has no periodic noise analysis, that
+comparator noise is an estimate, not a simulation of the clocked circuit.
+
+The isolated p-wells of the switch are simulated as the overlap capacitance to
+the deep n-well that the extraction gives. Their junction leakage is left out, so
+droop of the held top plates through leakage is not in any figure.
+
+Rows marked model come from the real-number SystemVerilog model, which takes its
+parameters from block simulations at each corner. Its rows, and the rows of the
+logic bench and the OpenROAD flow, are open (see below).
+
+Open items
+----------
+
+These items stand open in the sign-off's pending list. No release is cut while
+one does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - Model rows: SNDR, DNL, INL, SFDR (stretch) and the agreement of model
+       and transistor codes
+     - Not built. The real-number SystemVerilog model, its parameters from block
+       runs at each corner and its command bench do not exist yet, so the table
+       has no SNDR, DNL or INL, and there is no plot of the model's spectrum or
+       linearity.
+   * - Logic rows: self-checking bench and reset test
+     - Not built. The Icarus bench runs around the model.
+   * - Flow rows: routing violations, setup and hold slack
+     - Not built. The OpenROAD flow script for the SAR logic is not written, so
+       the logic's clock-to-output delay and its recovery time for ``rst_n``
+       are not known.
+   * - Planted faults of the model and the logic
+     - Not built. They come with those parts.
+   * - Input feedthrough
+     - Unmet design budget. The drift of the held difference in the table above
+       is over the budget of 0.15 mV rms at every corner. The main switch's own
+       overlap and junction carry most of it. It gates no row, and the model
+       must carry it.
+   * - Comparator offset drift with common mode
+     - Unmet design budget. The offset moves by up to 0.97 mV between 0.9 V and
+       1.35 V common mode in 30 mismatch samples at tt_27C_1v80, against a
+       budget of 0.3 mV. It comes from the input pair's mismatch, and the model
+       must carry it.
+   * - Oxide margin
+     - Unmet design aim. The switch's oxide peak meets the 1.95 V row at
+       ff_85C_1v89, but not the design's aim of 1.90 V at 1.89 V.
+   * - This datasheet
+     - Open until the model's and the logic's figures are in it.

@@ -32,16 +32,10 @@ comparator and synthesisable SAR logic.
 | `hoysar` | `circuit/hoysar.sp` | analog top level |
 | `sar_logic` | `rtl/sar_logic.sv` | conversion sequence, 16 clock cycles a conversion |
 
-## Ports
+## Ports and operating conditions
 
-| port | direction | function |
-|---|---|---|
-| `vinp`, `vinn` | in | differential input, 1.6 Vppd full scale at 0.9 V common mode |
-| `vref` | in | DAC reference, 1.2 V |
-| `clk` | in | 16 MHz conversion clock |
-| `rst_n` | in | logic reset; holds the switches off with the DAC at VSS |
-| `data[9:0]`, `valid` | out | offset-binary code and its strobe, in cycle 14 |
-| `vdda`, `vddd`, `vss` | supply | analog 1.71 to 1.89 V, logic, ground |
+The pins, operating conditions, absolute ratings, conversion timing, reset and
+output coding are in the datasheet, `doc/datasheet.rst`.
 
 ## Results
 
@@ -163,8 +157,18 @@ the converter at the crossings of the supply, temperature and passive ranges
 comparator and the converter (about 46 minutes with `JOBS=4`). `doc/crossings.rst` holds their
 figures.
 
+The datasheet's plots are drawn from run folders by `make plots`. `make plot-runs`
+makes the stress run at ff_85C_1v89 and the sampler run at typical that they come
+from (about 6 minutes), and `MODEL_RUN=folder` adds the model's spectrum and
+linearity once the model bench exists. The electrical table is written from a sign-off
+run with `python3 doc/datasheet_table.py build/signoff/hoysar/spec/values.csv --run
+"NAME" --pending ROW ...`, one `--pending` for each row that the run leaves open.
+
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, for integrators, with its electrical table
+  `doc/electrical.rst` (written by `doc/datasheet_table.py` from a run's values) and
+  its plots (`make plots`, by `doc/plots.py`).
 - `doc/design_review.rst`: the review of the plan, with the test or run for each finding.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/crossings.rst`: the crossing and mismatch runs, with the comparator's kick and offset.
