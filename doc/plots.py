@@ -62,23 +62,22 @@ def oxide_window(time, starts, ends, peak_time):
     """One sample period around the peak, and its three phis edges.
 
     The window opens before the latest track start whose track ends within the
-    record and whose period, with the next track's start, reaches the peak.
+    record and whose period, with the next track's start, reaches the peak. A
+    peak before the first track (during power-up) leaves the first period.
     """
-    chosen = None
-    for start in starts:
-        track_ends = [end for end in ends if end > start]
-        if not track_ends or start > peak_time:
-            continue
-        if start + PERIOD + AFTER_NEXT_TRACK >= peak_time:
+    whole = [start for start in starts if any(end > start for end in ends)]
+    if not whole:
+        raise PlotError("the record holds no whole track")
+    chosen = whole[0]
+    for start in whole:
+        if start <= peak_time <= start + PERIOD + AFTER_NEXT_TRACK:
             chosen = start
-    if chosen is None:
-        raise PlotError("no whole track and hold reaches the oxide peak")
     track_end = min(end for end in ends if end > chosen)
     following = [later for later in starts if later > chosen]
-    edges = [chosen, track_end] + following[:1]
-    if len(edges) != 3:
+    if not following:
         raise PlotError("the record holds no track start after the chosen period")
-    return (chosen - BEFORE_TRACK, min(chosen + PERIOD + AFTER_NEXT_TRACK, float(time[-1]))), edges
+    window = (chosen - BEFORE_TRACK, min(chosen + PERIOD + AFTER_NEXT_TRACK, float(time[-1])))
+    return window, [chosen, track_end, following[0]]
 
 
 def stress_data(folder):
@@ -94,8 +93,10 @@ def stress_data(folder):
     ends = crossings(time, phis, level, rising=False)
     window, edges = oxide_window(time, starts, ends, peak[1])
     side = peak[2].split()[0]
-    return {"time": time, "envelopes": envelopes, "peak": peak, "window": window, "edges": edges, "phis": phis,
-            "side": side, "input": net_voltage(columns, "vin", side),
+    if not window[0] <= peak[1] <= window[1]:
+        print(f"the oxide peak, {peak[0]:.4f} V at {peak[1] * 1e6:.4f} us, lies outside the plotted period")
+    return {"time": time, "envelopes": envelopes, "peak": peak, "window": window, "edges": edges,
+            "phis": phis, "side": side, "input": net_voltage(columns, "vin", side),
             "top": net_voltage(columns, "vout", side)}
 
 

@@ -126,10 +126,17 @@ def test_window_holds_a_whole_period_and_the_peak(peak, start, edges):
     assert found == pytest.approx(edges)
 
 
-def test_window_before_the_first_track_fails():
+def test_peak_at_power_up_leaves_the_first_period():
     time = np.linspace(0, 6.2 * US, 1000)
+    window, found = plots.oxide_window(time, STARTS, ENDS, 0.5 * US)
+    assert window[0] == pytest.approx(0.95 * US)
+    assert found == pytest.approx([1 * US, 1.2503 * US, 2 * US])
+
+
+def test_record_without_a_whole_track_fails():
+    time = np.linspace(0, 1.2 * US, 100)
     with pytest.raises(PlotError):
-        plots.oxide_window(time, STARTS, ENDS, 0.5 * US)
+        plots.oxide_window(time, [1 * US], [], 1.1 * US)
 
 
 def switch_columns(devices, count=5):
