@@ -259,8 +259,8 @@ def render(run, corners, lines):
     out.append("")
     for cells in [["Row", "Limit"] + corners + ["Source", "Status"]] + lines:
         for column, cell in enumerate(cells):
-            lead = "   * -" if column == 0 else "     -"
-            out.append(f"{lead} {cell}" if cell else lead)
+            marker = "   * -" if column == 0 else "     -"
+            out.append(f"{marker} {cell}" if cell else marker)
     out.append("")
     return "\n".join(out)
 
