@@ -8,8 +8,8 @@ vreference reference 0 pwl(0 0 10n 0 110n 1.2)
 rreference reference vref 10
 
 * input, full scale (0.8 V differential at 0.9 V common mode) through 50 ohm
-* The source comes up with the supply. Conversions start at 1, 2, 3, 4 and 5 us.
-* The input is held at full scale for the first two (vinp low), then steps to the
+* The source comes up with the supply. Tracking starts every microsecond from 1 us to 6 us.
+* The input is held at full scale for the first two samples (vinp low), then steps to the
 * other full scale in cycle 11 of each hold.
 vinp sourcep 0 pwl(0 0 10n 0 110n 0.5 2700n 0.5 2701n 1.3 3700n 1.3 3701n 0.5 4700n 0.5 4701n 1.3)
 vinn sourcen 0 pwl(0 0 10n 0 110n 1.3 2700n 1.3 2701n 0.5 3700n 0.5 3701n 1.3 4700n 1.3 4701n 0.5)

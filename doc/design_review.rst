@@ -57,14 +57,19 @@ and that part is listed in ``signoff/pending``.
      - Costs margin
      - The main switch is sized by feedthrough, about 2.5 um at 0.15 um.
      - ``sampler`` bench figure ``feedthrough_uv_rms`` at every corner.
-       The model's feedthrough coefficient comes with the model.
+       The ``model`` bench measures the feedthrough coefficient at each
+       corner and the model applies it at every decision.
    * - R5
      - A model built from the DAC's drawn capacitance misses the comparator
        and switch parasitics and is off by 1.3 to 1.6 LSB at +/-0.7 V.
      - Blocks the specification
      - The model takes gain and offset from the transistor-level top level
        at its corner.
-     - Agreement row, with the model (listed in ``signoff/pending``).
+     - ``agreement`` bench and row at every corner: the sixteen DC
+       conversions on transistors and in the model, with the DAC weights
+       read on the transistor-level top level. ``tests/test_model.py``:
+       10 fF more top-plate capacitance moves the model's code at +0.7 V
+       from 930 to 931 on the tt_27C_1v80 parameters.
    * - R6
      - Clocking the sampler bench at 16 MHz makes CI overrun 30 minutes.
      - Blocks the CI aim
@@ -76,7 +81,9 @@ and that part is listed in ``signoff/pending``.
      - Costs margin
      - alpha times VREF is capped at 0.87 V and the sampler THD is budgeted
        at -70 dBc.
-     - Model SNDR row, with the model (listed in ``signoff/pending``).
+     - Model SNDR row at every corner. The ``model`` bench also records
+       draw 0 through an ideal switch with the same noise
+       (``draw0_sndr_db`` against ``draw0_ideal_switch_sndr_db``).
    * - R8
      - The switch's start-of-track oxide peak was 1.96 to 1.975 V once the
        bench resolved it, from a race between ``phis`` and ``phisb`` at
@@ -192,7 +199,9 @@ and that part is listed in ``signoff/pending``.
        ``dac_hold``, so it acts while the switches hold and through the
        start of tracking (R13). The weak one alone shapes the release in
        cycle 1.
-     - ``cdac_step`` bench case at 0.43 V differential.
+     - ``cdac_step`` bench case at 0.43 V differential. The ``model``
+       bench reads each bit's weight at the next decision instant, not
+       settled, so any step still settling is in the model's codes.
    * - S2
      - The stress bench as planned never releases a fully raised DAC
        against the conducting switch, so the release dip that adds to the

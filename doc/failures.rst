@@ -63,10 +63,11 @@ Timestep collapse at the sampling edge
         (``sky130_fd_pr__model__parasitic__diode_pw2dn``, which warns that its IKR is
         disabled) does not converge in ngspice 45 at these biases. The same deck with
         the three diodes taken out ran 1.4 us in 3 s at 3 iterations a point.
-:Fix: each isolated well's junction is a fixed capacitor to VDDA of its estimated
-      value (12 fF for the main switch, 10 fF for each of the others). The junction's
-      leakage is left out. The sampler now runs in under 3 minutes and the converter
-      in about 4.
+:Fix: each isolated well's junction was first a fixed capacitor to VDDA of its
+      estimated value (12 fF for the main switch, 10 fF for each of the others), with
+      its leakage left out. Since the switch was drawn, the schematic holds no
+      capacitor and the extraction supplies the wells' overlap capacitance, still
+      without the junction's leakage.
 
 Bottom plate of C3 below ground at the start of tracking
 --------------------------------------------------------
@@ -268,3 +269,64 @@ Model too slow for a hundred draws
         called at every decision: about 580 us a conversion, against 68 us for the
         logic alone.
 :Fix: the sums are written out bit by bit inside the decision block, about 1 s a draw.
+
+Comparator input after the end of its half cycle
+------------------------------------------------
+:Seen: the first flow of the SAR logic (``make flow``) missed setup by 0.61 ns at the
+       slow Liberty, with ``comp`` arriving 31.25 + 31 ns after the rising edge.
+:Cause: the comparator's whole half cycle left the logic 0.25 ns for an input path of
+        about 1.1 ns (input buffers, clock tree, a mux and the register's setup).
+:Fix: ``comp`` passes exactly one inverting multiplexer into each of the 19 registers
+      that take it (the n side of the DAC and the last code bit stored inverted), which
+      alone reached -0.19 to -0.26 ns, and the project row ``comparator_decision_logic``
+      holds the comparator to 30 ns, which leaves the logic 1.25 ns. The worst decision
+      is 11.3 ns at ss_n40C_1v71. Setup slack is then +0.44 ns.
+
+DAC outputs late on a 2 ns budget
+---------------------------------
+:Seen: ``dacn`` missed a 2 ns output budget by 0.14 ns in the flow.
+:Cause: ``dacn`` now comes from set registers through an inverter.
+:Fix: the budget follows the DAC's settling instead: 4 ns of the 6.25 ns that the 25 ns
+      settling leaves before the falling edge. It is met with 1.44 ns to spare.
+
+Cold slow corner slower than the hot one
+----------------------------------------
+:Seen: the flow repaired at ss_100C_1v60 and left 0.13 to 0.18 ns less setup slack at
+       ss_n40C_1v60.
+:Cause: at 1.60 V the cold slow Liberty is the slower one for these paths.
+:Fix: the flow repairs at ss_n40C_1v60, and its timing report times both slow files.
+
+Keyword as a signal name
+------------------------
+:Seen: the logic failed to compile in Icarus with a signal named ``release``.
+:Cause: ``release`` is a SystemVerilog keyword.
+:Fix: renamed ``releasing``.
+
+Parameter decks' read-outs
+--------------------------
+:Seen: the top plate's AC probe (``ac lin 2 100k 1meg``) gave one point, ``echo`` printed
+       six digits, and ``{vdd}`` was not known inside ``.control``.
+:Cause: ngspice's linear sweep with two points, ``echo``'s own format, and parameters
+        being expanded only in the netlist.
+:Fix: ``ac dec 1``, every figure printed with ``print``, and the supply read from the
+      ``supply`` node.
+
+Comparator noise over its budget once flicker is counted
+--------------------------------------------------------
+:Seen: the model bench's ``.noise`` estimate gives 0.256 and 0.293 mV rms at 0.9 V and
+       1.35 V common mode at tt_27C_1v80 (0.345 mV at ff_85C_1v89), against the plan's
+       0.20 mV. The thermal floor alone is 0.170 and 0.195 mV.
+:Cause: the 4/0.3 um input pair's flicker noise, 1 uV/sqrt(Hz) at 1 kHz.
+:Fix: none yet. The model rows are met with it; the budget stands in ``signoff/pending``.
+
+Table cells read as lists
+-------------------------
+:Seen: the datasheet's generated table showed empty bullet lists.
+:Cause: a lone ``-`` in a reStructuredText table cell is an empty bullet list.
+:Fix: a corner where a row is not judged says ``n/a``.
+
+Oxide plot with its peak at power-up
+------------------------------------
+:Seen: ``make plots`` failed when the oxide peak fell during power-up.
+:Cause: the plot showed the period around the peak, and there is none before 1 us.
+:Fix: it shows the first period, and says where the peak was.
