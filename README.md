@@ -152,6 +152,10 @@ make test
 time with `make sampler`, `make stress`, `make cdac-step`, `make comparator` and
 `make clock-phases`, at `CORNER=tt_27C_1v80` unless you set another.
 
+`make model` measures the blocks at `CORNER` and runs the real-number model's 100
+draws there, and `make agreement` converts the converter's DC levels on transistors
+and in the model at that corner (`doc/model.rst`, about 3 and 6 minutes).
+
 `make logic` runs the logic's self-checking bench and reset test around the model,
 and `make flow` takes the logic through the stock OpenROAD flow and times it
 (`doc/logic.rst`).
@@ -178,3 +182,4 @@ run with `python3 doc/datasheet_table.py build/signoff/hoysar/spec/values.csv --
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/crossings.rst`: the crossing and mismatch runs, with the comparator's kick and offset.
 - `doc/logic.rst`: the SAR logic, its bench and reset test, and its flow.
+- `doc/model.rst`: the real-number model, its equations and how its parameters are measured.
