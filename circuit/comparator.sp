@@ -10,8 +10,9 @@ xinput_p pair_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 p
 xinput_n pair_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integration capacitors
-* About 80 fF on each pair drain lengthens the integration, which brings the input noise
-* near 0.15 mV rms at the cost of 11 ns decisions at ss -40 C.
+* About 80 fF on each pair drain lengthens the integration, at the cost of 11 ns decisions
+* at ss -40 C. The .noise estimate of the model bench gives 0.29 mV rms at tt, most of it
+* the pair's flicker noise; larger capacitors cost the converter its monotonic codes.
 xintegrate_p pair_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xintegrate_n pair_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 

@@ -330,3 +330,27 @@ Oxide plot with its peak at power-up
 :Seen: ``make plots`` failed when the oxide peak fell during power-up.
 :Cause: the plot showed the period around the peak, and there is none before 1 us.
 :Fix: it shows the first period, and says where the peak was.
+
+Larger comparator pair and integration capacitors
+-------------------------------------------------
+:Seen: three resizings of the comparator were tried against its offset drift
+       (0.97 mV against the plan's 0.3 mV) and noise (0.293 mV against 0.20 mV),
+       all at tt_27C_1v80 on the schematic comparator, outside CI:
+
+       - a 16/0.5 um pair with 8 by 8 um integration capacitors met every comparator
+         row, gave 0.147 mV of noise and a worst drift of 0.385 mV in 30 mismatch
+         samples, but the converter's code error rose to 1.107 LSB at tt and 2.537 LSB
+         at ss_n40C_1v71, with codes no longer monotonic;
+       - a 25/0.8 um pair with the same capacitors gave 0.130 mV and 0.348 mV, with
+         common-mode kicks of up to 28.7 mV and alpha times VREF of 0.841 V at
+         ff_85C_1v89, and was not run in the converter;
+       - the 16/0.5 um pair with the 6 by 6 um capacitors gave a code error of
+         0.536 LSB at tt (0.251 LSB as built); its noise and drift were not run.
+       The original pair with 8 by 8 um capacitors alone gave 1.321 LSB.
+:Cause: the larger integration capacitors break the converter while every
+        comparator row still holds. The mechanism was not found (incomplete reset of
+        the pair drains or decision memory are candidates). The drift does not follow
+        the pair's area alone: 2.5 times the area gave 0.348 mV against 0.385 mV.
+:Fix: none kept. The comparator stays at 4/0.3 um with 6 by 6 um capacitors, and both
+      budgets stand in ``signoff/pending``. A comparator change must go through the
+      converter bench at tt and ss before it is kept.
