@@ -211,8 +211,9 @@ Comparator, 30 samples at tt_27C_1v80 (``make mismatch JOBS=4`` on commit
 Both kick rows are met in every sample: the settled differential kick near
 threshold is at most 0.0044 LSB, and its peak at most
 0.095 mV. The drift budget (0.3 mV) is missed in 17 of the 30 samples, by
-up to 0.97 mV. The model must take its offset against common mode
-from this record. The ``decision_errors`` and ``decision_ns`` that the
+up to 0.97 mV. The model's draws are of capacitor mismatch only, so
+this drift is not in the model's figures; ``signoff/pending`` keeps it
+with its effect on the model's DNL. The ``decision_errors`` and ``decision_ns`` that the
 comparator bench prints in a mismatch sample are not judged, since its 0.2 mV
 decisions lie inside the sample's offset.
 

@@ -147,14 +147,20 @@ and that part is listed in ``signoff/pending``.
        every one of 30 mismatch samples at tt_27C_1v80, so the comparator
        is unchanged. Held and driven plates give the same offset to
        within 8 uV. The offset still moves with common mode through the
-       input pair's own mismatch, by up to 1.19 mV between 0.9 V and
-       1.35 V, and the model must carry it.
+       input pair's own mismatch, by up to 0.97 mV between 0.9 V and
+       1.35 V on the drawn switch's landing. The model takes its nominal
+       offset against common mode at each corner; the mismatch part is
+       not drawn, and three resizings of the pair did not close it (see
+       the pending budget).
      - ``comparator`` bench figures ``kick_cm_0v9_mv``,
        ``kick_diff_0v9_lsb``, ``kick_cm_1v35_mv``, ``kick_diff_1v35_lsb``,
        ``offset_0v9_mv``, ``offset_1v35_mv`` and ``offset_drift_mv`` at
        every corner; ``make mismatch`` records their 30-sample
-       distributions (``doc/crossings.rst``). The model's offset against
-       common mode comes with the model (listed in ``signoff/pending``).
+       distributions (``doc/crossings.rst``). The ``model`` bench measures
+       the offsets at 0.9 V and 1.35 V and the kick at each corner, and the
+       model applies them at every decision. A model run with a 0.97 mV
+       drift put in by hand gives a worst DNL of 0.69 LSB
+       (``offset_drift_budget`` in ``signoff/pending``).
    * - R13
      - A side converted to code 0 holds up to 1.3 V on its top plate. When
        tracking starts onto a 0.5 V input, the switch pulls that plate down
