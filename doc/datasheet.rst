@@ -235,7 +235,11 @@ will move with the synthesised logic. Aperture jitter has not been simulated.
 on any rising edge of ``clk`` from the one that ends cycle 14 (while ``valid`` is
 high) to the one that starts cycle 14 of the next conversion. In the converter
 bench ``valid`` rises 0.51 ns after ``clk`` at tt_27C_1v80, with the same fixed
-300 ps in it. The real output delay comes with the OpenROAD flow.
+300 ps in it. The routed logic is slower: its timing in the OpenROAD flow
+(``make flow`` on commit ``3ddfb73``, without derate) puts ``sample`` 0.93 ns
+after the logic's clock at the typical Liberty (1.85 ns slow, 0.61 ns fast) and
+``valid`` 1.17 ns after it (2.37 ns slow, 0.80 ns fast). The converter benches
+have not been run with those delays.
 
 Power-up and reset
 ------------------
@@ -308,8 +312,8 @@ Status says whether every value meets the limit. Only the last line of
 
 .. include:: electrical.rst
 
-Other figures, from the benches' logs of the specification run on commit
-``a332d9d`` that is described below the table:
+Other figures, from the benches' logs of the same run (``.ci/run`` on a clean
+clone of commit ``eaa95c5``):
 
 .. list-table::
    :header-rows: 1
@@ -362,20 +366,55 @@ Other figures, from the benches' logs of the specification run on commit
      - 11.28
      - 5.86
      - comparator, schematic
+   * - Comparator input-referred noise, 1.35 V common mode (mV rms),
+       ``.noise`` estimate
+     - 0.293
+     - 0.248
+     - 0.345
+     - model bench, schematic comparator
+   * - kT/C of the sampled difference (uV rms)
+     - 46.1
+     - 36.4
+     - 56.5
+     - model bench, top-plate capacitance by AC
+   * - Top-plate capacitance (pF)
+     - 3.905
+     - 4.863
+     - 3.093
+     - model bench
+   * - DAC attenuation alpha
+     - 0.7138
+     - 0.7148
+     - 0.7124
+     - model bench, bit weights on the whole top level
+   * - Feedthrough of the input while the switches hold (per volt)
+     - 4.84e-4
+     - 4.23e-4
+     - 5.46e-4
+     - model bench, extracted switch
+   * - Model SNDR, median of the 100 draws (dB)
+     - 59.64
+     - 60.05
+     - 58.78
+     - model
+   * - Model SNDR of draw 0, measured switch / ideal switch (dB)
+     - 59.69 / 59.29
+     - 60.08 / 59.63
+     - 58.78 / 59.23
+     - model
    * - Sampling instant after the rising edge of ``clk`` (ns)
      - 0.87
      - 1.02
      - not run
-     - timing probe
+     - timing probe on commit ``a332d9d``
 
-That run was ``signoff run signoff/hoysar.toml --only spec -j 2`` on commit
-``a332d9d``, in a work tree with its own build. It is not a sign-off, since it
-left out every group but the specification's, and its rows of the model, the
-logic and the flow stand open. The timing probe is a copy of that run's resolved
-converter deck at tt_27C_1v80 and ss_n40C_1v71, cut to the first two conversions
-after reset with a 0.5 ns maximum step and probes on ``clk``, ``clkl``,
-``sample``, ``phis``, ``phic`` and ``valid``, run with ngspice outside the
-project.
+The draw-0 pair shows that the switch's distortion is far below the noise floor:
+with the same noise, the ideal switch moves the SNDR by under 0.5 dB either way.
+The timing probe is a copy of the converter deck of a specification run on
+commit ``a332d9d`` (``signoff run signoff/hoysar.toml --only spec``), cut to the
+first two conversions after reset with a 0.5 ns maximum step and probes on
+``clk``, ``clkl``, ``sample``, ``phis``, ``phic`` and ``valid``, run with
+ngspice outside the project. The circuits it simulates are unchanged since.
 
 Plots
 -----
@@ -387,14 +426,30 @@ Plots
    with ``phis`` and the input and top plate of the side that sets the peak.
    The lower row magnifies the three ``phis`` edges. Extracted switch, from
    ``signoff sim signoff/hoysar.toml stress --corner ff_85C_1v89 --samples 0``
-   on commit ``a332d9d`` (its run at -40 C), drawn by ``make plots``.
+   in ``.ci/run`` on a clean clone of commit ``eaa95c5`` (its run at -40 C),
+   drawn by ``make plots``.
 
 .. figure:: sampler_spectrum.png
 
    Spectrum of the 128 held top-plate differences at the MSB decision instant,
    for a -0.5 dBFS input at 445.3 kHz, at tt_27C_1v80. Extracted switch, without
-   device noise, from ``signoff sim signoff/hoysar.toml sampler --corner
-   tt_27C_1v80 --samples 0`` on commit ``a332d9d``, drawn by ``make plots``.
+   device noise, from the sampler run at tt_27C_1v80 in ``.ci/run`` on a clean
+   clone of commit ``eaa95c5``, drawn by ``make plots``.
+
+.. figure:: model_spectrum.png
+
+   Spectrum of the model's codes for the draw with the lowest SNDR at
+   ff_85C_1v89, the corner with the lowest model SNDR, 4096 samples with kT/C
+   and comparator noise. Full scale is the code range (+/-alpha VREF), so the
+   -0.5 dBFS input of 1.6 Vppd reads about -1.1 dBFS. From the model bench's
+   run at ff_85C_1v89 in ``.ci/run`` on a clean clone of commit ``eaa95c5``,
+   drawn by ``make plots``.
+
+.. figure:: model_linearity.png
+
+   DNL and INL (endpoint fit) of the model's draw with the largest INL at
+   ff_85C_1v89, from its transition levels with noise off. The steps at the
+   major transitions are that draw's capacitor mismatch. Same run.
 
 .. figure:: bootstrap_switch_layout.png
 
@@ -427,15 +482,27 @@ The isolated p-wells of the switch are simulated as the overlap capacitance to
 the deep n-well that the extraction gives. Their junction leakage is left out, so
 droop of the held top plates through leakage is not in any figure.
 
-Rows marked model come from the real-number SystemVerilog model, which takes its
-parameters from block simulations at each corner. Its rows, and the rows of the
-logic bench and the OpenROAD flow, are open (see below).
+Rows marked model come from the real-number SystemVerilog model
+(``model/hoysar_model.sv``, described in the document Real-number model). Its
+parameters are measured at each corner by the ``model`` bench on the same
+netlists as the transistor-level rows: the switch's static transfer and
+feedthrough, each bit's weight read at the next decision instant on the whole
+top level with the comparator clocked, the top-plate capacitance for kT/C, the
+unit capacitor's mismatch from the kit, and the comparator's offset, kick and
+``.noise`` estimate. Each model figure is the worst of 100 seeded
+capacitor-mismatch draws. The model's draws leave out the comparator's own
+mismatch, whose offset moves with common mode (see Open items).
+
+The logic rows come from an Icarus bench around the model with ideal
+parameters, on the RTL and on Yosys's gate netlist, and from the kit's stock
+OpenROAD flow with OpenSTA at the slow and fast Liberty and a 5% derate.
 
 Open items
 ----------
 
-These items stand open in the sign-off's pending list. No release is cut while
-one does.
+These items stand open in the sign-off's pending list. Each is a budget of the
+design's plan, not a row of the specification, and every row of the
+specification is met. No release is cut while one stands.
 
 .. list-table::
    :header-rows: 1
@@ -443,32 +510,25 @@ one does.
 
    * - Item
      - State
-   * - Model rows: SNDR, DNL, INL, SFDR (stretch) and the agreement of model
-       and transistor codes
-     - Not built. The real-number SystemVerilog model, its parameters from block
-       runs at each corner and its command bench do not exist yet, so the table
-       has no SNDR, DNL or INL, and there is no plot of the model's spectrum or
-       linearity.
-   * - Logic rows: self-checking bench and reset test
-     - Not built. The Icarus bench runs around the model.
-   * - Flow rows: routing violations, setup and hold slack
-     - Not built. The OpenROAD flow script for the SAR logic is not written, so
-       the logic's clock-to-output delay and its recovery time for ``rst_n``
-       are not known.
-   * - Planted faults of the model and the logic
-     - Not built. They come with those parts.
    * - Input feedthrough
-     - Unmet design budget. The drift of the held difference in the table above
-       is over the budget of 0.15 mV rms at every corner. The main switch's own
-       overlap and junction carry most of it. It gates no row, and the model
-       must carry it.
+     - The drift of the held difference over the decision instants (Other
+       figures) is over the plan's 0.15 mV rms at every corner. The main
+       switch's own overlap and junction carry most of it. The model applies
+       its measured feedthrough at every decision.
    * - Comparator offset drift with common mode
-     - Unmet design budget. The offset moves by up to 0.97 mV between 0.9 V and
-       1.35 V common mode in 30 mismatch samples at tt_27C_1v80, against a
-       budget of 0.3 mV. It comes from the input pair's mismatch, and the model
-       must carry it.
+     - The offset moves by up to 0.97 mV between 0.9 V and 1.35 V common mode
+       in 30 mismatch samples at tt_27C_1v80, against a budget of 0.3 mV. The
+       model does not draw it. With a 0.97 mV drift put into the model by hand,
+       its worst DNL is 0.69 LSB, over the specification's 0.5 LSB, so a
+       comparator at that end of its spread would miss the DNL row. Three
+       resizings of the comparator did not close it.
+   * - Comparator noise
+     - The ``.noise`` estimate (Other figures) is over the plan's 0.20 mV rms at
+       every corner, most of it the input pair's flicker noise. The model rows
+       are met with it.
+   * - kT/C noise
+     - 56.5 uV rms at ff_85C_1v89, where cap low gives 3.1 pF a top plate,
+       against the plan's 0.05 mV. The model rows are met with it.
    * - Oxide margin
-     - Unmet design aim. The switch's oxide peak meets the 1.95 V row at
-       ff_85C_1v89, but not the design's aim of 1.90 V at 1.89 V.
-   * - This datasheet
-     - Open until the model's and the logic's figures are in it.
+     - The switch's oxide peak meets the 1.95 V row at ff_85C_1v89, but not the
+       design's aim of 1.90 V at 1.89 V.

@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -282,10 +283,30 @@ def linearity(levels):
     return dnl, inl
 
 
+def command_figures(path):
+    """Whole-number figures printed as 'name = value' in a command bench's log."""
+    figures = {}
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, 1):
+            match = re.fullmatch(r"(\w+) = (-?\d+)", line.strip())
+            if not match:
+                continue
+            name, value = match.groups()
+            if name in figures and figures[name] != int(value):
+                raise RunError(f"{path}:{number}: {name} printed twice with different values")
+            figures[name] = int(value)
+    return figures
+
+
 def model_data(folder):
     """The worst draws' codes and transition levels of a model run folder."""
+    # A command bench logs to command.log, a deck to run.log
+    command_log = os.path.join(folder, "command.log")
     try:
-        figures = read_figures(folder)
+        if os.path.isfile(command_log):
+            figures = command_figures(command_log)
+        else:
+            figures = read_figures(folder)
     except RunError as error:
         raise PlotError(str(error)) from None
     worst = {}

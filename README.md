@@ -39,42 +39,40 @@ output coding are in the datasheet, `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from a transistor-level simulation with the logic in
-d_cosim. The sampling switch is simulated from its drawn and extracted layout
-(Magic, capacitance only), the kit's standard cells from their extracted layouts,
-and the DAC, comparator and clock phases from their schematics. None of it is
-signed off as a whole: the sign-off tool is `signoff`, and only the last line
-SIGNOFF PASS of `signoff run` means signed off. `signoff/bootstrap_switch.toml`,
-the drawn switch judged alone, ends SIGNOFF PASS. `signoff/hoysar.toml` ends
-SIGNOFF OPEN, its only failing items being the rows of the parts not built,
-which `signoff/pending` lists with every unmet budget.
+`.ci/run` on a clean clone of commit `eaa95c5`, with an empty HOME, exited 0 in
+21 min 13 s on this machine (8 cores, nothing else running). Both configurations
+ended SIGNOFF PASS, which is the sign-off tool's verdict and the only one that
+means signed off:
 
-The rows were read from the whole `signoff run` of both configurations that
-`.ci/run` made on a clean clone of commit `20d7996`, over all three corners and
-the five fixed-seed mismatch samples. ngspice's devices are silent in transient,
-so the sampler's spectrum and the converter's codes carry no noise. Worst is
-taken over the corners, temperatures or samples named.
+| configuration | verdict | what it judged |
+|---|---|---|
+| `signoff/bootstrap_switch.toml` | SIGNOFF PASS | the drawn switch alone: DRC, LVS, extraction, its stress row, two planted faults |
+| `signoff/hoysar.toml` | SIGNOFF PASS | all 24 rows at every corner and mismatch sample, two planted faults |
 
-| row | limit | worst | where | netlist |
+Every row of the specification is met. The table of each row at each corner, with
+its limit and source, is the datasheet's electrical table (`doc/datasheet.rst`,
+generated into `doc/electrical.rst` from that run). The worst figures are:
+
+| row | limit | worst | where | source |
 |---|---|---|---|---|
-| sampler SFDR | at least 66 dB | 107.9 dB | ss_n40C_1v71 (tt 113.6, ff 120.4) | extracted switch |
-| sampler SFDR, 5 mismatch samples | at least 66 dB | 111.5 dB | tt_27C_1v80, sample 4 | extracted switch |
-| sampler SFDR at 1.62 V (stretch) | at least 66 dB | 107.3 dB | ss_n40C_1v71 | extracted switch |
-| switch gate-oxide peak, every device | at most 1.95 V | 1.917 V | ff_85C_1v89, -40 C (tt 1.827, ss 1.740) | extracted switch |
-| same, on the drawn switch's own configuration | at most 1.95 V | 1.917 V | ff_85C_1v89, -40 C | extracted switch |
-| oxide peak at half the maximum step, change | at most 2 mV | 0.084 mV | ff_85C_1v89, -40 C | extracted switch |
-| DAC gate-oxide peak, every device | at most 1.95 V | 1.914 V | ff_85C_1v89, -40 C | extracted switch |
-| lowest DAC bottom plate | at least -0.3 V | -0.105 V | ff_85C_1v89, -40 C | extracted switch |
-| converter code error at typical | at most 1 LSB | 0.251 LSB | tt_27C_1v80 | extracted switch |
-| converter code error | at most 1 LSB | 0.465 LSB | ss_n40C_1v71 (ff 0.464) | extracted switch |
-| converter code error, 5 mismatch samples | at most 1 LSB | 0.251 LSB | every sample | extracted switch |
-| analog plus reference power | at most 150 uW | 20.6 uW | tt_27C_1v80 | extracted switch |
-| DAC MSB settling 25 ns after the edge | at most 0.84 mV | below 1 uV | every corner | schematic |
-| gap between phis and phic | at least 1 ns | 1.71 ns | ff_85C_1v89 | schematic |
-| comparator wrong decisions at 0.2 mV | 0 | 0 | every corner | schematic |
-| comparator decision time at 0.2 mV | at most 31 ns | 11.3 ns | ss_n40C_1v71 (tt 7.98, ff 5.86) | schematic |
-| model SNDR, DNL, INL, SFDR; model agreement | | not built | | |
-| logic bench and reset test; flow violations and slack | | not built | | |
+| sampler SFDR | at least 66 dB | 107.9 dB | ss_n40C_1v71 | extracted switch |
+| switch gate-oxide peak, every device | at most 1.95 V | 1.917 V | ff_85C_1v89, -40 C | extracted switch |
+| converter code error | at most 1 LSB | 0.465 LSB | ss_n40C_1v71 | extracted switch, schematic DAC and comparator |
+| analog plus reference power | at most 150 uW | 20.6 uW | tt_27C_1v80 | same |
+| model SNDR, 100 draws | at least 57 dB | 58.59 dB | ff_85C_1v89 | model |
+| model DNL, INL | at most 0.5, 1 LSB | 0.151, 0.185 LSB | ff_85C_1v89 | model |
+| model SFDR (stretch) | at least 72 dB | 73.17 dB | tt_27C_1v80 | model |
+| model against transistor codes | at most 1 LSB | 0 LSB | every corner | model and transistors |
+| logic bench, reset test | 0 | 0 failures, 0 unknowns | | RTL and gate netlist |
+| flow: violations, setup, hold | 0, at least 0 ns | 0, 0.436 ns, 0.279 ns | slow and fast Liberty | routed logic |
+
+The model's noise comes from kT/C and a `.noise` estimate of the comparator,
+since ngspice's devices are silent in transient; the transistor-level codes and
+spectra carry no device noise. `signoff/pending` lists the plan's budgets that
+are not met (input feedthrough, the comparator's offset drift and noise, kT/C at
+ff, the oxide margin), each with its figure. None of them is a row of the
+specification, but the comparator's offset drift, which the model does not draw,
+would cost the DNL row at the far end of the comparator's mismatch spread.
 
 The drawn switch, from the same run of `signoff/bootstrap_switch.toml`:
 
@@ -96,36 +94,33 @@ kick, sit in isolated p-wells on one deep n-well with its ring on VDDA. The
 isolated wells' junctions are simulated as their extracted overlap capacitance,
 without their leakage.
 
-Other figures of the same runs:
-
-| figure | value | bench and netlist |
-|---|---|---|
-| LSB | 1.674 mV (alpha times VREF 0.857 V) | converter |
-| held-difference drift over the nine decision instants after the first | 222 uV rms at tt_27C_1v80, 255 uV rms at ff_85C_1v89 | sampler, extracted switch |
-| gate above its tracked value in the 1 ns after sampling | -26.7 mV at most (below it at every edge) | stress, extracted switch |
-| end-of-track oxide peak | 1.891 V | stress, ff_85C_1v89, extracted switch |
-| DAC release dip below the input, start of tracking | 72 mV at tt_27C_1v80 (ff_85C_1v89: 74 mV) | stress, extracted switch |
-
+The planted faults of `signoff/hoysar.toml` are one unit capacitor left out of
+bit 7 by the DAC's generator (caught by the model DNL row, 1.156 LSB at
+ff_85C_1v89) and the logic's last DAC step dropped (caught by the logic bench).
 The crossings of the supply, temperature and passive ranges and 30 mismatch
-samples of the comparator and converter are recorded in `doc/crossings.rst`.
+samples of the comparator and converter are recorded in `doc/crossings.rst`, on
+earlier commits with the same analog circuits and the logic before its
+restructuring for timing (the same cycle sequence).
 
 ### Run times
 
-Wall times on this machine (8 cores), one ngspice thread a run, read from the CI
-run above, which shared the machine with a four-job mismatch run, so a quiet
-machine is faster:
+Wall times of that CI run, one ngspice thread a run:
 
-| bench | one run at tt_27C_1v80 (stress at ff_85C_1v89) |
+| bench | one run |
 |---|---|
-| sampler (137 us) | 5 min 30 s |
-| converter (17.25 us, logic in d_cosim) | 6 min 42 s |
-| stress (6.2 us, extracted switch) | 60 s |
-| cdac_step | 17 s |
-| clock_phases | 46 s |
-| comparator (with its offset searches on held top plates) | 41 s |
-| whole `.ci/run` on a clean clone, empty HOME | 21 min 24 s |
-| of which the spec group of `signoff/hoysar.toml` | 18 min 33 s |
-| whole `.ci/run` again on a clean clone of `7f6e83d`, quiet machine | 15 min 26 s (spec group 12 min 58 s) |
+| sampler (137 us), tt_27C_1v80 | 3 min 6 s |
+| converter (17.25 us, logic in d_cosim), tt_27C_1v80 | 4 min 9 s |
+| agreement (parameters, then its own converter transient), tt_27C_1v80 | 6 min 1 s |
+| model (parameters, then 100 draws in Icarus), ff_85C_1v89 | 3 min 16 s |
+| stress (6.2 us, extracted switch), ff_85C_1v89 | 37 s |
+| comparator, tt_27C_1v80 | 32 s |
+| clock_phases, tt_27C_1v80 | 29 s |
+| cdac_step, tt_27C_1v80 | 11 s |
+| logic (RTL and gate netlist) | 23 s |
+| flow (stock OpenROAD flow and OpenSTA) | 1 min 35 s |
+| spec group of `signoff/hoysar.toml` | 16 min |
+| faults of `signoff/hoysar.toml` | 2 min 53 s |
+| whole `.ci/run` | 21 min 13 s |
 
 ## Running
 
