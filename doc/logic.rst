@@ -83,7 +83,9 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/hoysar.toml logic`` and
-``signoff sim signoff/hoysar.toml flow`` on commit ``3ddfb73``. The bench runs the
+``signoff sim signoff/hoysar.toml flow`` on commit ``3ddfb73``, and the whole
+``.ci/run`` on a clean clone of commit ``eaa95c5`` gave the same counts and
+slacks. The bench runs the
 model and the zero-delay RTL and gate netlist, and the flow times the routed
 block's own extraction.
 

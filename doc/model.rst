@@ -138,3 +138,9 @@ Agreement
 The ``agreement`` bench converts the converter bench's sixteen DC inputs on the
 transistors, in a converter transient of its own, and in the model with that
 corner's parameters and noise off, and prints the largest code difference.
+
+Results
+-------
+
+The model rows at each corner, and the parameters that the ``model`` bench
+measured in the same run, are in the datasheet (Electrical characteristics).

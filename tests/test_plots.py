@@ -104,6 +104,19 @@ def test_model_folder_needs_the_worst_draws_in_its_log(tmp_path):
         plots.model_data(str(tmp_path))
 
 
+def test_model_folder_reads_a_command_log(tmp_path):
+    (tmp_path / "command.log").write_text("sndr_db = 58.59\nworst_sndr_draw = 1\nworst_inl_draw = 0\n")
+    (tmp_path / "codes.txt").write_text("".join(f"{draw} {index} 512\n" for draw in (0, 1) for index in range(4096)))
+    levels = "".join(f"{draw} {k} {(k - 512) * 1.5625e-3:.9e}\n" for draw in (0, 1) for k in range(1, 1024))
+    (tmp_path / "transitions.txt").write_text(levels)
+    worst, codes, transitions, draws = plots.model_data(str(tmp_path))
+    assert worst == {"worst_sndr_draw": 1, "worst_inl_draw": 0}
+    assert draws == 2
+    (tmp_path / "command.log").write_text("worst_sndr_draw = 1\nworst_sndr_draw = 0\nworst_inl_draw = 0\n")
+    with pytest.raises(PlotError):
+        plots.model_data(str(tmp_path))
+
+
 def test_model_folder_without_log_fails(tmp_path):
     with pytest.raises(PlotError):
         plots.model_data(str(tmp_path))
