@@ -519,9 +519,10 @@ specification is met. No release is cut while one stands.
        its measured feedthrough at every decision.
    * - Comparator offset drift with common mode
      - The offset moves by up to 0.97 mV between 0.9 V and 1.35 V common mode
-       in 30 mismatch samples at tt_27C_1v80, against a budget of 0.3 mV. The
-       model does not draw it. With a 0.97 mV drift put into the model by hand,
-       its worst DNL is 0.69 LSB, over the specification's 0.5 LSB, so a
+       in 30 mismatch samples at tt_27C_1v80 (``make mismatch`` on commit
+       ``c96b4a0``), against a budget of 0.3 mV. The model does not draw it.
+       With a 0.97 mV drift put into the model's tt_27C_1v80 parameters by hand
+       (``vvp`` on commit ``e538b7b``, outside CI), its worst DNL is 0.69 LSB, over the specification's 0.5 LSB, so a
        comparator at that end of its spread would miss the DNL row. Three
        resizings of the comparator did not close it.
    * - Comparator noise

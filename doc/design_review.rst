@@ -69,7 +69,8 @@ and that part is listed in ``signoff/pending``.
        conversions on transistors and in the model, with the DAC weights
        read on the transistor-level top level. ``tests/test_model.py``:
        10 fF more top-plate capacitance moves the model's code at +0.7 V
-       from 930 to 931 on the tt_27C_1v80 parameters.
+       from 930 to 931 on the tt_27C_1v80 parameters that the model bench
+       measured on commit ``d21a593`` (``tests/cases/model_params_tt.txt``).
    * - R6
      - Clocking the sampler bench at 16 MHz makes CI overrun 30 minutes.
      - Blocks the CI aim
@@ -159,7 +160,8 @@ and that part is listed in ``signoff/pending``.
        distributions (``doc/crossings.rst``). The ``model`` bench measures
        the offsets at 0.9 V and 1.35 V and the kick at each corner, and the
        model applies them at every decision. A model run with a 0.97 mV
-       drift put in by hand gives a worst DNL of 0.69 LSB
+       drift put in by hand (``vvp`` on commit ``e538b7b``, the model bench's
+       tt_27C_1v80 parameters, outside CI) gives a worst DNL of 0.69 LSB
        (``offset_drift_budget`` in ``signoff/pending``).
    * - R13
      - A side converted to code 0 holds up to 1.3 V on its top plate. When

@@ -263,8 +263,9 @@ Drift record cut to the first record's length
 Model too slow for a hundred draws
 ----------------------------------
 :Seen: one draw of the model (4096 samples and 1023 transition levels) took 2.8 s in
-       Icarus, nearly five minutes for the hundred draws of a corner (``vvp`` on a
-       stand-in parameter file, not a corner's).
+       Icarus, nearly five minutes for the hundred draws of a corner (``vvp`` of the
+       model's first source, before commit ``6355fbb``, on a stand-in parameter file,
+       not a corner's).
 :Cause: the raised bits' steps were summed in a loop over a real array, in a task
         called at every decision: about 580 us a conversion, against 68 us for the
         logic alone.
@@ -272,8 +273,9 @@ Model too slow for a hundred draws
 
 Comparator input after the end of its half cycle
 ------------------------------------------------
-:Seen: the first flow of the SAR logic (``make flow``) missed setup by 0.61 ns at the
-       slow Liberty, with ``comp`` arriving 31.25 + 31 ns after the rising edge.
+:Seen: the first flow of the SAR logic (``signoff sim signoff/hoysar.toml flow``, in a
+       work tree on the RTL of commit ``a332d9d``) missed setup by 0.61 ns at the slow
+       Liberty, with ``comp`` arriving 31.25 + 31 ns after the rising edge.
 :Cause: the comparator's whole half cycle left the logic 0.25 ns for an input path of
         about 1.1 ns (input buffers, clock tree, a mux and the register's setup).
 :Fix: ``comp`` passes exactly one inverting multiplexer into each of the 19 registers
@@ -284,7 +286,8 @@ Comparator input after the end of its half cycle
 
 DAC outputs late on a 2 ns budget
 ---------------------------------
-:Seen: ``dacn`` missed a 2 ns output budget by 0.14 ns in the flow.
+:Seen: ``dacn`` missed a 2 ns output budget by 0.14 ns in the flow (a work-tree run on
+       the RTL of commit ``7257563``).
 :Cause: ``dacn`` now comes from set registers through an inverter.
 :Fix: the budget follows the DAC's settling instead: 4 ns of the 6.25 ns that the 25 ns
       settling leaves before the falling edge. It is met with 1.44 ns to spare.
@@ -292,7 +295,7 @@ DAC outputs late on a 2 ns budget
 Cold slow corner slower than the hot one
 ----------------------------------------
 :Seen: the flow repaired at ss_100C_1v60 and left 0.13 to 0.18 ns less setup slack at
-       ss_n40C_1v60.
+       ss_n40C_1v60 (work-tree runs on the RTL of commit ``7257563``).
 :Cause: at 1.60 V the cold slow Liberty is the slower one for these paths.
 :Fix: the flow repairs at ss_n40C_1v60, and its timing report times both slow files.
 
@@ -315,7 +318,9 @@ Comparator noise over its budget once flicker is counted
 --------------------------------------------------------
 :Seen: the model bench's ``.noise`` estimate gives 0.256 and 0.293 mV rms at 0.9 V and
        1.35 V common mode at tt_27C_1v80 (0.345 mV at ff_85C_1v89), against the plan's
-       0.20 mV. The thermal floor alone is 0.170 and 0.195 mV.
+       0.20 mV, in ``.ci/run`` on a clean clone of commit ``eaa95c5`` (schematic
+       comparator). The thermal floor alone, from the same deck's density in a
+       work-tree run on commit ``d21a593``, is 0.170 and 0.195 mV.
 :Cause: the 4/0.3 um input pair's flicker noise, 1 uV/sqrt(Hz) at 1 kHz.
 :Fix: none yet. The model rows are met with it; the budget stands in ``signoff/pending``.
 
@@ -335,7 +340,10 @@ Larger comparator pair and integration capacitors
 -------------------------------------------------
 :Seen: three resizings of the comparator were tried against its offset drift
        (0.97 mV against the plan's 0.3 mV) and noise (0.293 mV against 0.20 mV),
-       all at tt_27C_1v80 on the schematic comparator, outside CI:
+       on the schematic comparator, outside CI, with ``signoff sim`` in a work tree
+       on commit ``4ec3d93`` (comparator bench at tt_27C_1v80 and ss_n40C_1v71, the
+       model's parameter command for the noise, 30 mismatch samples of
+       ``benches/mismatch.toml`` at tt_27C_1v80, and the converter):
 
        - a 16/0.5 um pair with 8 by 8 um integration capacitors met every comparator
          row, gave 0.147 mV of noise and a worst drift of 0.385 mV in 30 mismatch

@@ -127,7 +127,8 @@ linear feedthrough. Its tracking bandwidth, whose time constant is a few
 nanoseconds against the tone's 2.2 us period, is not modelled. The
 comparator's offset against common mode is the nominal one at the corner: the
 part that comes from the input pair's mismatch (up to about 1 mV between 0.9 V
-and 1.35 V in 30 samples, Crossing and mismatch runs, Mismatch runs) is not
+and 1.35 V in 30 samples of ``make mismatch`` on commit ``c96b4a0``, Crossing and
+mismatch runs, Mismatch runs) is not
 drawn, so the draws carry capacitor mismatch only, as the specification's
 model rows ask. The weights are measured on one path of the top plates' common
 mode, that of a conversion near +/-0.29 V.
