@@ -96,13 +96,21 @@ save vref xadc.dac_hold
 run
 rusage time
 
-* Record every net of both switches; stress_post.py takes the oxide voltage of each
-* MOSFET of the switch netlist from it.
+* Record every net of both switches and both DACs; stress_post.py takes the oxide
+* voltage of each MOSFET of the switch netlist, and the drain-to-source voltage of
+* each MOSFET of the switch and DAC netlists, from it.
 write stress.raw vdda vinp vinn xadc.topp xadc.topn xadc.phis xadc.phisb
 + xadc.xswitchp.gate xadc.xswitchp.plate_top xadc.xswitchp.plate_bottom xadc.xswitchp.pass_gate
 + xadc.xswitchp.discharge xadc.xswitchp.late_n xadc.xswitchp.phisb_late
 + xadc.xswitchn.gate xadc.xswitchn.plate_top xadc.xswitchn.plate_bottom xadc.xswitchn.pass_gate
 + xadc.xswitchn.discharge xadc.xswitchn.late_n xadc.xswitchn.phisb_late
++ vref xadc.dac_hold
++ xadc.bnp8 xadc.bnp7 xadc.bnp6 xadc.bnp5 xadc.bnp4 xadc.bnp3 xadc.bnp2 xadc.bnp1 xadc.bnp0
++ xadc.xdacp.bottom8 xadc.xdacp.bottom7 xadc.xdacp.bottom6 xadc.xdacp.bottom5 xadc.xdacp.bottom4 xadc.xdacp.bottom3 xadc.xdacp.bottom2 xadc.xdacp.bottom1 xadc.xdacp.bottom0
++ xadc.xdacp.strong8 xadc.xdacp.strong7 xadc.xdacp.strong6 xadc.xdacp.strong5 xadc.xdacp.strong4 xadc.xdacp.strong3 xadc.xdacp.strong2 xadc.xdacp.strong1 xadc.xdacp.strong0
++ xadc.bnn8 xadc.bnn7 xadc.bnn6 xadc.bnn5 xadc.bnn4 xadc.bnn3 xadc.bnn2 xadc.bnn1 xadc.bnn0
++ xadc.xdacn.bottom8 xadc.xdacn.bottom7 xadc.xdacn.bottom6 xadc.xdacn.bottom5 xadc.xdacn.bottom4 xadc.xdacn.bottom3 xadc.xdacn.bottom2 xadc.xdacn.bottom1 xadc.xdacn.bottom0
++ xadc.xdacn.strong8 xadc.xdacn.strong7 xadc.xdacn.strong6 xadc.xdacn.strong5 xadc.xdacn.strong4 xadc.xdacn.strong3 xadc.xdacn.strong2 xadc.xdacn.strong1 xadc.xdacn.strong0
 
 * How far a top plate falls below its input: while tracking, from the DAC release
 * (release_dip_v, from the second conversion on: the first track after power-up starts
@@ -184,6 +192,13 @@ if stepcheck > 0
 + xadc.xswitchp.discharge xadc.xswitchp.late_n xadc.xswitchp.phisb_late
 + xadc.xswitchn.gate xadc.xswitchn.plate_top xadc.xswitchn.plate_bottom xadc.xswitchn.pass_gate
 + xadc.xswitchn.discharge xadc.xswitchn.late_n xadc.xswitchn.phisb_late
++ vref xadc.dac_hold
++ xadc.bnp8 xadc.bnp7 xadc.bnp6 xadc.bnp5 xadc.bnp4 xadc.bnp3 xadc.bnp2 xadc.bnp1 xadc.bnp0
++ xadc.xdacp.bottom8 xadc.xdacp.bottom7 xadc.xdacp.bottom6 xadc.xdacp.bottom5 xadc.xdacp.bottom4 xadc.xdacp.bottom3 xadc.xdacp.bottom2 xadc.xdacp.bottom1 xadc.xdacp.bottom0
++ xadc.xdacp.strong8 xadc.xdacp.strong7 xadc.xdacp.strong6 xadc.xdacp.strong5 xadc.xdacp.strong4 xadc.xdacp.strong3 xadc.xdacp.strong2 xadc.xdacp.strong1 xadc.xdacp.strong0
++ xadc.bnn8 xadc.bnn7 xadc.bnn6 xadc.bnn5 xadc.bnn4 xadc.bnn3 xadc.bnn2 xadc.bnn1 xadc.bnn0
++ xadc.xdacn.bottom8 xadc.xdacn.bottom7 xadc.xdacn.bottom6 xadc.xdacn.bottom5 xadc.xdacn.bottom4 xadc.xdacn.bottom3 xadc.xdacn.bottom2 xadc.xdacn.bottom1 xadc.xdacn.bottom0
++ xadc.xdacn.strong8 xadc.xdacn.strong7 xadc.xdacn.strong6 xadc.xdacn.strong5 xadc.xdacn.strong4 xadc.xdacn.strong3 xadc.xdacn.strong2 xadc.xdacn.strong1 xadc.xdacn.strong0
 end
 .endc
 .end

@@ -36,7 +36,7 @@ xlate_slow late_n phisb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xlate_cap vdd late_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 170 fF while late_n is below VDD - |VT|
 xlate_fast late_n phisb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the capacitor within the hold edge
 xlate_up phisb_late late_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.04 ps=4.04 $ drives the 4 um reset gate up fast
-xlate_down phisb_late late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlate_down phisb_late late_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds phisb_late at ground against the falling late_n and bottom plate, which pulled it 60 mV below and put 1.95 V across xlate_up at 0.42 um
 
 * connection of C3 to the gate in track
 * 1 um, with the late bottom-plate release, spreads the gate's rise over 2.5 ns, so the
@@ -65,6 +65,12 @@ xpass_follow pass_gate gate plate_bottom plate_bottom sky130_fd_pr__nfet_01v8 w=
 * of tracking, against the charge coupled from pass_gate (1.26 um: at 0.42 um the gate
 * dipped 20 mV below ground while pass_gate was still near VDD), and still falls slower
 * than the bottom plate, as R3 needs.
-xcascode gate vdd discharge vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The clamp follows the gate from VDD, so the cascode's source stays within a clamp's
+* gate-source voltage of the boosted gate while the reset pulls it down. Without it the
+* source fell in 60 ps while the gate lagged, and the cascode conducted with 2.04 V drain
+* to source (extracted, tt_27C_1v80 at -40 C). The clamp's gate reaches the boosted node,
+* so it sits in its own isolated p-well with its bulk on its source.
+xcascode gate vdd discharge vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um carries the reset's current at a lower gate-source voltage, so the clamp gives up less
+xclamp vdd gate discharge discharge sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ at 1.26 um it stole so much of the reset's current that the bottom plate fell 2 V below the gate
 xgate_reset discharge phisb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends bootstrap_switch

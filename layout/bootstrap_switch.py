@@ -40,13 +40,14 @@ DEVICES = [
     ("xcharge", "p", 1.0, 0.15, "plate_top", "gate", "vdd", "plate_top", "top_nwell"),
     ("xconnect", "p", 1.0, 0.15, "gate", "pass_gate", "plate_top", "plate_top", "top_nwell"),
     ("xlate_fast", "n", 2.0, 0.15, "late_n", "phisb", "vss", "vss", "substrate"),
-    ("xlate_down", "n", 0.42, 0.15, "phisb_late", "late_n", "vss", "vss", "substrate"),
+    ("xlate_down", "n", 1.5, 0.15, "phisb_late", "late_n", "vss", "vss", "substrate"),
     ("xbottom_reset", "n", 4.0, 0.15, "plate_bottom", "phisb_late", "vss", "vss", "substrate"),
     ("xpass_kick", "n", 0.42, 0.15, "pass_gate", "phis", "plate_bottom", "plate_bottom", "track_pwell"),
     ("xgate_reset", "n", 1.26, 0.15, "discharge", "phisb", "vss", "vss", "substrate"),
-    ("xcascode", "n", 1.0, 0.15, "gate", "vdd", "discharge", "vss", "substrate"),
+    ("xcascode", "n", 2.0, 0.15, "gate", "vdd", "discharge", "vss", "substrate"),
     ("xbottom_track", "n", 0.42, 0.5, "vin", "gate", "plate_bottom", "plate_bottom", "track_pwell"),
     ("xpass_follow", "n", 0.42, 0.15, "pass_gate", "gate", "plate_bottom", "plate_bottom", "track_pwell"),
+    ("xclamp", "n", 0.84, 0.15, "vdd", "gate", "discharge", "discharge", "discharge_pwell"),
     ("xmain", "n", 2.5, 0.15, "vout", "gate", "vin", "vin", "main_pwell"),
 ]
 
@@ -57,6 +58,7 @@ WELLS = [
     ("vdd_nwell", "nwell", "vdd", "left", False),
     ("top_nwell", "nwell", "plate_top", "right", False),
     ("substrate", "pwell", "vss", "left", False),
+    ("discharge_pwell", "pwell", "discharge", "left", True),
     ("track_pwell", "pwell", "plate_bottom", "left", True),
     ("main_pwell", "pwell", "vin", "left", True),
 ]

@@ -97,6 +97,20 @@ def oxide_voltages(devices, voltage):
     return result
 
 
+def drain_source_voltages(devices, voltage):
+    """Drain-to-source magnitude of every device over time, in the form of oxide_voltages.
+
+    A device whose drain and source are one net (a MOS capacitor) is left out.
+    """
+    result = []
+    for name, nets in devices:
+        if nets["drain"] == nets["source"]:
+            continue
+        result.append((name, "source", nets["drain"], nets["source"],
+                       np.abs(voltage(nets["drain"]) - voltage(nets["source"]))))
+    return result
+
+
 def worst(stresses, time, start=None, stop=None):
     """The largest oxide voltage in a window: (value, time, device, terminal, gate net, terminal net)."""
     mask = np.ones(time.size, dtype=bool)

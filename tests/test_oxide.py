@@ -6,8 +6,8 @@ import sys
 import numpy as np
 import pytest
 
-from benches.stress_post import PORTS, SIDES, switch_figures
-from measure.oxide import crossings, mosfets, oxide_voltages, read_raw, worst
+from benches.stress_post import PORTS, SIDES, drain_source_peak, switch_figures
+from measure.oxide import crossings, drain_source_voltages, mosfets, oxide_voltages, read_raw, worst
 from measure.spectrum import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -101,6 +101,20 @@ def test_gate_to_drain_sign_does_not_matter():
     assert (round(value, 6), at, terminal) == (1.95, 1.0, "drain")
 
 
+def test_drain_source_voltage_in_both_orders_and_without_mos_capacitors():
+    time = np.array([0.0, 1.0, 2.0])
+    nets = {"d1": np.array([0.0, 1.9, 0.0]), "d2": np.array([0.0, 0.0, -1.96]), "z": np.zeros(3),
+            "c": np.array([5.0, 5.0, 5.0])}
+    devices = [("x1", {"drain": "d1", "gate": "z", "source": "z", "bulk": "z"}),
+               ("x2", {"drain": "z", "gate": "z", "source": "d2", "bulk": "z"}),
+               ("xcap", {"drain": "c", "gate": "z", "source": "c", "bulk": "c"})]
+    for order in (devices, devices[::-1]):
+        stresses = drain_source_voltages(order, nets.get)
+        assert sorted(entry[0] for entry in stresses) == ["x1", "x2"]
+        value, at, name, _, drain, source = worst(stresses, time)
+        assert (round(value, 6), at, name, drain, source) == (1.96, 2.0, "x2", "z", "d2")
+
+
 def test_crossings_of_a_ramp():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     wave = np.array([0.0, 1.0, 0.0, 1.0])
@@ -152,7 +166,19 @@ def synthetic_run(pass_gate_peak):
         for net in ("gate", "plate_top", "plate_bottom", "pass_gate", "discharge", "late_n", "phisb_late"):
             columns[f"xadc.xswitch{side}.{net}"] = np.zeros(time.size)
     columns["xadc.xswitchn.pass_gate"][3000] = pass_gate_peak
+    columns["vref"] = np.full(time.size, 1.2)
+    columns["xadc.dac_hold"] = np.zeros(time.size)
+    for side in SIDES:
+        for bit in range(9):
+            columns[f"xadc.bn{side}{bit}"] = np.full(time.size, 1.8)
+            columns[f"xadc.xdac{side}.bottom{bit}"] = np.zeros(time.size)
+            columns[f"xadc.xdac{side}.strong{bit}"] = np.zeros(time.size)
     return columns
+
+
+def dac_devices():
+    with open(os.path.join(ROOT, "circuit", "cdac.sp")) as handle:
+        return mosfets(handle.read(), "cdac")
 
 
 def test_switch_figures_find_a_planted_peak():
@@ -163,6 +189,32 @@ def test_switch_figures_find_a_planted_peak():
     assert device.startswith("n ") and "pass_gate" in (figures["peak"][4], other)
     # outside both edge windows, so the edge figures stay below it
     assert figures["track_start"][0] < 1.95 and figures["track_end"][0] < 1.95
+
+
+def test_drain_source_peak_finds_a_switch_device_and_a_dac_device():
+    columns = synthetic_run(1.0)
+    # the n cascode's drain (the gate) 2.04 V above its source (discharge)
+    columns["xadc.xswitchn.gate"][1500] = 2.04
+    value, at, device, _, drain, source = drain_source_peak(columns, mosfets(switch_devices(), "bootstrap_switch"),
+                                                            dac_devices())
+    assert round(value, 6) == 2.04 and at == pytest.approx(1.5e-6)
+    assert device.startswith("n switch ") and "gate" in (drain, source)
+    # a DAC plate of the p side kicked below ground puts VREF plus the kick across its pull-up
+    columns["xadc.xdacp.bottom8"][2500] = -0.8
+    value, at, device, _, drain, source = drain_source_peak(columns, mosfets(switch_devices(), "bootstrap_switch"),
+                                                            dac_devices())
+    assert round(value, 6) == 2.04 and device.startswith("n switch ")
+    columns["xadc.xswitchn.gate"][1500] = 0.0
+    value, at, device, _, drain, source = drain_source_peak(columns, mosfets(switch_devices(), "bootstrap_switch"),
+                                                            dac_devices())
+    assert (round(value, 6), device, drain, source) == (2.0, "p dac xpull_up8", "bottom8", "vref")
+
+
+def test_drain_source_peak_without_a_dac_net_fails():
+    columns = synthetic_run(1.0)
+    del columns["xadc.xdacn.strong3"]
+    with pytest.raises(MeasureError):
+        drain_source_peak(columns, mosfets(switch_devices(), "bootstrap_switch"), dac_devices())
 
 
 def test_switch_figures_without_a_net_fail():
@@ -188,6 +240,8 @@ def test_stress_post_prints_the_peak(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "peak_v = 1.95000" in result.stdout
     assert "step_difference_mv" not in result.stdout
+    # pass_gate 1.95 V above its kick device's grounded source
+    assert "peak_vds_v = 1.95000" in result.stdout
 
 
 def test_stress_post_with_step_check_needs_the_half_step_record(tmp_path):
