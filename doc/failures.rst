@@ -362,3 +362,40 @@ Larger comparator pair and integration capacitors
 :Fix: none kept. The comparator stays at 4/0.3 um with 6 by 6 um capacitors, and both
       budgets stand in ``signoff/pending``. A comparator change must go through the
       converter bench at tt and ss before it is kept.
+
+Drain-to-source voltage over 1.95 V at the sampling edge
+--------------------------------------------------------
+:Seen: once the stress bench printed the drain-to-source peak of every switch and DAC
+       device (``peak_vds_v``), ``signoff sim signoff/hoysar.toml stress --corner
+       tt_27C_1v80`` on commit ``6588773`` (extracted switch) gave 2.038 V across
+       ``xcascode`` at -40 C, 0.87 ns after phis fell, while it conducted.
+       At ff_85C_1v89, -40 C the review had also seen 1.96 V across ``xlate_up``.
+:Cause: when phisb rose, the gate reset pulled the cascode's source (``discharge``) from
+        1.38 V to 0.7 V in about 60 ps, while the gate, which still carried C3's top
+        plate through ``xconnect``, had hardly moved from 2.86 V. On ``xlate_up`` the
+        falling ``late_n`` and the bottom plate, dragged down with the gate through C3,
+        coupled into ``phisb_late`` through the gate-drain overlaps and pulled it about
+        60 mV below ground while its 0.42 um pull-down was turning off.
+:Fix: four attempts, each with the stress bench at the three corners at -40 C on the
+      extraction (switch redrawn each time, outside CI):
+
+      - the reset split into a 0.42 um device on phisb and a 2 um pair in series on phisb
+        and ``phisb_late``: 1.911 V at tt, but 1.991 V at ss_n40C_1v71, where the
+        cascode's threshold with body effect leaves it nearly off until its source is
+        near 0.6 V;
+      - a source follower from VDD with its gate on the boosted gate (``xclamp``), which
+        holds ``discharge`` within a gate-source voltage of the gate: 0.84 um gave
+        1.888 V at tt and 1.920 V at ss, and 1.940 V on ``xlate_up`` at ff;
+      - the same clamp at 2 and 4 um, or at 1.26 um with a 2 um cascode: the clamp took
+        so much of the reset's current that the gate fell after the bottom plate, and
+        ``xbottom_track`` saw 2.00 to 2.11 V gate to source, an oxide failure;
+      - kept: the 0.84 um clamp in its own isolated p-well with its bulk on
+        ``discharge``, a 2 um cascode, and ``xlate_down`` at 1.5 um.
+
+      On commit ``10bdac3`` (``signoff sim signoff/hoysar.toml stress`` and
+      ``sampler``, every corner, extracted switch) ``peak_vds_v`` is at most 1.914 V
+      (ff_85C_1v89, -40 C, set by ``xconnect`` at the start of tracking), 1.879 V at
+      ss_n40C_1v71 and 1.841 V at tt_27C_1v80. The oxide peak is 1.914 V at ff (1.917 V
+      before) but rises to 1.879 V at ss, set by the clamp's own gate to source. The
+      slower gate fall costs sampler SFDR: 92.1 dB at ss_n40C_1v71 (107.9 dB before),
+      101.4 dB at tt and 100.5 dB at ff, against the 66 dB row.
