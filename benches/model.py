@@ -12,6 +12,10 @@ from measure.spectrum import MeasureError, coherent_figures, read_draws  # noqa:
 
 DRAWS = 100
 SAMPLES = 4096
+
+# The plan's design aims, printed beside the rows
+DNL_AIM_LSB = 0.35
+SNDR_AIM_DB = 59
 CYCLES = 57 * SAMPLES // 128
 MODEL_SOURCES = ["model/hoysar_model.sv", "model/model_tb.sv", "rtl/sar_logic.sv"]
 
@@ -34,6 +38,34 @@ def compile_model(folder):
     run(["iverilog", "-g2012", "-o", image] + [os.path.join(ROOT, source) for source in MODEL_SOURCES],
         folder, "iverilog.log")
     return image
+
+
+def read_comparators(path, draws=DRAWS):
+    """The comparator that each draw took, from 'draw comparator' lines."""
+    taken = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                draw, comparator = (int(field) for field in fields)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: expected 'draw comparator'") from None
+            if draw in taken or comparator < 0:
+                raise MeasureError(f"{path}:{number}: draw {draw} twice or a negative comparator")
+            taken[draw] = comparator
+    if sorted(taken) != list(range(draws)):
+        raise MeasureError(f"{path}: expected draws 0 to {draws - 1}")
+    return taken
+
+
+def worst_draw(figures, name, lowest=False):
+    """The draw with the largest figure, or the smallest if lowest; the first on a tie."""
+    if not figures:
+        raise MeasureError("no draw to pick from")
+    pick = min if lowest else max
+    return pick(sorted(figures), key=lambda draw: figures[draw][name])
 
 
 def record_figures(codes_path, transitions_path, draws=DRAWS, samples=SAMPLES):
@@ -64,9 +96,11 @@ def main():
     codes = os.path.join(folder, "codes.txt")
     transitions = os.path.join(folder, "transitions.txt")
     ideal_codes = os.path.join(folder, "codes_ideal_switch.txt")
+    comparators = os.path.join(folder, "comparators.txt")
     try:
         # Measure the blocks at this corner
-        output = run([sys.executable, os.path.join(ROOT, "model/parameters.py"), folder], folder, "parameters.log")
+        output = run([sys.executable, os.path.join(ROOT, "model/parameters.py"), "--comparators", folder],
+                     folder, "parameters.log")
         sys.stdout.write(output)
         if not os.path.exists(parameters):
             raise MeasureError("the parameter run wrote no params.txt")
@@ -74,7 +108,7 @@ def main():
         # Run the draws
         image = compile_model(folder)
         output = run(["vvp", "-n", image, f"+params={parameters}", f"+codes={codes}",
-                      f"+transitions={transitions}", f"+ideal_codes={ideal_codes}",
+                      f"+transitions={transitions}", f"+ideal_codes={ideal_codes}", f"+comparators={comparators}",
                       f"+draws={DRAWS}", f"+samples={SAMPLES}"],
                      folder, "model.log")
         summary = [line for line in output.splitlines() if line.startswith("model_tb:")]
@@ -84,24 +118,26 @@ def main():
 
         # Judge every draw
         figures = record_figures(codes, transitions)
+        taken = read_comparators(comparators)
         ideal = coherent_figures(read_draws(ideal_codes, SAMPLES)[0], CYCLES, repeated=True)
     except (OSError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     draws = sorted(figures)
-    sndr_draw = min(draws, key=lambda d: figures[d]["sndr_db"])
-    sfdr_draw = min(draws, key=lambda d: figures[d]["sfdr_db"])
-    dnl_draw = max(draws, key=lambda d: figures[d]["dnl_lsb"])
-    inl_draw = max(draws, key=lambda d: figures[d]["inl_lsb"])
+    sndr_draw = worst_draw(figures, "sndr_db", lowest=True)
+    sfdr_draw = worst_draw(figures, "sfdr_db", lowest=True)
+    dnl_draw = worst_draw(figures, "dnl_lsb")
+    inl_draw = worst_draw(figures, "inl_lsb")
     print(f"sndr_db = {figures[sndr_draw]['sndr_db']:.2f}")
     print(f"sfdr_db = {figures[sfdr_draw]['sfdr_db']:.2f}")
     print(f"dnl_lsb = {figures[dnl_draw]['dnl_lsb']:.3f}")
     print(f"inl_lsb = {figures[inl_draw]['inl_lsb']:.3f}")
-    print(f"worst_sndr_draw = {sndr_draw}")
-    print(f"worst_sfdr_draw = {sfdr_draw}")
-    print(f"worst_dnl_draw = {dnl_draw}")
-    print(f"worst_inl_draw = {inl_draw}")
+    print(f"dnl_aim_lsb = {DNL_AIM_LSB}")
+    print(f"sndr_aim_db = {SNDR_AIM_DB}")
+    for name, draw in (("sndr", sndr_draw), ("sfdr", sfdr_draw), ("dnl", dnl_draw), ("inl", inl_draw)):
+        print(f"worst_{name}_draw = {draw}")
+        print(f"worst_{name}_comparator = {taken[draw]}")
     ordered = sorted(figures[d]["sndr_db"] for d in draws)
     print(f"median_sndr_db = {ordered[len(ordered) // 2]:.2f}")
 

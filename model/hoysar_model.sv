@@ -15,6 +15,8 @@ module hoysar_model (
 
   localparam int  Bits = 9;
   localparam int  Decisions = 10;
+  localparam int  MaxComparators = 64;
+  localparam int  MaxCommons = 8;
   localparam real IdealLsb = 1.6 / 1024.0;
   localparam real CommonLow = 0.9;
   localparam real CommonHigh = 1.35;
@@ -42,6 +44,17 @@ module hoysar_model (
   // Read and kept for the record only: the offsets were measured with the kick
   // acting, so adding it again would count it twice.
   real kick_cm = 0.0;
+
+  // Mismatched comparators: each one's offset at each measured common mode
+  int  comparator_samples = 0;
+  int  comparator_commons = 0;
+  real comparator_common [MaxCommons];
+  real comparator_offset [MaxComparators][MaxCommons];
+
+  // Comparator of this draw, or none for the nominal offsets
+  bit  comparator_drawn = 1'b0;
+  int  drawn_comparator = 0;
+  real drawn_offset [MaxCommons];
 
   // Weights of this capacitor draw
   real drawn_p [Bits];
@@ -151,7 +164,29 @@ module hoysar_model (
       drawn_p[i] = weight_p[i];
       drawn_n[i] = weight_n[i];
     end
+    comparator_drawn = 1'b0;
   endtask
+
+  // Take one of the measured mismatched comparators
+  task automatic take_comparator(input int k);
+    if (k < 0 || k >= comparator_samples)
+      $fatal(1, "model: comparator %0d is not among the %0d measured", k, comparator_samples);
+    for (int j = 0; j < MaxCommons; j++)
+      drawn_offset[j] = comparator_offset[k][j];
+    drawn_comparator = k;
+    comparator_drawn = 1'b1;
+  endtask
+
+  // Offset of the drawn comparator at a common mode
+  // Linear between the measured common modes, and along the end segments
+  // beyond them.
+  function automatic real offset_at(input real common);
+    int j;
+    j = 1;
+    while (j < comparator_commons - 1 && common > comparator_common[j]) j++;
+    return drawn_offset[j - 1] + (drawn_offset[j] - drawn_offset[j - 1])
+           * (common - comparator_common[j - 1]) / (comparator_common[j] - comparator_common[j - 1]);
+  endfunction
 
   // Replace the measured sampler by an ideal switch, to split its distortion
   // from the noise floor
@@ -169,14 +204,66 @@ module hoysar_model (
     noise_spare_ready = 1'b0;
   endtask
 
+  // Number of the digits in text from position at, or -1 if there are none
+  function automatic int number_at(input string text, input int at);
+    int value;
+    value = -1;
+    while (at < text.len() && text[at] >= 8'd48 && text[at] <= 8'd57) begin
+      value = (value < 0 ? 0 : 10 * value) + (text[at] - 8'd48);
+      at++;
+    end
+    return value;
+  endfunction
+
+  // Take apart a table entry's name, comparator_K_offset_J_v (kind 1) or
+  // comparator_common_J_v (kind 2); kind 0 for any other name
+  // Done by hand because $sscanf's %d reads on across underscores, as a
+  // Verilog number does.
+  task automatic table_entry(input string text, output int kind, output int k, output int j);
+    int at;
+    string rest;
+    kind = 0;
+    k = -1;
+    j = -1;
+    if (text.len() < 14 || text.substr(0, 10) != "comparator_"
+        || text.substr(text.len() - 2, text.len() - 1) != "_v") return;
+    rest = text.substr(11, text.len() - 3);
+    if (rest.len() > 7 && rest.substr(0, 6) == "common_") begin
+      j = number_at(rest, 7);
+      if (j >= 0 && $sformatf("common_%0d", j) == rest) kind = 2;
+      return;
+    end
+    k = number_at(rest, 0);
+    if (k < 0) return;
+    at = 0;
+    while (at < rest.len() && rest[at] >= 8'd48 && rest[at] <= 8'd57) at++;
+    if (rest.len() > at + 8 && rest.substr(at, at + 7) == "_offset_") begin
+      j = number_at(rest, at + 8);
+      if (j >= 0 && $sformatf("%0d_offset_%0d", k, j) == rest) kind = 1;
+    end
+  endtask
+
+  // A count read as a real
+  function automatic int whole(input string path, input reg [8*40-1:0] name, input real value);
+    if (value != $rtoi(value)) $fatal(1, "model: %0s gives %0s = %f, not a whole number", path, name, value);
+    return $rtoi(value);
+  endfunction
+
   // Read the corner's parameters
   task automatic read_parameters(input string path);
-    integer file, status, found;
+    integer file, status, found, table_entries, entry, k, j;
     reg [8*40-1:0] name;
     real value;
+    bit seen_common [MaxCommons];
+    bit seen_offset [MaxComparators][MaxCommons];
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: cannot open parameter file %0s", path);
     found = 0;
+    table_entries = 0;
+    for (j = 0; j < MaxCommons; j++) begin
+      seen_common[j] = 1'b0;
+      for (k = 0; k < MaxComparators; k++) seen_offset[k][j] = 1'b0;
+    end
     while (!$feof(file)) begin
       status = $fscanf(file, "%s = %f\n", name, value);
       if (status == 2) begin
@@ -216,14 +303,48 @@ module hoysar_model (
           "comparator_offset_1v35_v": offset_high = value;
           "kick_cm_v":               kick_cm = value;
           "kick_ratio":              kick_ratio = value;
-          default: found--;
+          "comparator_samples":      comparator_samples = whole(path, name, value);
+          "comparator_commons":      comparator_commons = whole(path, name, value);
+          default: begin
+            found--;
+            table_entry($sformatf("%0s", name), entry, k, j);
+            if (entry == 1) begin
+              if (k < 0 || k >= MaxComparators || j < 0 || j >= MaxCommons || seen_offset[k][j])
+                $fatal(1, "model: %0s holds %0s out of range or twice", path, name);
+              comparator_offset[k][j] = value;
+              seen_offset[k][j] = 1'b1;
+              table_entries++;
+            end else if (entry == 2) begin
+              if (j < 0 || j >= MaxCommons || seen_common[j])
+                $fatal(1, "model: %0s holds %0s out of range or twice", path, name);
+              comparator_common[j] = value;
+              seen_common[j] = 1'b1;
+              table_entries++;
+            end
+          end
         endcase
       end else if (status > 0 || !$feof(file)) begin
         $fatal(1, "model: unreadable line in %0s", path);
       end
     end
     $fclose(file);
-    if (found != 34) $fatal(1, "model: %0s holds %0d of the 34 parameters", path, found);
+    if (found != 36) $fatal(1, "model: %0s holds %0d of the 36 parameters", path, found);
+
+    // Check the comparators' offset table
+    if (comparator_samples < 0 || comparator_samples > MaxComparators
+        || comparator_commons < 3 || comparator_commons > MaxCommons)
+      $fatal(1, "model: %0s gives %0d comparators at %0d common modes", path,
+             comparator_samples, comparator_commons);
+    for (j = 0; j < comparator_commons; j++) begin
+      if (!seen_common[j]) $fatal(1, "model: %0s has no common mode %0d", path, j);
+      if (j > 0 && comparator_common[j] <= comparator_common[j - 1])
+        $fatal(1, "model: the common modes in %0s do not rise", path);
+      for (k = 0; k < comparator_samples; k++)
+        if (!seen_offset[k][j]) $fatal(1, "model: %0s has no offset of comparator %0d at common mode %0d", path, k, j);
+    end
+    if (table_entries != comparator_commons * (comparator_samples + 1))
+      $fatal(1, "model: %0s holds table entries beyond its %0d comparators and %0d common modes",
+             path, comparator_samples, comparator_commons);
     if (top_capacitance <= 0.0 || sampler_a1 <= 0.0)
       $fatal(1, "model: %0s has no top-plate capacitance or sampler gain", path);
     clear_mismatch();
@@ -286,7 +407,10 @@ module hoysar_model (
         + (raised_n[0] ? drawn_n[0] : 0.0);
       difference = held + feedthrough * ((vinp - vinn) - held_input) + move_p - move_n;
       common = held_common + 0.5 * (move_p + move_n);
-      threshold = offset_low + (offset_high - offset_low) * (common - CommonLow) / (CommonHigh - CommonLow);
+      if (comparator_drawn)
+        threshold = offset_at(common);
+      else
+        threshold = offset_low + (offset_high - offset_low) * (common - CommonLow) / (CommonHigh - CommonLow);
       noise = noise_on ? comparator_noise * gauss_noise() : 0.0;
       if (decision < Decisions)
         margin[decision] = difference * (1.0 + kick_ratio) - threshold;

@@ -92,8 +92,8 @@ module model_tb;
   endtask
 
   initial begin
-    string params, codes_path, transitions_path, inputs_path, outputs_path, ideal_path;
-    integer codes_file, transitions_file, inputs_file, outputs_file, ideal_file, status;
+    string params, codes_path, transitions_path, inputs_path, outputs_path, ideal_path, comparators_path;
+    integer codes_file, transitions_file, inputs_file, outputs_file, ideal_file, comparators_file, status;
     int draws, samples, code, count;
     real lsb, found, previous, value;
 
@@ -128,9 +128,13 @@ module model_tb;
 
     if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "model_tb: no +codes file");
     if (!$value$plusargs("transitions=%s", transitions_path)) $fatal(1, "model_tb: no +transitions file");
+    if (!$value$plusargs("comparators=%s", comparators_path)) $fatal(1, "model_tb: no +comparators file");
+    if (converter.comparator_samples < 1) $fatal(1, "model_tb: the parameters hold no mismatched comparator to draw");
     codes_file = $fopen(codes_path, "w");
     transitions_file = $fopen(transitions_path, "w");
-    if (codes_file == 0 || transitions_file == 0) $fatal(1, "model_tb: cannot open the output files");
+    comparators_file = $fopen(comparators_path, "w");
+    if (codes_file == 0 || transitions_file == 0 || comparators_file == 0)
+      $fatal(1, "model_tb: cannot open the output files");
 
     // Step the input near full scale, so the first levels are found from the bottom
     // -0.5 dBFS of 1.6 Vppd
@@ -139,8 +143,11 @@ module model_tb;
     for (int i = 0; i < 9; i++)
       lsb += (converter.weight_p[i] + converter.weight_n[i]) / 2.0 / 511.0;
 
+    // Give each draw its capacitors and one of the measured comparators
     for (int draw = 0; draw < draws; draw++) begin
       converter.draw_mismatch(1000 + draw);
+      converter.take_comparator(draw % converter.comparator_samples);
+      $fdisplay(comparators_file, "%0d %0d", draw, converter.drawn_comparator);
 
       // Record the tone with kT/C and comparator noise
       converter.set_noise(1'b1, 5000 + draw);
@@ -168,6 +175,7 @@ module model_tb;
       if (ideal_file == 0) $fatal(1, "model_tb: cannot open %0s", ideal_path);
       converter.make_switch_ideal();
       converter.draw_mismatch(1000);
+      converter.take_comparator(0);
       converter.set_noise(1'b1, 5000);
       tone = 1'b1;
       next_code(code);
@@ -181,6 +189,7 @@ module model_tb;
 
     $fclose(codes_file);
     $fclose(transitions_file);
+    $fclose(comparators_file);
     $display("model_tb: %0d draws, %0d samples each, %0d transition levels by bisection", draws, samples, bisections);
     $finish;
   end

@@ -60,6 +60,17 @@ BINARY_TOLERANCE = 0.25
 NOISE_KNEE = 20
 DECISION_PERIOD = 62.5e-9
 
+# mismatch deck: one run for each comparator, on seeds from FIRST_SEED up, the
+# common modes that its searches visit in turn, and the first step and step
+# count of the first search and of each later one, as the deck sets them
+COMPARATOR_SAMPLES = 30
+FIRST_SEED = 101
+COMMON_MODES = [0.9, 1.0, 1.125, 1.25, 1.35]
+SEARCHES = {"first_step": 16e-3, "first_steps": 14, "next_step": 2e-3, "next_steps": 11}
+
+# The kit widens each side of a MIM capacitor by this much (sw_cap_mim_dw).
+MIM_WIDENING_UM = 0.15
+
 
 class ParameterError(RuntimeError):
     """A simulation, a reading or a parameter that cannot be used."""
@@ -145,6 +156,40 @@ def unit_size(netlist):
     if len(sizes) > 1:
         raise ParameterError(f"the unit capacitors differ in size: {sorted(sizes)}")
     return sizes.pop()
+
+
+def plate_side(netlist):
+    """Side (um) of one square MIM capacitor of the cdac top plate's whole area."""
+    block = re.search(r"^\.subckt\s+cdac\b(.*?)^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not block:
+        raise ParameterError("the netlist holds no cdac subcircuit")
+    area = 0.0
+    for line in block.group(1).splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[1].lower() != "top" or \
+                fields[3].lower() != "sky130_fd_pr__cap_mim_m3_1":
+            continue
+        width = re.search(r"\bw=([0-9.eE+-]+)", line)
+        length = re.search(r"\bl=([0-9.eE+-]+)", line)
+        if not width or not length:
+            raise ParameterError(f"a top-plate capacitor has no w or l: {line.strip()}")
+        area += (float(width.group(1)) + MIM_WIDENING_UM) * (float(length.group(1)) + MIM_WIDENING_UM)
+    if not area > 0:
+        raise ParameterError("the cdac subcircuit has no MIM capacitor on its top plate")
+    return math.sqrt(area) - MIM_WIDENING_UM
+
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch on and this seed."""
+    lines = header.splitlines()
+    switches = [i for i, line in enumerate(lines) if re.match(r"^\.param\s+MC_MM_SWITCH\s*=", line, re.IGNORECASE)]
+    seeds = [i for i, line in enumerate(lines) if re.match(r"^\.option\s+seed\s*=", line, re.IGNORECASE)]
+    if len(switches) != 1 or len(seeds) != 1:
+        raise ParameterError(f"the corner's header must hold one MC_MM_SWITCH and one seed line, "
+                             f"not {len(switches)} and {len(seeds)}")
+    lines[switches[0]] = ".param MC_MM_SWITCH=1"
+    lines[seeds[0]] = f".option seed={seed}"
+    return "\n".join(lines) + "\n"
 
 
 def substitute(template, values):
@@ -289,6 +334,53 @@ def window_noise(frequency, output, density, window):
     return math.sqrt(variance) / gain
 
 
+def offset_row(figures, commons):
+    """One comparator's offsets at the common modes, from its mismatch run's figures.
+
+    Every search must end inside the range it can reach from where it started
+    (0 V for the first common mode, the last offset for the others).
+    """
+    def reach(step, steps):
+        return 2 * step - 4 * step / 2 ** (steps - 1)
+
+    offsets = []
+    start = 0.0
+    for j, common in enumerate(commons):
+        level = figures[f"comparator_common_{j}_v"]
+        if abs(level - common) > 1e-6:
+            raise ParameterError(f"search {j} ran at {level} V, not {common} V")
+        offset = figures[f"comparator_offset_{j}_v"]
+        if j == 0:
+            limit = reach(SEARCHES["first_step"], SEARCHES["first_steps"])
+        else:
+            limit = reach(SEARCHES["next_step"], SEARCHES["next_steps"])
+        if abs(offset - start) > limit:
+            raise ParameterError(f"the search at {common} V ends at {offset:.6g} V, "
+                                 f"out of reach of {start:.6g} V")
+        offsets.append(offset)
+        start = offset
+    return offsets
+
+
+def offset_shift(table, commons, low=0.9, high=1.35):
+    """Each comparator's offset at `high` less its offset at `low`."""
+    if low not in commons or high not in commons:
+        raise ParameterError(f"the common modes {commons} do not hold {low} V and {high} V")
+    if not table:
+        raise ParameterError("no comparator to take a shift from")
+    first, last = commons.index(low), commons.index(high)
+    return [offsets[last] - offsets[first] for offsets in table]
+
+
+def worst_magnitude(values):
+    """Index and value of the entry of largest magnitude, for a worst case."""
+    values = list(values)
+    if not values:
+        raise ParameterError("no value to pick from")
+    index = max(range(len(values)), key=lambda i: abs(values[i]))
+    return index, values[index]
+
+
 def largest(values):
     """The largest of several values, for a worst case."""
     values = list(values)
@@ -329,9 +421,10 @@ def check_ranges(parameters):
 
 # simulations
 
-def run_deck(name, folder, values):
-    """Write one deck from its template, run it, and return its log and run time."""
+def run_deck(name, folder, values, written=None):
+    """Write one deck from its template (as `written` if given), run it, and return its log and run time."""
     template = (DECKS / name).read_text()
+    name = written or name
     deck = folder / name
     deck.write_text(substitute(template, values))
     log = folder / (deck.stem + ".log")
@@ -462,11 +555,59 @@ def comparator_noise(folder, values, windows):
     return noise, seconds
 
 
+def comparator_mismatch(folder, values, header, count=COMPARATOR_SAMPLES, first_seed=FIRST_SEED):
+    """Offsets against common mode of `count` comparators under the kit's mismatch, one run each.
+
+    One deck with many comparators would share the model parsing, but its run
+    time grows much faster than the count (Design failures).
+    """
+    side = f"{plate_side(Path(values['SIGNOFF_NETLIST']).read_text()):.4f}"
+    names = [f"comparator_{kind}_{j}_v" for j in range(len(COMMON_MODES)) for kind in ("common", "offset")]
+    table = []
+    seconds = 0.0
+    for k in range(count):
+        path = folder / f"mismatch_header_{k}.spice"
+        path.write_text(mismatch_header(header, first_seed + k))
+        deck_values = dict(values, MISMATCH_HEADER=str(path), PLATE_SIDE=side)
+        deck = f"comparator_mismatch_{k}.sp"
+        text, run_seconds = run_deck("comparator_mismatch.sp", folder, deck_values, written=deck)
+        try:
+            table.append(offset_row(read_figures(text, names, deck), COMMON_MODES))
+        except ParameterError as error:
+            raise ParameterError(f"{deck}: {error}") from None
+        seconds += run_seconds
+    return table, seconds
+
+
+def table_lines(table, commons):
+    """Lines of the comparators' offset table for the parameter file."""
+    lines = [f"comparator_samples = {len(table)}", f"comparator_commons = {len(commons)}"]
+    lines += [f"comparator_common_{j}_v = {common:.10g}" for j, common in enumerate(commons)]
+    lines += [f"comparator_{k}_offset_{j}_v = {offset:.10g}"
+              for k, offsets in enumerate(table) for j, offset in enumerate(offsets)]
+    return lines
+
+
+def check_table(table, commons):
+    """Raise on an offset table that the model cannot use."""
+    if len(commons) < 3 or any(b <= a for a, b in zip(commons, commons[1:])):
+        raise ParameterError(f"the common modes {commons} must be three or more, rising")
+    for k, offsets in enumerate(table):
+        if len(offsets) != len(commons):
+            raise ParameterError(f"comparator {k} has {len(offsets)} offsets for {len(commons)} common modes")
+        for offset in offsets:
+            if not (math.isfinite(offset) and abs(offset) < 0.06):
+                raise ParameterError(f"comparator {k} has an offset of {offset} V")
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: parameters.py FOLDER", file=sys.stderr)
+    arguments = argv[1:]
+    mismatch = "--comparators" in arguments
+    arguments = [argument for argument in arguments if argument != "--comparators"]
+    if len(arguments) != 1:
+        print("usage: parameters.py [--comparators] FOLDER", file=sys.stderr)
         return 2
-    folder = Path(argv[1]).resolve()
+    folder = Path(arguments[0]).resolve()
     try:
         environment = {name: os.environ[name] for name in
                        ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP")}
@@ -503,6 +644,13 @@ def main(argv):
         found, times["weights"] = weights(folder, values)
         parameters.update(found)
         check_ranges(parameters)
+
+        # mismatched comparators, for the model's draws only
+        table = []
+        if mismatch:
+            header = Path(environment["SIGNOFF_HEADER"]).read_text()
+            table, times["comparator_mismatch"] = comparator_mismatch(folder, values, header)
+            check_table(table, COMMON_MODES)
     except (OSError, ValueError, ParameterError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -516,8 +664,18 @@ def main(argv):
         print(f"{deck} deck: {seconds:.1f} s")
     print(f"ngspice in all: {sum(times.values()):.1f} s")
 
+    # offset shift of the mismatched comparators from 0.9 V to 1.35 V
+    if table:
+        shifts = offset_shift(table, COMMON_MODES)
+        index, shift = worst_magnitude(shifts)
+        print(f"comparator_samples = {len(table)}")
+        print(f"comparator_shift_sigma_mv = {1e3 * float(np.std(shifts, ddof=1)):.4f}")
+        print(f"comparator_shift_worst_mv = {1e3 * shift:.4f}")
+        print(f"comparator_shift_worst_comparator = {index}")
+
+    # The table goes to the file only, to keep the log's figures few.
     lines = [f"{name} = {parameters[name]:.10g}" for name in INTERFACE]
-    (folder / "params.txt").write_text("\n".join(lines) + "\n")
+    (folder / "params.txt").write_text("\n".join(lines + table_lines(table, COMMON_MODES)) + "\n")
     for line in lines:
         print(line)
     return 0

@@ -7,14 +7,17 @@ import subprocess
 
 import pytest
 
+from benches import model as model_bench
 from measure.linearity import read_transitions
+from measure.spectrum import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, name) for name in ("model/hoysar_model.sv", "model/model_tb.sv", "rtl/sar_logic.sv")]
 IDEAL_LSB = 1.6 / 1024
 
-# Parameters that model/parameters.py wrote at tt_27C_1v80 on commit d21a593
-# (extracted switch, schematic DAC, comparator and clock phases)
+# Parameters that the model bench wrote at tt_27C_1v80, with its 30 mismatched
+# comparators, on the sources of the commit that added the comparators' offset
+# table (extracted switch, schematic DAC, comparator and clock phases)
 MEASURED = os.path.join(ROOT, "tests/cases/model_params_tt.txt")
 
 
@@ -71,14 +74,15 @@ def test_missing_parameter_stops_the_model(image, tmp_path):
 
 
 def test_margin_method_finds_the_bisection_levels(image, tmp_path):
-    # One draw of the mismatched model, its levels found both ways
+    # One draw of the mismatched model, capacitors and comparator, its levels found both ways
     parameters = MEASURED
     found = {}
     for method in ("margin", "bisect"):
         folder = tmp_path / method
         folder.mkdir()
         command = ["vvp", "-n", str(image), f"+params={parameters}", "+draws=1", "+samples=16",
-                   f"+codes={folder / 'codes.txt'}", f"+transitions={folder / 'levels.txt'}"]
+                   f"+codes={folder / 'codes.txt'}", f"+transitions={folder / 'levels.txt'}",
+                   f"+comparators={folder / 'comparators.txt'}"]
         if method == "bisect":
             command.append("+bisect")
         subprocess.run(command, check=True, capture_output=True)
@@ -102,3 +106,153 @@ def test_ten_femtofarads_on_the_top_plates_move_the_top_code(image, tmp_path):
     before = convert(image, tmp_path, [0.7], tmp_path / "measured.txt")[0]
     after = convert(image, tmp_path, [0.7], tmp_path / "loaded.txt")[0]
     assert after - before >= 1
+
+
+# mismatched comparators
+
+def ideal_parameters():
+    """Parameters of an ideal converter, as the model's defaults give it."""
+    values = {
+        "reference_v": 1.2, "sampler_a0_v": 0.0, "sampler_a1": 1.0, "sampler_a2_per_v": 0.0,
+        "sampler_a3_per_v2": 0.0, "feedthrough": 0.0, "attenuation": 1.0,
+        "top_capacitance_f": 3.9e-12, "ktc_v": 0.0, "unit_capacitance_f": 5.445e-15,
+        "unit_sigma": 0.0, "comparator_noise_v": 0.0, "comparator_offset_0v9_v": 0.0,
+        "comparator_offset_1v35_v": 0.0, "kick_cm_v": 0.0, "kick_ratio": 0.0,
+    }
+    for bit in range(9):
+        values[f"weight_p{bit}_v"] = 2 ** bit * IDEAL_LSB
+        values[f"weight_n{bit}_v"] = 2 ** bit * IDEAL_LSB
+    return values
+
+
+def with_table(values, commons, table):
+    values = dict(values)
+    values["comparator_samples"] = len(table)
+    values["comparator_commons"] = len(commons)
+    for j, common in enumerate(commons):
+        values[f"comparator_common_{j}_v"] = common
+    for k, offsets in enumerate(table):
+        for j, offset in enumerate(offsets):
+            values[f"comparator_{k}_offset_{j}_v"] = offset
+    return values
+
+
+def draw_levels(image, folder, parameters, draws=1):
+    """Transition levels and comparators of the model's draws."""
+    command = ["vvp", "-n", str(image), f"+params={parameters}", f"+draws={draws}", "+samples=16",
+               f"+codes={folder / 'codes.txt'}", f"+transitions={folder / 'levels.txt'}",
+               f"+comparators={folder / 'comparators.txt'}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    taken = [int(line.split()[1]) for line in (folder / "comparators.txt").read_text().splitlines()]
+    return read_transitions(folder / "levels.txt"), taken
+
+
+# a comparator whose offset rises 1 mV from 0.9 V to 1.35 V, most of it below 1.125 V
+RISING = [0.9, 1.125, 1.35], [-1.0e-3, -0.2e-3, 0.0]
+
+
+def interpolated(common, commons, offsets):
+    for j in range(1, len(commons)):
+        if common <= commons[j] or j == len(commons) - 1:
+            return offsets[j - 1] + (offsets[j] - offsets[j - 1]) * (common - commons[j - 1]) \
+                / (commons[j] - commons[j - 1])
+
+
+def test_offset_against_common_mode_moves_each_transition(image, tmp_path):
+    commons, offsets = RISING
+    parameters = tmp_path / "params.txt"
+    write_parameters(parameters, with_table(ideal_parameters(), commons, [offsets]))
+    levels, taken = draw_levels(image, tmp_path, parameters)
+    assert taken == [0]
+
+    # Transition k is set by the decision of its lowest set bit. Before decision m,
+    # the m highest bits have each moved one side, which lifts the common mode by
+    # half their weight.
+    for k in range(1, 1024):
+        low_bit = (k & -k).bit_length() - 1
+        decision = 9 - low_bit
+        common = 0.9 + 0.5 * sum(2 ** bit * IDEAL_LSB for bit in range(9 - decision, 9))
+        expected = (k - 512) * IDEAL_LSB + interpolated(common, commons, offsets)
+        assert levels[0][k - 1] == pytest.approx(expected, abs=1e-8), k
+
+    # The MSB transition moves down by the whole 1 mV, and the one below it,
+    # decided last at 1.299 V, by 0.045 mV, so code 511 is 0.955 mV narrower.
+    assert levels[0][511] == pytest.approx(-1.0e-3, abs=1e-8)
+    assert levels[0][510] + IDEAL_LSB == pytest.approx(-0.0452e-3, abs=1e-7)
+    assert (levels[0][511] - levels[0][510]) - IDEAL_LSB == pytest.approx(-0.9548e-3, abs=1e-7)
+
+
+def test_draws_take_the_comparators_in_turn(image, tmp_path):
+    commons = [0.9, 1.125, 1.35]
+    table = [[0.0, 0.0, 0.0], [0.5e-3, 0.5e-3, 0.5e-3]]
+    parameters = tmp_path / "params.txt"
+    write_parameters(parameters, with_table(ideal_parameters(), commons, table))
+    levels, taken = draw_levels(image, tmp_path, parameters, draws=3)
+    assert taken == [0, 1, 0]
+    assert levels[0][511] == pytest.approx(0.0, abs=1e-8)
+    assert levels[1][511] == pytest.approx(0.5e-3, abs=1e-8)
+    assert levels[2][511] == pytest.approx(0.0, abs=1e-8)
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled value", "garbled name", "one sample short",
+                                    "no count"])
+def test_a_damaged_offset_table_stops_the_model(image, tmp_path, change):
+    commons, offsets = RISING
+    values = with_table(ideal_parameters(), commons, [offsets, offsets])
+    text = "".join(f"{name} = {value:.12g}\n" for name, value in values.items())
+    if change == "missing":
+        text = text.replace("comparator_1_offset_2_v = 0\n", "")
+    elif change == "garbled value":
+        text = text.replace("comparator_1_offset_1_v = -0.0002", "comparator_1_offset_1_v = -0.0002x")
+    elif change == "garbled name":
+        text = text.replace("comparator_1_offset_1_v", "comparator_1_ofset_1_v")
+    elif change == "one sample short":
+        text = text.replace("comparator_samples = 2", "comparator_samples = 1")
+    else:
+        text = text.replace("comparator_commons = 3\n", "")
+    assert text != "".join(f"{name} = {value:.12g}\n" for name, value in values.items())
+    parameters = tmp_path / "params.txt"
+    parameters.write_text(text)
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={parameters}", f"+inputs={parameters}",
+                             f"+outputs={tmp_path / 'out.txt'}"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "model:" in result.stdout + result.stderr
+
+
+def test_draws_need_a_measured_comparator(image, tmp_path):
+    parameters = tmp_path / "params.txt"
+    write_parameters(parameters, with_table(ideal_parameters(), [0.9, 1.125, 1.35], []))
+    command = ["vvp", "-n", str(image), f"+params={parameters}", "+draws=1", "+samples=16",
+               f"+codes={tmp_path / 'codes.txt'}", f"+transitions={tmp_path / 'levels.txt'}",
+               f"+comparators={tmp_path / 'comparators.txt'}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no mismatched comparator" in result.stdout + result.stderr
+
+
+# the model bench's worst draws
+
+def test_the_comparator_of_each_draw_is_read(tmp_path):
+    path = tmp_path / "comparators.txt"
+    path.write_text("0 0\n1 1\n2 0\n")
+    assert model_bench.read_comparators(str(path), draws=3) == {0: 0, 1: 1, 2: 0}
+
+
+@pytest.mark.parametrize("text", ["0 0\n2 0\n", "0 0\n1 x\n2 0\n", "0 0\n1 1 1\n2 0\n", "0 0\n0 1\n1 0\n2 0\n"])
+def test_a_damaged_comparator_record_fails(tmp_path, text):
+    path = tmp_path / "comparators.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        model_bench.read_comparators(str(path), draws=3)
+
+
+@pytest.mark.parametrize("dnl, sndr, worst_dnl, worst_sndr", [
+    ((0.31, 0.74, 0.52), (58.2, 59.4, 57.9), 1, 2),
+    ((0.52, 0.74, 0.31), (57.9, 59.4, 58.2), 1, 0),
+    ((0.74, 0.31), (59.4, 58.2), 0, 1),
+    ((0.31, 0.74), (58.2, 59.4), 1, 0)])
+def test_the_worst_draw_is_picked_in_either_order(dnl, sndr, worst_dnl, worst_sndr):
+    figures = {draw: {"dnl_lsb": d, "sndr_db": s} for draw, (d, s) in enumerate(zip(dnl, sndr))}
+    assert model_bench.worst_draw(figures, "dnl_lsb") == worst_dnl
+    assert model_bench.worst_draw(figures, "sndr_db", lowest=True) == worst_sndr

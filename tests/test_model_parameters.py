@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -329,7 +330,8 @@ def test_each_deck_has_a_title_the_cells_and_one_thread(name):
     with open(os.path.join(ROOT, "model", "decks", name)) as handle:
         text = handle.read()
     assert text.startswith("* ")
-    assert ".include $SIGNOFF_HEADER" in text and ".include $SIGNOFF_NETLIST" in text
+    header = "$MISMATCH_HEADER" if name == "comparator_mismatch.sp" else "$SIGNOFF_HEADER"
+    assert f".include {header}" in text and ".include $SIGNOFF_NETLIST" in text
     assert "set num_threads=1" in text
 
 
@@ -370,3 +372,134 @@ def test_the_command_fails_outside_a_bench(tmp_path):
                              str(tmp_path)], env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert not (tmp_path / "params.txt").exists()
+
+
+# mismatched comparators
+
+HEADER = """* tt_27C_1v80
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /pdk/parameters_fet_tt.spice
+.option seed=1 
+.temp 27
+"""
+
+
+def test_the_mismatch_header_switches_mismatch_on_with_its_own_seed():
+    text = parameters.mismatch_header(HEADER, 15)
+    assert ".param MC_MM_SWITCH=1\n" in text and "MC_MM_SWITCH=0" not in text
+    assert ".option seed=15\n" in text and "seed=1 " not in text
+    assert ".param MC_PR_SWITCH=0" in text and ".temp 27" in text
+
+
+@pytest.mark.parametrize("line", [".param MC_MM_SWITCH=0\n", ".option seed=1 \n"])
+def test_a_header_without_its_mismatch_lines_fails(line):
+    with pytest.raises(ParameterError):
+        parameters.mismatch_header(HEADER.replace(line, ""), 15)
+
+
+def test_the_plate_is_as_large_as_the_top_plate_capacitors():
+    netlist = (".subckt cdac top b0 vss\n"
+               + "".join(f"xunit{i} top b0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5\n" for i in range(3))
+               + "xdummy top vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5\n"
+               + "xother b0 vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9\n"
+               + "cwire_top top vss 15f\n.ends\n")
+    # four units of 1.65 um by 1.65 um once widened, so one of 3.3 um less the widening
+    assert parameters.plate_side(netlist) == pytest.approx(3.15, abs=1e-9)
+
+
+def test_the_plate_needs_the_array():
+    with pytest.raises(ParameterError):
+        parameters.plate_side(".subckt cdac top vss\ncwire top vss 15f\n.ends\n")
+
+
+def test_the_deck_searches_as_the_script_expects():
+    with open(os.path.join(ROOT, "model", "decks", "comparator_mismatch.sp")) as handle:
+        text = handle.read()
+    found = dict(re.findall(r"^\.param (\w+) = (\S+)$", text, re.MULTILINE))
+    units = {"m": 1e-3}
+    for name, value in parameters.SEARCHES.items():
+        number = float(found[name][:-1]) * units[found[name][-1]] if found[name][-1] in units \
+            else float(found[name])
+        assert number == pytest.approx(value), name
+
+
+def mismatch_run(offsets, commons=parameters.COMMON_MODES):
+    """Figures of one comparator's mismatch run, as its deck prints them."""
+    return "".join(f"comparator_common_{j}_v = {common!r}\ncomparator_offset_{j}_v = {offset!r}\n"
+                   for j, (common, offset) in enumerate(zip(commons, offsets)))
+
+
+NAMES = [f"comparator_{kind}_{j}_v" for j in range(len(parameters.COMMON_MODES))
+         for kind in ("common", "offset")]
+TABLE = [[9.289e-3, 9.565e-3, 9.901e-3, 10.219e-3, 10.482e-3],
+         [-1.474e-3, -1.375e-3, -1.257e-3, -1.145e-3, -1.056e-3]]
+
+
+def test_the_offset_table_is_read_from_the_runs():
+    table = [parameters.offset_row(parameters.read_figures(mismatch_run(offsets), NAMES),
+                                   parameters.COMMON_MODES) for offsets in TABLE]
+    assert table == TABLE
+    shifts = parameters.offset_shift(table, parameters.COMMON_MODES)
+    assert shifts == pytest.approx([1.193e-3, 0.418e-3], abs=1e-12)
+
+
+def test_a_run_log_gives_its_offsets():
+    figures = parameters.read_figures(case("comparator_mismatch_run.log"), NAMES)
+    offsets = parameters.offset_row(figures, parameters.COMMON_MODES)
+    assert offsets == [-3.902804e-03, -3.967214e-03, -4.043374e-03, -4.11938e-03, -4.1799e-03]
+
+
+def test_a_missing_sample_fails():
+    text = mismatch_run(TABLE[1]).replace("comparator_offset_3_v = -0.001145\n", "")
+    with pytest.raises(ParameterError):
+        parameters.read_figures(text, NAMES)
+
+
+@pytest.mark.parametrize("value", ["-0.001145x", "nan", "inf"])
+def test_a_garbled_sample_fails(value):
+    text = mismatch_run(TABLE[1]).replace("comparator_offset_3_v = -0.001145",
+                                          f"comparator_offset_3_v = {value}")
+    with pytest.raises(ParameterError):
+        parameters.read_figures(text, NAMES)
+
+
+@pytest.mark.parametrize("j, value", [(0, 31.999e-3), (0, -31.999e-3), (2, -1.375e-3 + 3.999e-3),
+                                      (2, -1.375e-3 - 3.999e-3)])
+def test_a_search_out_of_reach_fails(j, value):
+    offsets = list(TABLE[1])
+    offsets[j] = value
+    figures = parameters.read_figures(mismatch_run(offsets), NAMES)
+    with pytest.raises(ParameterError):
+        parameters.offset_row(figures, parameters.COMMON_MODES)
+
+
+def test_a_search_at_the_wrong_common_mode_fails():
+    commons = list(parameters.COMMON_MODES)
+    commons[2] = 1.15
+    figures = parameters.read_figures(mismatch_run(TABLE[0], commons), NAMES)
+    with pytest.raises(ParameterError):
+        parameters.offset_row(figures, parameters.COMMON_MODES)
+
+
+@pytest.mark.parametrize("values, index", [([0.4e-3, -1.2e-3, 0.9e-3], 1), ([0.9e-3, -1.2e-3, 0.4e-3], 1),
+                                           ([1.2e-3, -0.4e-3], 0), ([-0.4e-3, 1.2e-3], 1)])
+def test_the_worst_shift_is_the_largest_magnitude_in_either_order(values, index):
+    assert parameters.worst_magnitude(values) == (index, values[index])
+
+
+def test_the_table_lines_hold_every_entry():
+    lines = parameters.table_lines(TABLE, parameters.COMMON_MODES)
+    assert lines[:2] == ["comparator_samples = 2", "comparator_commons = 5"]
+    assert "comparator_common_4_v = 1.35" in lines
+    assert "comparator_1_offset_4_v = -0.001056" in lines
+    assert len(lines) == 2 + 5 + 10
+    assert parameters.table_lines([], parameters.COMMON_MODES)[0] == "comparator_samples = 0"
+
+
+@pytest.mark.parametrize("table, commons", [([[1e-3, 1e-3]], [0.9, 1.35]),
+                                            ([[1e-3, 1e-3, 0.07]], [0.9, 1.125, 1.35]),
+                                            ([[1e-3, 1e-3, 1e-3]], [0.9, 1.35, 1.125])])
+def test_an_unusable_table_fails(table, commons):
+    with pytest.raises(ParameterError):
+        parameters.check_table(table, commons)
