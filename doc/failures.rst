@@ -362,3 +362,35 @@ Larger comparator pair and integration capacitors
 :Fix: none kept. The comparator stays at 4/0.3 um with 6 by 6 um capacitors, and both
       budgets stand in ``signoff/pending``. A comparator change must go through the
       converter bench at tt and ss before it is kept.
+
+A second seed option ignored
+----------------------------
+:Seen: a mismatch deck that included the corner's header and then set its own
+       ``.param MC_MM_SWITCH=1`` and ``.option seed=5`` drew exactly the same MIM
+       capacitors with ``seed=6``; ngspice warned "Multiple 'option seed=val|random'
+       found!". The parameter line did switch mismatch on.
+:Cause: ngspice keeps the first seed option, which is the header's.
+:Fix: ``model/parameters.py`` writes a copy of the corner's header with its
+      ``MC_MM_SWITCH`` and seed lines replaced, and fails if either line is missing
+      or doubled.
+
+Thirty comparators in one mismatch deck
+---------------------------------------
+:Seen: a first form of ``comparator_mismatch.sp`` placed every comparator in one deck
+       under one seed. With the model bench's tt_27C_1v80 parameters (work tree of
+       commit ``6588773`` with the draft deck, on a loaded machine) one comparator took
+       3.4 s, two 7.2 s and four 16.8 s, eight took 78 s on a slightly longer search
+       schedule, and thirty were stopped unfinished after 8.5 minutes of CPU.
+:Cause: the comparators share one time step, so every regeneration near threshold,
+        which comes at a different instant in each comparator, slows them all.
+:Fix: one run for each comparator, each with its own seed. The 30 runs take 89 s
+      at tt_27C_1v80.
+
+Table indices read across underscores
+-------------------------------------
+:Seen: the model stopped on a complete offset table: "has no offset of comparator 0
+       at common mode 0".
+:Cause: Icarus's ``$sscanf`` reads ``%d`` on across underscores, as in a Verilog
+        number, so ``comparator_%d_offset_%d_v`` never matched.
+:Fix: the model takes the names apart by hand, and a test feeds it a table with a
+      missing, a garbled and a misspelled entry.

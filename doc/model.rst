@@ -34,18 +34,25 @@ bit raised since the sample, each bit's step being its measured weight:
 
    \mathrm{comp} = \big[(1 + \kappa)\, d_k - V_{os}(c_k) + n_{cmp} > 0\big]
 
-where :math:`V_{os}` is linear between the offsets measured at 0.9 V and 1.35 V
-common mode, :math:`\kappa` is the differential part of the comparator's kick,
-and :math:`n_{cmp}` is the comparator's input-referred noise. ``comp`` holds
-between decisions, as the comparator's output latch does.
+where :math:`V_{os}(c)` is the offset of the draw's comparator at common mode
+:math:`c` (see Comparator mismatch), :math:`\kappa` is the differential part of
+the comparator's kick, and :math:`n_{cmp}` is the comparator's input-referred
+noise. ``comp`` holds between decisions, as the comparator's output latch does.
+With monotonic switching the common mode :math:`c_k` of decision :math:`k` is
+fixed by its number, from 0.9 V at the MSB to about 1.33 V at the last, so a
+change of offset with common mode moves the MSB transition against the others as
+an MSB weight error would.
 
 Parameters
 ----------
 
-``model/parameters.py`` runs five plain ngspice decks from ``model/decks/`` at
-the corner, one at a time on one thread, checks every figure they print, and
-writes ``params.txt``. Nothing in it is typed in that a run at the corner can
-give. It takes about 70 s a corner.
+``model/parameters.py`` runs plain ngspice decks from ``model/decks/`` at the
+corner, one at a time on one thread, checks every figure they print, and writes
+``params.txt``. Nothing in it is typed in that a run at the corner can give. The
+five block decks take about 45 s a corner, and the ``model`` bench adds 30 runs
+of ``comparator_mismatch.sp`` (``--comparators``) of about 3 s each. The
+``agreement`` bench leaves them out, so its parameter file holds an empty table
+(``comparator_samples = 0``).
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +84,12 @@ give. It takes about 70 s a corner.
      - ``comparator.sp``: offset searches on held DAC top plates at 0.9 V and
        1.35 V common mode, and the kick of evaluations near threshold and with
        the plates 0.27 V apart. Without mismatch the offsets are a few uV.
+   * - ``comparator_samples``, ``comparator_commons``, ``comparator_common_J_v``,
+       ``comparator_K_offset_J_v``
+     - ``comparator_mismatch.sp``, once for each of 30 comparators: the offset
+       of one transistor comparator under the PDK's own mismatch models, searched
+       at 0.9, 1.0, 1.125, 1.25 and 1.35 V common mode in turn. See Comparator
+       mismatch.
    * - ``comparator_noise_v``
      - ``comparator_noise.sp``: a ``.noise`` estimate at the start of
        evaluation (clock high, pair drains at their reset level), weighted by
@@ -102,6 +115,58 @@ top-plate capacitance that divides every step:
 
 with :math:`g_i` standard normal and :math:`\Delta N` the change in unit counts.
 
+Comparator mismatch
+-------------------
+
+Each of the 100 draws carries, besides its capacitor draw, one of 30 transistor
+comparators measured at the corner under the PDK's mismatch models: draw
+:math:`d` takes comparator :math:`d \bmod 30`. Its offset against common mode
+is linear between the five measured common modes, and along the end segments
+beyond them. kT/C and the ``.noise`` estimate of the comparator's noise are drawn
+as before, from the nominal comparator.
+
+Each comparator is one run of ``comparator_mismatch.sp`` through the corner's
+header and netlist, with the header's ``MC_MM_SWITCH`` set to 1 and its seed
+replaced by the comparator's own (101 to 130), so the same 30 comparators come
+back at every run. Only this deck switches mismatch on. Its inputs are held as
+``comparator.sp`` holds them: each top plate is driven between evaluations and
+floats through each evaluation, and a binary search of the plate difference
+finds the offset. In place of a whole ``cdac`` each input has one kit MIM
+capacitor of the top plate's whole area, sized from the ``cdac`` netlist. The
+search at 0.9 V starts at 16 mV and takes 14 steps, and each later search starts
+from the last offset at 2 mV and takes 11 steps, so every offset is found to
+within 2 uV. The parameter run fails if a search ends out of its reach.
+
+The following runs at tt_27C_1v80 back the deck:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check
+     - Result
+   * - One comparator (seed 101) on MIM plates and on two ``cdac`` top plates,
+       the comparator placed first in both decks so that it draws the same
+       numbers
+     - offset -3.9028 and -3.9058 mV at 0.9 V, -4.1799 and -4.1806 mV at
+       1.35 V, a shift 2.3 uV apart
+   * - The deck under the nominal header (``MC_MM_SWITCH=0``)
+     - 1.1 uV at 0.9 V and 1.1 uV at 1.35 V, as ``comparator.sp``'s 0.5 and
+       1.1 uV
+   * - The same seed twice
+     - every offset equal to the last digit
+   * - Four comparators in one deck under one seed (an earlier form of the
+       deck, with the comparators in instances of one subcircuit)
+     - four different offsets (9.29, -1.47, 4.09 and 9.11 mV at 0.9 V), so the
+       PDK draws its mismatch for each device instance
+   * - The first of those comparators alone, and with one or three others
+     - its offsets within 20 uV of each other, the time-step noise of the
+       search
+
+The ``model`` bench prints the comparators' offset shift between 0.9 V and
+1.35 V (``comparator_shift_sigma_mv`` over the 30, ``comparator_shift_worst_mv``
+and the comparator that sets it).
+
 Records and figures
 -------------------
 
@@ -115,8 +180,11 @@ spreads over all of them. With noise off, the same draw's 1023 transition
 levels give ``dnl_lsb`` and ``inl_lsb`` (endpoint fit) from
 ``measure/linearity.py``. Each level is found from one conversion near it: the
 margin of the decision that separates its two codes gives the exact input at
-which that decision flips. The bench prints the worst figure over the draws
-and the draw that set it. Draw 0 is also recorded through an ideal switch with
+which that decision flips. The bench prints the worst figure over the draws,
+and the draw and the comparator that set it (``worst_dnl_draw``,
+``worst_dnl_comparator`` and so on). The plan's design aims, 0.35 LSB of DNL
+and 59 dB of SNDR, are printed beside the rows as ``dnl_aim_lsb`` and
+``sndr_aim_db``. They gate nothing. Draw 0 is also recorded through an ideal switch with
 the same noise, which splits the switch's distortion from the noise floor.
 
 What the model leaves out
@@ -125,20 +193,20 @@ What the model leaves out
 The sampler is its static transfer at the first decision instant plus a
 linear feedthrough. Its tracking bandwidth, whose time constant is a few
 nanoseconds against the tone's 2.2 us period, is not modelled. The
-comparator's offset against common mode is the nominal one at the corner: the
-part that comes from the input pair's mismatch (up to about 1 mV between 0.9 V
-and 1.35 V in 30 samples of ``make mismatch`` on commit ``c96b4a0``, Crossing and
-mismatch runs, Mismatch runs) is not
-drawn, so the draws carry capacitor mismatch only, as the specification's
-model rows ask. The weights are measured on one path of the top plates' common
-mode, that of a conversion near +/-0.29 V.
+comparators are 30 samples, so the worst of 100 draws sees the comparator
+spread only as far as 30 samples reach, and each comparator's capacitor draws
+share it. The comparator's noise and kick are the nominal comparator's. The
+weights are measured on one path of the top plates' common mode, that of a
+conversion near +/-0.29 V.
 
 Agreement
 ---------
 
 The ``agreement`` bench converts the converter bench's sixteen DC inputs on the
 transistors, in a converter transient of its own, and in the model with that
-corner's parameters and noise off, and prints the largest code difference.
+corner's parameters and noise off, and prints the largest code difference. The
+model then takes no mismatched comparator: its offsets are those of
+``comparator.sp`` on the same netlist as the converter transient.
 
 Results
 -------

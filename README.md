@@ -70,9 +70,26 @@ The model's noise comes from kT/C and a `.noise` estimate of the comparator,
 since ngspice's devices are silent in transient; the transistor-level codes and
 spectra carry no device noise. `signoff/pending` lists the plan's budgets that
 are not met (input feedthrough, the comparator's offset drift and noise, kT/C at
-ff, the oxide margin), each with its figure. None of them is a row of the
-specification, but the comparator's offset drift, which the model does not draw,
-would cost the DNL row at the far end of the comparator's mismatch spread.
+ff, the oxide margin), each with its figure.
+
+The model rows of that run drew capacitor mismatch only, with the nominal
+comparator. Since commit `e65eac5` each of the model's 100 draws also takes one
+of 30 transistor comparators measured at the corner under the PDK's mismatch
+models, with its offset against common mode (`doc/model.rst`, Comparator
+mismatch). On the present comparator that fails the DNL row, which now stands in
+`signoff/pending`:
+
+| figure | tt_27C_1v80 | ff_85C_1v89 | source |
+|---|---|---|---|
+| comparators' offset shift, 0.9 V to 1.35 V, sigma over 30 | 0.397 mV | 0.392 mV | schematic comparator, 30 seeds |
+| worst shift (comparator 11) | 0.816 mV | 0.801 mV | same |
+| model DNL, worst of 100 draws (draw 11, comparator 11) | 0.545 LSB | 0.543 LSB | model |
+| model INL, worst of 100 draws (draw 11, comparator 11) | 0.472 LSB | 0.464 LSB | model |
+| model SNDR, worst of 100 draws | 58.91 dB (draw 48, comparator 18) | 58.72 dB (draw 77, comparator 17) | model |
+
+These come from `signoff sim signoff/hoysar.toml model --corner C --samples 0` on
+commit `e65eac5`. The plan's aims are 0.35 LSB of DNL and 59 dB of SNDR.
+ss_n40C_1v71 was not run.
 
 The drawn switch, from the same run of `signoff/bootstrap_switch.toml`:
 
@@ -111,7 +128,7 @@ Wall times of that CI run, one ngspice thread a run:
 | sampler (137 us), tt_27C_1v80 | 3 min 6 s |
 | converter (17.25 us, logic in d_cosim), tt_27C_1v80 | 4 min 9 s |
 | agreement (parameters, then its own converter transient), tt_27C_1v80 | 6 min 1 s |
-| model (parameters, then 100 draws in Icarus), ff_85C_1v89 | 3 min 16 s |
+| model (parameters, then 100 draws in Icarus), ff_85C_1v89 | 3 min 16 s (4 min 6 s since `e65eac5`, see below) |
 | stress (6.2 us, extracted switch), ff_85C_1v89 | 37 s |
 | comparator, tt_27C_1v80 | 32 s |
 | clock_phases, tt_27C_1v80 | 29 s |
@@ -121,6 +138,11 @@ Wall times of that CI run, one ngspice thread a run:
 | spec group of `signoff/hoysar.toml` | 16 min |
 | faults of `signoff/hoysar.toml` | 2 min 53 s |
 | whole `.ci/run` | 21 min 13 s |
+
+Since commit `e65eac5` the model bench adds 30 runs of its comparator mismatch
+deck (about 88 s). One `signoff sim` of it took 4 min 6 s at ff_85C_1v89 and
+3 min 42 s at tt_27C_1v80, on one ngspice thread, with other runs sharing the
+machine.
 
 ## Running
 
@@ -149,7 +171,7 @@ time with `make sampler`, `make stress`, `make cdac-step`, `make comparator` and
 
 `make model` measures the blocks at `CORNER` and runs the real-number model's 100
 draws there, and `make agreement` converts the converter's DC levels on transistors
-and in the model at that corner (`doc/model.rst`, about 3 and 6 minutes).
+and in the model at that corner (`doc/model.rst`, about 4 and 6 minutes).
 
 `make logic` runs the logic's self-checking bench and reset test around the model,
 and `make flow` takes the logic through the stock OpenROAD flow and times it
