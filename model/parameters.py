@@ -372,6 +372,14 @@ def offset_shift(table, commons, low=0.9, high=1.35):
     return [offsets[last] - offsets[first] for offsets in table]
 
 
+def sample_sigma(values):
+    """Standard deviation of samples about their mean, with n - 1 in the denominator."""
+    values = np.asarray(list(values), dtype=float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise ParameterError("a sigma needs two or more finite values")
+    return float(np.std(values, ddof=1))
+
+
 def worst_magnitude(values):
     """Index and value of the entry of largest magnitude, for a worst case."""
     values = list(values)
@@ -651,6 +659,8 @@ def main(argv):
             header = Path(environment["SIGNOFF_HEADER"]).read_text()
             table, times["comparator_mismatch"] = comparator_mismatch(folder, values, header)
             check_table(table, COMMON_MODES)
+            shifts = offset_shift(table, COMMON_MODES)
+            worst_index, worst_shift = worst_magnitude(shifts)
     except (OSError, ValueError, ParameterError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -666,12 +676,10 @@ def main(argv):
 
     # offset shift of the mismatched comparators from 0.9 V to 1.35 V
     if table:
-        shifts = offset_shift(table, COMMON_MODES)
-        index, shift = worst_magnitude(shifts)
         print(f"comparator_samples = {len(table)}")
-        print(f"comparator_shift_sigma_mv = {1e3 * float(np.std(shifts, ddof=1)):.4f}")
-        print(f"comparator_shift_worst_mv = {1e3 * shift:.4f}")
-        print(f"comparator_shift_worst_comparator = {index}")
+        print(f"comparator_shift_sigma_mv = {1e3 * sample_sigma(shifts):.4f}")
+        print(f"comparator_shift_worst_mv = {1e3 * worst_shift:.4f}")
+        print(f"comparator_shift_worst_comparator = {worst_index}")
 
     # The table goes to the file only, to keep the log's figures few.
     lines = [f"{name} = {parameters[name]:.10g}" for name in INTERFACE]

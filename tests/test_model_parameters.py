@@ -503,3 +503,14 @@ def test_the_table_lines_hold_every_entry():
 def test_an_unusable_table_fails(table, commons):
     with pytest.raises(ParameterError):
         parameters.check_table(table, commons)
+
+
+def test_the_shift_sigma_of_known_samples():
+    assert parameters.sample_sigma([1e-3, -1e-3, 1e-3, -1e-3]) == pytest.approx(1.1547e-3, rel=1e-4)
+    assert parameters.sample_sigma([2e-3, 2e-3 + 0.4e-3]) == pytest.approx(0.28284e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("values", [[1e-3], [1e-3, math.nan]])
+def test_a_shift_sigma_of_too_few_or_garbled_samples_fails(values):
+    with pytest.raises(ParameterError):
+        parameters.sample_sigma(values)
