@@ -256,3 +256,12 @@ def test_the_worst_draw_is_picked_in_either_order(dnl, sndr, worst_dnl, worst_sn
     figures = {draw: {"dnl_lsb": d, "sndr_db": s} for draw, (d, s) in enumerate(zip(dnl, sndr))}
     assert model_bench.worst_draw(figures, "dnl_lsb") == worst_dnl
     assert model_bench.worst_draw(figures, "sndr_db", lowest=True) == worst_sndr
+
+
+def test_dc_conversions_need_no_mismatched_comparator(image, tmp_path):
+    # The agreement bench's parameter file holds an empty table.
+    parameters = tmp_path / "params.txt"
+    write_parameters(parameters, with_table(ideal_parameters(), [0.9, 1.0, 1.125, 1.25, 1.35], []))
+    inputs = [-0.3 + 0.0017, 0.0008, 0.4 + 0.0005]
+    expected = [math.floor(value / IDEAL_LSB) + 512 for value in inputs]
+    assert convert(image, tmp_path, inputs, parameters) == expected
