@@ -88,7 +88,7 @@ mismatch). On the present comparator that fails the DNL row, which now stands in
 | model SNDR, worst of 100 draws | 58.91 dB (draw 48, comparator 18) | 58.72 dB (draw 77, comparator 17) | model |
 
 These come from `signoff sim signoff/hoysar.toml model --corner C --samples 0` on
-commit `e65eac5`. The plan's aims are 0.35 LSB of DNL and 59 dB of SNDR.
+commit `e65eac5`, repeated with the same figures on `a71c18c`. The plan's aims are 0.35 LSB of DNL and 59 dB of SNDR.
 ss_n40C_1v71 was not run.
 
 The drawn switch, from the same run of `signoff/bootstrap_switch.toml`:
@@ -128,7 +128,7 @@ Wall times of that CI run, one ngspice thread a run:
 | sampler (137 us), tt_27C_1v80 | 3 min 6 s |
 | converter (17.25 us, logic in d_cosim), tt_27C_1v80 | 4 min 9 s |
 | agreement (parameters, then its own converter transient), tt_27C_1v80 | 6 min 1 s |
-| model (parameters, then 100 draws in Icarus), ff_85C_1v89 | 3 min 16 s (4 min 6 s since `e65eac5`, see below) |
+| model (parameters, then 100 draws in Icarus), ff_85C_1v89 | 3 min 16 s (longer since `e65eac5`, see below) |
 | stress (6.2 us, extracted switch), ff_85C_1v89 | 37 s |
 | comparator, tt_27C_1v80 | 32 s |
 | clock_phases, tt_27C_1v80 | 29 s |
@@ -140,9 +140,9 @@ Wall times of that CI run, one ngspice thread a run:
 | whole `.ci/run` | 21 min 13 s |
 
 Since commit `e65eac5` the model bench adds 30 runs of its comparator mismatch
-deck (about 88 s). One `signoff sim` of it took 4 min 6 s at ff_85C_1v89 and
-3 min 42 s at tt_27C_1v80, on one ngspice thread, with other runs sharing the
-machine.
+deck (88 to 109 s). Four `signoff sim` runs of it, on one ngspice thread with
+other runs sharing the machine, took 3 min 42 s and 5 min 8 s at tt_27C_1v80
+and 4 min 6 s and 4 min 57 s at ff_85C_1v89.
 
 ## Running
 
