@@ -12,12 +12,12 @@ from measure.spectrum import MeasureError, coherent_figures, read_draws  # noqa:
 
 DRAWS = 100
 SAMPLES = 4096
+CYCLES = 57 * SAMPLES // 128
+MODEL_SOURCES = ["model/hoysar_model.sv", "model/model_tb.sv", "rtl/sar_logic.sv"]
 
 # The plan's design aims, printed beside the rows
 DNL_AIM_LSB = 0.35
 SNDR_AIM_DB = 59
-CYCLES = 57 * SAMPLES // 128
-MODEL_SOURCES = ["model/hoysar_model.sv", "model/model_tb.sv", "rtl/sar_logic.sv"]
 
 
 def run(command, folder, log_name):
