@@ -3,22 +3,47 @@
 .subckt comparator inp inn clk outp outn vdd vss
 
 * tail
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 15 to 35 uA a side keeps the pair near gm/Id 12 to 17
+* The tail stops once either side has decided, so the integration capacitors are
+* not run down to ground in every evaluation: 21 uW against 27 uW at 16 MHz in the
+* comparator bench at tt_27C_1v80, and a third of the common-mode kick.
+xtail tail clk tail_stop vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 26 ns decisions at ss_n40C_1v71
+xstop tail_stop running vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tail release once decided
+xrunning_np running decide_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrunning_nn running decide_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrunning_pp running_mid decide_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrunning_pn running decide_n running_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* drain equaliser once decided
+* Shorting the pair drains after the tail stops leaves both input devices in the same
+* state, so the kick they hold on the top plates until reset has no differential part
+* (0.097 LSB near threshold at 0.9 V without it, comparator bench at tt_27C_1v80).
+xdecided_n decided running vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdecided_p decided running vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xequalise pair_p decided pair_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-xinput_p pair_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.2 um2 of gate, about 9 fF at the top plate
-xinput_n pair_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W/L of 24 keeps the pair near weak inversion at both ends of the common-mode range,
+* so its gain into the latch barely moves. The 6 um2 gate sets the flicker part of the
+* noise (about 0.09 mV of 0.15 mV at tt_27C_1v80) and adds about 40 fF, partly
+* voltage-dependent, to each top plate.
+xinput_p pair_p inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xinput_n pair_n inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * integration capacitors
-* About 80 fF on each pair drain lengthens the integration, at the cost of 11 ns decisions
-* at ss -40 C. The .noise estimate of the model bench gives 0.29 mV rms at tt, most of it
-* the pair's flicker noise; larger capacitors cost the converter its monotonic codes.
-xintegrate_p pair_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xintegrate_n pair_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* About 210 fF on each pair drain sets the thermal part of the noise: 0.185 mV rms in
+* all at ff_85C_1v89 (model bench), against 0.200 mV with 8 by 8 um.
+xintegrate_p pair_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xintegrate_n pair_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * cross-coupled latch
-xlatch_np latch_p latch_n pair_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlatch_nn latch_n latch_p pair_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The NMOS threshold mismatch, divided by the pair's gain, carried nearly all of the
+* offset shift between 0.9 V and 1.35 V of the 4/0.3 um design (0.51 of 0.53 mV sigma
+* in 10 mismatch samples at tt_27C_1v80). At 2/0.5 um its sigma is about 4 mV
+* against 20 mV at 1/0.15 um. The PMOS gave no measurable shift and stay small.
+xlatch_np latch_p latch_n pair_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatch_nn latch_n latch_p pair_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_pp latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlatch_pn latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -28,9 +53,17 @@ xreset_ln latch_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xreset_pp pair_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_pn pair_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* tail precharge
+* Holding the pair's sources at the supply while the switches track keeps both input
+* devices off, so their gate charge no longer follows the input. With the sources left
+* floating, the 6 um2 gates added a cubic error of about 0.3 LSB to the converter
+* at +/-0.5 V and read as a 0.13 % MSB weight error in the model's bit weights.
+xreset_tail tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * latch buffers
 * Inverters isolate the latch nodes from the output latch, whose gate loads follow the
-* stored state and would otherwise bias each decision toward the last one.
+* stored state and would otherwise bias each decision toward the last one. Once the
+* tail stops, the low latch node rests near 0.5 V, well below their threshold.
 xbuffer_pn decide_p latch_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuffer_pp decide_p latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbuffer_nn decide_n latch_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -48,12 +81,16 @@ xset_c set_mid decide_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 
 xset_d outp outn set_mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * wire estimates
-cwire_pair_p pair_p vss 1f
-cwire_pair_n pair_n vss 1f
+cwire_tail tail vss 1f
+cwire_tail_stop tail_stop vss 0.5f
+cwire_running running vss 1f
+cwire_decided decided vss 0.5f
+cwire_pair_p pair_p vss 2f
+cwire_pair_n pair_n vss 2f
 cwire_latch_p latch_p vss 1.5f
 cwire_latch_n latch_n vss 1.5f
-cwire_decide_p decide_p vss 1f
-cwire_decide_n decide_n vss 1f
+cwire_decide_p decide_p vss 1.5f
+cwire_decide_n decide_n vss 1.5f
 cwire_outp outp vss 3f
 cwire_outn outn vss 3f
 
