@@ -4,9 +4,9 @@
 
 * tail
 * The tail stops once either side has decided, so the integration capacitors are
-* not run down to ground in every evaluation: 21 uW against 27 uW at 16 MHz in the
-* comparator bench at tt_27C_1v80, and a third of the common-mode kick.
-xtail tail clk tail_stop vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 26 ns decisions at ss_n40C_1v71
+* not run down to ground in every evaluation: 20 uW against 27 uW at 16 MHz in the
+* comparator bench at tt_27C_1v80, and half the common-mode kick.
+xtail tail clk tail_stop vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 26.8 ns decisions at ss_n40C_1v71
 xstop tail_stop running vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail release once decided
@@ -26,20 +26,20 @@ xequalise pair_p decided pair_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 * input pair
 * W/L of 24 keeps the pair near weak inversion at both ends of the common-mode range,
 * so its gain into the latch barely moves. The 6 um2 gate sets the flicker part of the
-* noise (about 0.09 mV of 0.15 mV at tt_27C_1v80) and adds about 40 fF, partly
+* noise (about 0.09 mV of 0.148 mV at tt_27C_1v80) and adds about 40 fF, partly
 * voltage-dependent, to each top plate.
 xinput_p pair_p inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xinput_n pair_n inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * integration capacitors
-* About 210 fF on each pair drain sets the thermal part of the noise: 0.185 mV rms in
+* About 210 fF on each pair drain sets the thermal part of the noise: 0.180 mV rms in
 * all at ff_85C_1v89 (model bench), against 0.200 mV with 8 by 8 um.
 xintegrate_p pair_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xintegrate_n pair_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * cross-coupled latch
 * The NMOS threshold mismatch, divided by the pair's gain, carried nearly all of the
-* offset shift between 0.9 V and 1.35 V of the 4/0.3 um design (0.51 of 0.53 mV sigma
+* offset shift between 0.9 V and 1.35 V of the 4/0.3 um design (0.54 of 0.56 mV sigma
 * in 10 mismatch samples at tt_27C_1v80). At 2/0.5 um its sigma is about 4 mV
 * against 20 mV at 1/0.15 um. The PMOS gave no measurable shift and stay small.
 xlatch_np latch_p latch_n pair_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -54,10 +54,11 @@ xreset_pp pair_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xreset_pn pair_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tail precharge
-* Holding the pair's sources at the supply while the switches track keeps both input
-* devices off, so their gate charge no longer follows the input. With the sources left
-* floating, the 6 um2 gates added a cubic error of about 0.3 LSB to the converter
-* at +/-0.5 V and read as a 0.13 % MSB weight error in the model's bit weights.
+* Holding the pair's sources at the supply during reset keeps both input devices off,
+* so their gate charge no longer follows the plates. Left floating, the sources rose
+* with the higher plate and the 6 um2 gates made the top-plate capacitance depend on
+* the plate voltages: the model bench read a 0.13 % MSB weight error from it (model
+* DNL 0.30 against 0.15 LSB at tt_27C_1v80). It costs about 3 uW in the converter.
 xreset_tail tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * latch buffers

@@ -147,12 +147,19 @@ and that part is listed in ``signoff/pending``.
        settled and below 0.08 LSB at its peak during the evaluation in
        every one of 30 mismatch samples at tt_27C_1v80, so the comparator
        is unchanged. Held and driven plates give the same offset to
-       within 8 uV. The offset still moves with common mode through the
-       input pair's own mismatch, by up to 0.97 mV between 0.9 V and
-       1.35 V on the drawn switch's landing. The model takes its nominal
-       offset against common mode at each corner; the mismatch part is
-       not drawn, and three resizings of the pair did not close it (see
-       the pending budget).
+       within 8 uV. The offset moved with common mode by up to 0.97 mV
+       between 0.9 V and 1.35 V on the drawn switch's landing, and not
+       through the kick: runs with the mismatch of one group of devices
+       at a time put 0.54 of its 0.56 mV sigma on the 1/0.15 um latch
+       NMOS, whose threshold mismatch reaches the input divided by the
+       pair's gain (Design failures, Comparator offset shift carried by
+       the latch NMOS). The resized comparator (2/0.5 um latch NMOS,
+       12/0.5 um pair near weak inversion) gives a shift sigma of
+       0.061 mV, worst 0.160 mV, and a differential kick of at most
+       0.0054 LSB in 30 samples. Its tail stops once decided, and a
+       switch then shorts the pair drains so that the held kick stays
+       common-mode. The model takes its nominal offset against common
+       mode at each corner; the mismatch part is not drawn.
      - ``comparator`` bench figures ``kick_cm_0v9_mv``,
        ``kick_diff_0v9_lsb``, ``kick_cm_1v35_mv``, ``kick_diff_1v35_lsb``,
        ``offset_0v9_mv``, ``offset_1v35_mv`` and ``offset_drift_mv`` at
@@ -161,8 +168,8 @@ and that part is listed in ``signoff/pending``.
        the offsets at 0.9 V and 1.35 V and the kick at each corner, and the
        model applies them at every decision. A model run with a 0.97 mV
        drift put in by hand (``vvp`` on commit ``e538b7b``, the model bench's
-       tt_27C_1v80 parameters, outside CI) gives a worst DNL of 0.69 LSB
-       (``offset_drift_budget`` in ``signoff/pending``).
+       tt_27C_1v80 parameters, outside CI) gave a worst DNL of 0.69 LSB
+       for the comparator as first built.
    * - R13
      - A side converted to code 0 holds up to 1.3 V on its top plate. When
        tracking starts onto a 0.5 V input, the switch pulls that plate down

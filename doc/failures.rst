@@ -359,6 +359,118 @@ Larger comparator pair and integration capacitors
         comparator row still holds. The mechanism was not found (incomplete reset of
         the pair drains or decision memory are candidates). The drift does not follow
         the pair's area alone: 2.5 times the area gave 0.348 mV against 0.385 mV.
+        Later runs found both causes (Comparator offset shift carried by the latch
+        NMOS, and Converter codes at the default tolerance with a larger comparator):
+        the shift comes from the latch NMOS, which these resizings left at
+        1/0.15 um, and the converter's codes moved with ngspice's tolerance, not with
+        the circuit.
 :Fix: none kept. The comparator stays at 4/0.3 um with 6 by 6 um capacitors, and both
       budgets stand in ``signoff/pending``. A comparator change must go through the
       converter bench at tt and ss before it is kept.
+
+Comparator offset shift carried by the latch NMOS
+-------------------------------------------------
+:Seen: 10 fixed-seed mismatch samples of ``benches/mismatch.toml`` at tt_27C_1v80
+       (seeds 1 to 10) of the comparator on commit ``6588773`` gave an offset shift
+       between 0.9 V and 1.35 V with a sigma of 0.56 mV (worst 0.86 mV). The same
+       decks were rerun outside the project with the mismatch of every device but
+       one group removed (the kit scales its threshold mismatch by one over the
+       square root of the instance's ``mult``, which was set to 1e12 on the others):
+
+       .. list-table::
+          :header-rows: 1
+
+          * - mismatch kept on
+            - shift sigma (mV)
+            - worst (mV)
+          * - every device
+            - 0.560
+            - 0.856
+          * - latch NMOS (1/0.15 um)
+            - 0.538
+            - 0.858
+          * - input pair (4/0.3 um)
+            - 0.043
+            - 0.112
+          * - integration capacitors
+            - 0.014
+            - 0.026
+          * - latch precharge, pair-drain precharge
+            - 0.003, 0.002
+            - 0.009, 0.003
+          * - latch PMOS
+            - 0.001
+            - 0.002
+
+:Cause: the kit's MOSFET mismatch is a threshold shift only. The pair's own shift is
+        an input offset at every common mode, but the latch NMOS's shift (about
+        20 mV sigma at 1/0.15 um) reaches the input divided by the pair's gain into
+        the pair drains, and that gain falls as the pair leaves weak inversion at
+        the higher common mode.
+:Fix: latch NMOS of 2/0.5 um (about 4 mV sigma) and a 12/0.5 um pair that stays
+      near weak inversion (see Comparator resized for offset shift and noise).
+
+Comparator resized for offset shift and noise
+---------------------------------------------
+:Seen: each candidate was run with ``signoff sim`` outside the project, on copies of
+       commit ``6588773`` with only the comparator changed: the comparator bench, the
+       model bench for the ``.noise`` estimate (worst of the two common modes), 10 or
+       30 fixed-seed mismatch samples of ``benches/mismatch.toml`` at tt_27C_1v80,
+       and the converter. All have the 2/0.5 um latch NMOS except the double tail.
+
+       .. list-table::
+          :header-rows: 1
+
+          * - candidate
+            - result
+          * - 12/0.5 um pair, 0.42/1 um tail, 6 by 6 um capacitors
+            - shift sigma 0.062 mV (10 samples), noise 0.194 mV at tt_27C_1v80,
+              decision 16.9 ns at ss_n40C_1v71; model DNL 0.303 LSB at tt
+          * - 8/0.5 um pair, 7 by 7 um
+            - noise 0.202 mV at tt_27C_1v80
+          * - 12/0.5 um pair, 7 by 7 um
+            - noise 0.177 mV at tt_27C_1v80
+          * - 12/0.5 um pair, 8 by 8 um (and 12/0.35 um)
+            - noise 0.1997 (0.1994) mV at ff_85C_1v89, decision 25.9 ns at
+              ss_n40C_1v71; converter 0.822 LSB at tt
+          * - 12/0.5 um pair, 0.42/0.5 um tail, 10 by 10 um, tail always on
+            - shift sigma 0.067 mV, worst 0.118 mV (30 samples), kick at most
+              0.0042 LSB; noise 0.188 mV at ff_85C_1v89; decision 23.4 ns at
+              ss_n40C_1v71; converter 0.607 LSB at tt and ss, 30.5 uW at tt;
+              model DNL 0.335 LSB at ff_85C_1v89
+          * - the same with the tail stopped once decided
+            - 19.1 uW in the comparator bench against 26.9 uW, but a differential
+              kick near threshold of 0.097 LSB at 0.9 V (tt_27C_1v80)
+          * - double tail: 12/0.5 um pair, 6 by 6 um, 2/0.5 um latch inputs
+            - shift sigma 0.156 mV, worst 0.311 mV (10 samples), 50.7 uW in the
+              comparator bench (the latch stage conducts from its tail to ground
+              while the pre-amplifier drains fall), noise 0.179 mV at tt_27C_1v80
+
+       The model DNL is with the pair's sources floating during reset (see the tail
+       precharge below).
+:Cause: the thermal noise of an integrating stage falls only with the integration
+        capacitance, the pair's gm/Id and the drain swing at which the latch takes
+        over, so the capacitors set noise and power together. Below 10 by 10 um the
+        noise at ff_85C_1v89 reached the 0.20 mV budget. The double tail has more
+        gain per capacitance, but its latch stage's shift and current were larger.
+:Fix: the kept comparator has the 12/0.5 um pair, the 0.42/0.5 um tail, 10 by 10 um
+      capacitors, the 2/0.5 um latch NMOS, a tail that stops once either side has
+      decided, a switch that shorts the pair drains at that moment (without it the
+      held kick has a differential part), and a precharge of the pair's sources to
+      the supply during reset.
+
+Converter codes at the default tolerance with a larger comparator
+-----------------------------------------------------------------
+:Seen: the converter bench at ngspice's default tolerance gave 0.822 LSB at
+       tt_27C_1v80 for the 8 by 8 um candidate, and 1.608 LSB at ss_n40C_1v71 with
+       codes that were not monotonic (572 then 571 for a level 0.5 LSB higher) for
+       the candidate with the tail stop. The same decks with ``.option
+       reltol=1e-4`` added, in copies outside the project, gave 0.536 LSB at tt and
+       0.607 LSB at ss with monotonic codes, as the comparator as built gives
+       (0.251 LSB at tt with reltol 1e-4).
+:Cause: the default tolerance resolves a floating top plate only to some tenths of
+        an LSB, and a comparator that stops its tail leaves more floating nodes
+        coupled to the top plates through the pair's gates.
+:Fix: none in the circuit. The converter bench needs a tolerance at which tightening
+      it changes no code; until then its code error at the default tolerance is not
+      a measure of this comparator.
