@@ -466,11 +466,47 @@ Converter codes at the default tolerance with a larger comparator
        codes that were not monotonic (572 then 571 for a level 0.5 LSB higher) for
        the candidate with the tail stop. The same decks with ``.option
        reltol=1e-4`` added, in copies outside the project, gave 0.536 LSB at tt and
-       0.607 LSB at ss with monotonic codes, as the comparator as built gives
-       (0.251 LSB at tt with reltol 1e-4).
+       0.607 LSB at ss with monotonic codes; the comparator as first built gives
+       0.251 LSB at tt with reltol 1e-4. The kept comparator (commit ``7ce7f94``)
+       gives 0.821 LSB at tt_27C_1v80 and 1.608 LSB at ss_n40C_1v71 at the default
+       tolerance, with 572 then 571 at ss, and 0.607 LSB with monotonic codes at
+       ss_n40C_1v71 with reltol 1e-4. Each level's code is the mean of two
+       conversions 0.5 LSB apart, so about 0.3 LSB of these figures is the
+       bench's own quantization after the endpoint fit.
 :Cause: the default tolerance resolves a floating top plate only to some tenths of
         an LSB, and a comparator that stops its tail leaves more floating nodes
         coupled to the top plates through the pair's gates.
 :Fix: none in the circuit. The converter bench needs a tolerance at which tightening
       it changes no code; until then its code error at the default tolerance is not
       a measure of this comparator.
+
+Model bit weights with the comparator's sources floating
+--------------------------------------------------------
+:Seen: with the 12/0.5 um pair and its sources left floating during reset, the model
+       bench read the MSB 0.13 % heavier than twice bit 7 (``weight_p8_v`` over
+       ``weight_p7_v`` of 2.0013, against 2.0002 as first built), and the model DNL
+       rose from 0.142 to 0.295 LSB at tt_27C_1v80 and to 0.325 LSB at
+       ff_85C_1v89 (``signoff sim signoff/hoysar.toml model`` on copies of commit
+       ``6588773`` with the comparator changed). A 4 um2 pair gave 2.0009.
+:Cause: in reset the tail is off and the pair's common source rises with the higher
+        plate, so each gate's charge depends on both plate voltages. The model adds
+        bit weights in volts, read one at a time at different plate voltages, and
+        takes that voltage dependence for a weight error. In the circuit the
+        decisions are made with the plates equal, where the two gates hold equal
+        charge.
+:Fix: a PMOS holds the pair's sources at the supply while ``clk`` is low, so both
+      input devices are off during reset. The ratio is 1.9999 and the model DNL
+      0.154, 0.143 and 0.169 LSB at tt_27C_1v80, ss_n40C_1v71 and ff_85C_1v89
+      (commit ``7ce7f94``). It costs about 3 uW: 26.8 against 23.5 uW in the
+      converter at tt_27C_1v80 with reltol 1e-4.
+
+Model SFDR with a quieter comparator
+------------------------------------
+:Seen: the model's worst SFDR of 100 draws fell from 73.17 dB to 70.91 dB at
+       tt_27C_1v80 with the resized comparator (commit ``7ce7f94``), below the
+       72 dB stretch row, while DNL, INL and SNDR held or improved.
+:Cause: the comparator noise dithers the spurs of the capacitor mismatch. The same
+        model build on the same parameters with only ``comparator_noise_v`` set back
+        to 0.293 mV gives 73.66 dB (``vvp`` of the model bench's build and
+        ``benches/model.py``'s figures, outside CI).
+:Fix: none. The stretch row gates nothing, and the specification's rows are met.

@@ -33,6 +33,13 @@ xload_n outn 0 0 vdda vdda load_n sky130_fd_sc_hd__inv_1
 vhold_p xdut.pair_p rail 0
 vhold_n xdut.pair_n rail 0
 vrail rail 0 {vdd}
+
+* latch nodes held at their reset level
+* Left free, they could settle low in the operating point and release the tail stop,
+* which would take the pair's current away. Held at the rail, the latch carries no
+* current and adds nothing to the sensed difference.
+vhold_latch_p xdut.latch_p rail 0
+vhold_latch_n xdut.latch_n rail 0
 hsense_p sense_p 0 vhold_p 1meg
 hsense_n sense_n 0 vhold_n 1meg
 

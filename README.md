@@ -69,10 +69,8 @@ generated into `doc/electrical.rst` from that run). The worst figures are:
 The model's noise comes from kT/C and a `.noise` estimate of the comparator,
 since ngspice's devices are silent in transient; the transistor-level codes and
 spectra carry no device noise. `signoff/pending` lists the plan's budgets that
-are not met (input feedthrough, the comparator's offset drift and noise, kT/C at
-ff, the oxide margin), each with its figure. None of them is a row of the
-specification, but the comparator's offset drift, which the model does not draw,
-would cost the DNL row at the far end of the comparator's mismatch spread.
+are not met (input feedthrough, kT/C at ff, the oxide margin), each with its
+figure. None of them is a row of the specification.
 
 The drawn switch, from the same run of `signoff/bootstrap_switch.toml`:
 
