@@ -472,7 +472,10 @@ Converter codes at the default tolerance with a larger comparator
        tolerance, with 572 then 571 at ss, and 0.607 LSB with monotonic codes at
        ss_n40C_1v71 with reltol 1e-4. Each level's code is the mean of two
        conversions 0.5 LSB apart, so about 0.3 LSB of these figures is the
-       bench's own quantization after the endpoint fit.
+       bench's own quantization after the endpoint fit. The agreement bench at
+       ss_n40C_1v71, whose transistor codes come from the same default tolerance,
+       reads 1 LSB (its limit); its model codes lie within 1 code of the reltol 1e-4
+       run's codes at every level.
 :Cause: the default tolerance resolves a floating top plate only to some tenths of
         an LSB, and a comparator that stops its tail leaves more floating nodes
         coupled to the top plates through the pair's gates.
