@@ -446,7 +446,8 @@ Comparator resized for offset shift and noise
               0.0050 LSB; noise 0.183 mV at ff_85C_1v89; decision 24.0 ns at
               ss_n40C_1v71; common-mode kick up to 14 mV at ff_85C_1v89;
               converter 0.893 LSB at tt and 1.107 LSB at ss at the default
-              tolerance, 30.9 uW at tt; model DNL 0.170 LSB at ff_85C_1v89
+              tolerance, 30.9 uW at tt; model DNL 0.170 LSB at ff_85C_1v89 (a
+              copy of commit ``585bb14``)
           * - double tail: 12/0.5 um pair, 6 by 6 um, 2/0.5 um latch inputs
             - shift sigma 0.156 mV, worst 0.311 mV (10 samples), 50.7 uW in the
               comparator bench (the latch stage conducts from its tail to ground
