@@ -6,7 +6,7 @@
 * The tail stops once either side has decided, so the integration capacitors are
 * not run down to ground in every evaluation: 20 uW against 27 uW at 16 MHz in the
 * comparator bench at tt_27C_1v80, and 35 to 45 % less common-mode kick.
-xtail tail clk tail_stop vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 26.8 ns decisions at ss_n40C_1v71
+xtail tail clk tail_stop vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 0.42 um wide took 30.2 ns to decide at ss_85C_1v71
 xstop tail_stop running vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail release once decided
