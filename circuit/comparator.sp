@@ -4,7 +4,7 @@
 
 * tail
 * The tail stops once either side has decided, so the integration capacitors are
-* not run down to ground in every evaluation: 20 uW against 27 uW at 16 MHz in the
+* not run down to ground in every evaluation: 21 uW against 27 uW at 16 MHz in the
 * comparator bench at tt_27C_1v80, and 35 to 45 % less common-mode kick.
 xtail tail clk tail_stop vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 0.42 um wide took 30.2 ns to decide at ss_85C_1v71
 xstop tail_stop running vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -26,14 +26,14 @@ xequalise pair_p decided pair_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 * input pair
 * W/L of 24 keeps the pair near weak inversion at both ends of the common-mode range,
 * so its gain into the latch barely moves. The 6 um2 gate sets the flicker part of the
-* noise (about 0.09 mV of 0.148 mV at tt_27C_1v80) and adds about 40 fF, partly
+* noise (about 0.09 mV of 0.157 mV at tt_27C_1v80) and adds about 40 fF, partly
 * voltage-dependent, to each top plate.
 xinput_p pair_p inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xinput_n pair_n inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * integration capacitors
-* About 210 fF on each pair drain sets the thermal part of the noise: 0.180 mV rms in
-* all at ff_85C_1v89 (model bench), against 0.200 mV with 8 by 8 um.
+* About 210 fF on each pair drain sets the thermal part of the noise: 0.190 mV rms in
+* all at ff_85C_1v89 (model bench). 8 by 8 um with a 0.42/1 um tail gave 0.200 mV.
 xintegrate_p pair_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xintegrate_n pair_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

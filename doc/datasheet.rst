@@ -494,7 +494,7 @@ unit capacitor's mismatch from the kit, and the comparator's offset, kick and
 ``.noise`` estimate. Each model figure is the worst of 100 seeded
 capacitor-mismatch draws. The model's draws leave out the comparator's own
 mismatch. Its offset shift between 0.9 V and 1.35 V common mode has a sigma of
-0.061 mV (worst 0.160 mV) in 30 fixed-seed mismatch samples at tt_27C_1v80.
+0.084 mV (worst 0.223 mV) in 30 fixed-seed mismatch samples at tt_27C_1v80.
 
 The logic rows come from an Icarus bench around the model with ideal
 parameters, on the RTL and on Yosys's gate netlist, and from the kit's stock

@@ -155,8 +155,8 @@ and that part is listed in ``signoff/pending``.
        pair's gain (Design failures, Comparator offset shift carried by
        the latch NMOS). The resized comparator (2/0.5 um latch NMOS,
        12/0.5 um pair near weak inversion) gives a shift sigma of
-       0.061 mV, worst 0.160 mV, and a differential kick of at most
-       0.0054 LSB in 30 samples. Its tail stops once decided, and a
+       0.084 mV, worst 0.223 mV, and a differential kick of at most
+       0.0060 LSB in 30 samples. Its tail stops once decided, and a
        switch then shorts the pair drains so that the held kick stays
        common-mode. The model takes its nominal offset against common
        mode at each corner; the mismatch part is not drawn.

@@ -460,8 +460,8 @@ Comparator resized for offset shift and noise
         over, so the capacitors set noise and power together. Below 10 by 10 um the
         noise at ff_85C_1v89 reached the 0.20 mV budget. The double tail has more
         gain per capacitance, but its latch stage's shift and current were larger.
-:Fix: the kept comparator has the 12/0.5 um pair, the 0.42/0.5 um tail, 10 by 10 um
-      capacitors, the 2/0.5 um latch NMOS, a tail that stops once either side has
+:Fix: the kept comparator has the 12/0.5 um pair, a 0.63/0.5 um tail (see Comparator
+      too slow at ss_85C_1v71), 10 by 10 um capacitors, the 2/0.5 um latch NMOS, a tail that stops once either side has
       decided, a switch that shorts the pair drains at that moment (without it the
       held kick has a differential part), and a precharge of the pair's sources to
       the supply during reset.
@@ -520,3 +520,16 @@ Model SFDR with a quieter comparator
         to 0.293 mV gives 73.66 dB (``vvp`` of the model bench's build and
         ``benches/model.py``'s figures, outside CI).
 :Fix: none. The stretch row gates nothing, and the specification's rows are met.
+
+Comparator too slow at ss_85C_1v71
+----------------------------------
+:Seen: the comparator bench of ``benches/crossings.toml`` at ss_85C_1v71 took
+       30.19 ns to decide a 0.2 mV input and counted 6 decisions late, on commit
+       ``5b06441`` (0.42/0.5 um tail), while ss_n40C_1v71 took 26.8 ns.
+:Cause: the pair runs nearer weak inversion at 85 C, so its current and the latch's
+        drive fall together, and the 0.42 um tail left no margin there.
+:Fix: a 0.63/0.5 um tail (commit ``c768f99``): 22.3 ns at ss_85C_1v71 and 20.5 ns at
+      ss_n40C_1v71. It costs noise and shift: 0.190 against 0.180 mV at
+      ff_85C_1v89, and a shift sigma of 0.084 against 0.061 mV (worst 0.223 against
+      0.160 mV) in 30 samples at tt_27C_1v80. A faster latch alone (2/0.35 um NMOS,
+      2/0.15 um PMOS) gave 29.1 ns.
