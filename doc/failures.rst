@@ -474,10 +474,10 @@ Converter codes at the default tolerance with a larger comparator
        the candidate with the tail stop. The same decks with ``.option
        reltol=1e-4`` added, in copies outside the project, gave 0.536 LSB at tt and
        0.607 LSB at ss with monotonic codes; the comparator as first built gives
-       0.251 LSB at tt with reltol 1e-4. The kept comparator (commit ``7ce7f94``)
-       gives 0.821 LSB at tt_27C_1v80 and 1.608 LSB at ss_n40C_1v71 at the default
-       tolerance, with 572 then 571 at ss, and 0.607 LSB with monotonic codes at
-       ss_n40C_1v71 with reltol 1e-4. Each level's code is the mean of two
+       0.251 LSB at tt with reltol 1e-4. The kept comparator (commit ``c768f99``)
+       gives 0.821 LSB at tt_27C_1v80 and 1.036 LSB at ss_n40C_1v71 at the default
+       tolerance, with 572 then 571 at ss, and 0.536 and 0.607 LSB with monotonic
+       codes with reltol 1e-4. Each level's code is the mean of two
        conversions 0.5 LSB apart, so about 0.3 LSB of these figures is the
        bench's own quantization after the endpoint fit. The agreement bench at
        ss_n40C_1v71, whose transistor codes come from the same default tolerance,
