@@ -69,27 +69,8 @@ generated into `doc/electrical.rst` from that run). The worst figures are:
 The model's noise comes from kT/C and a `.noise` estimate of the comparator,
 since ngspice's devices are silent in transient; the transistor-level codes and
 spectra carry no device noise. `signoff/pending` lists the plan's budgets that
-are not met (input feedthrough, the comparator's offset drift and noise, kT/C at
-ff, the oxide margin), each with its figure.
-
-The model rows of that run drew capacitor mismatch only, with the nominal
-comparator. Since commit `e65eac5` each of the model's 100 draws also takes one
-of 30 transistor comparators measured at the corner under the PDK's mismatch
-models, with its offset against common mode (`doc/model.rst`, Comparator
-mismatch). On the present comparator that fails the DNL row, which now stands in
-`signoff/pending`:
-
-| figure | tt_27C_1v80 | ff_85C_1v89 | source |
-|---|---|---|---|
-| comparators' offset shift, 0.9 V to 1.35 V, sigma over 30 | 0.397 mV | 0.392 mV | schematic comparator, 30 seeds |
-| worst shift (comparator 11) | 0.816 mV | 0.801 mV | same |
-| model DNL, worst of 100 draws (draw 11, comparator 11) | 0.545 LSB | 0.543 LSB | model |
-| model INL, worst of 100 draws (draw 11, comparator 11) | 0.472 LSB | 0.464 LSB | model |
-| model SNDR, worst of 100 draws | 58.91 dB (draw 48, comparator 18) | 58.72 dB (draw 77, comparator 17) | model |
-
-These come from `signoff sim signoff/hoysar.toml model --corner C --samples 0` on
-commit `e65eac5`, repeated with the same figures on `a71c18c`. The plan's aims are 0.35 LSB of DNL and 59 dB of SNDR.
-ss_n40C_1v71 was not run.
+are not met (input feedthrough, kT/C at ff, the oxide margin), each with its
+figure. None of them is a row of the specification.
 
 The drawn switch, from the same run of `signoff/bootstrap_switch.toml`:
 
