@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
 
 .PHONY: all setup cosim cdac layout layout-plot test converter sampler stress cdac-step comparator clock-phases signoff clean
-.PHONY: mismatch crossings plots plot-runs logic flow model agreement
+.PHONY: mismatch crossings plots plot-runs logic flow model agreement transition
 
 all: cosim cdac layout
 
@@ -61,8 +61,9 @@ sampler: setup
 sampler stress: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-# Model benches: block parameters at the corner, then the model's draws or its agreement
-model agreement: setup cosim layout
+# Model benches: block parameters at the corner, then the model's draws or its agreement,
+# and the transition levels about mid-scale on transistors beside the model's
+model agreement transition: setup cosim layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # Block benches

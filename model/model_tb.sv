@@ -10,6 +10,7 @@ module model_tb;
   localparam int  Cycles = 57;
   localparam int  Pattern = 128;
   localparam int  Decisions = 10;
+  localparam real GainLevel = 0.4;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -92,8 +93,8 @@ module model_tb;
   endtask
 
   initial begin
-    string params, codes_path, transitions_path, inputs_path, outputs_path, ideal_path;
-    integer codes_file, transitions_file, inputs_file, outputs_file, ideal_file, status;
+    string params, codes_path, transitions_path, inputs_path, outputs_path, ideal_path, msb_path;
+    integer codes_file, transitions_file, inputs_file, outputs_file, ideal_file, msb_file, status;
     int draws, samples, code, count;
     real lsb, found, previous, value;
 
@@ -123,6 +124,31 @@ module model_tb;
       end
       $fclose(outputs_file);
       $display("model_tb: converted %0d levels", count);
+      $finish;
+    end
+
+    // Codes at +/-0.4 V and the levels about mid-scale, noise off and no mismatch
+    if ($value$plusargs("msb=%s", msb_path)) begin
+      msb_file = $fopen(msb_path, "w");
+      if (msb_file == 0) $fatal(1, "model_tb: cannot open %0s", msb_path);
+      lsb = 0.0;
+      for (int i = 0; i < 9; i++)
+        lsb += (converter.weight_p[i] + converter.weight_n[i]) / 2.0 / 511.0;
+      next_code(code);
+      for (int side = -1; side <= 1; side += 2) begin
+        set_level(side * GainLevel);
+        next_code(code);
+        $fdisplay(msb_file, "gain %.9e %0d", side * GainLevel, code);
+      end
+      transition(512, 0.0, lsb, found);
+      $fdisplay(msb_file, "transition 512 %.9e", found);
+      value = found;
+      transition(511, value - lsb, lsb, found);
+      $fdisplay(msb_file, "transition 511 %.9e", found);
+      transition(513, value + lsb, lsb, found);
+      $fdisplay(msb_file, "transition 513 %.9e", found);
+      $fclose(msb_file);
+      $display("model_tb: levels about mid-scale written");
       $finish;
     end
 

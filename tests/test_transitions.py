@@ -1,0 +1,263 @@
+"""Tests of the transition levels, code widths and DNL about mid-scale"""
+
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+from benches.transition import search_deck
+from measure.spectrum import MeasureError
+from measure.transitions import (brackets, gain_lsb, model_lsb, msb_figures, read_conversions,
+                                 read_model_levels, transition_levels)
+
+LSB = 1.67e-3
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def levels(t511, t512, t513):
+    return {511: t511 * LSB, 512: t512 * LSB, 513: t513 * LSB}
+
+
+def record(code, role, level_uv=0.0, k=None, side=None):
+    """One conversion record line as the transition deck prints it."""
+    tail = f"search {k} {side}" if role == "search" else role
+    return f"code {code}, {tail}", level_uv
+
+
+def log(*entries):
+    lines = []
+    for number, (body, level_uv) in enumerate(entries):
+        lines.append(f"conversion {number}: level {level_uv:g} uV, {body}")
+    return "\n".join(lines) + "\n"
+
+
+# widths and DNL
+
+def test_wide_511_and_narrow_512():
+    widths, dnl, hysteresis = msb_figures({"below": levels(-1.0, 0.4, 1.1)}, LSB)
+    assert widths["below"][511] == pytest.approx(1.4)
+    assert widths["below"][512] == pytest.approx(0.7)
+    assert dnl == pytest.approx(0.4)
+    assert hysteresis == 0.0
+
+
+def test_worst_is_the_same_with_the_codes_swapped():
+    _, first, _ = msb_figures({"below": levels(-1.0, 0.4, 1.1)}, LSB)
+    _, second, _ = msb_figures({"below": levels(-1.0, -0.3, 1.1)}, LSB)
+    assert first == pytest.approx(0.4)
+    assert second == pytest.approx(0.4)
+
+
+def test_narrow_code_keeps_its_sign():
+    widths, dnl, _ = msb_figures({"below": levels(-1.0, -0.45, 0.75)}, LSB)
+    assert widths["below"][511] == pytest.approx(0.55)
+    assert dnl == pytest.approx(-0.45)
+
+
+def test_half_the_lsb_doubles_the_widths():
+    widths, _, _ = msb_figures({"below": levels(-1.0, 0.0, 1.0)}, LSB / 2)
+    assert widths["below"][511] == pytest.approx(2.0)
+    assert widths["below"][512] == pytest.approx(2.0)
+
+
+def test_worst_dnl_over_both_approaches_in_either_order():
+    calm = levels(-1.0, 0.0, 1.0)
+    wide = levels(-1.0, 0.3, 1.0)
+    for order in (("below", "above"), ("above", "below")):
+        given = dict(zip(order, (calm, wide)))
+        _, dnl, hysteresis = msb_figures(given, LSB)
+        assert abs(dnl) == pytest.approx(0.3)
+        assert hysteresis == pytest.approx(0.3)
+
+
+def test_hysteresis_is_the_largest_shift_of_any_level():
+    below = levels(-1.0, 0.0, 1.0)
+    above = levels(-1.2, 0.05, 1.0)
+    _, _, hysteresis = msb_figures({"below": below, "above": above}, LSB)
+    assert hysteresis == pytest.approx(0.2)
+
+
+def test_missing_level_fails():
+    given = {"below": {511: -LSB, 512: 0.0}}
+    with pytest.raises(MeasureError):
+        msb_figures(given, LSB)
+
+
+def test_level_that_is_not_a_number_fails():
+    given = {"below": {511: -LSB, 512: math.nan, 513: LSB}}
+    with pytest.raises(MeasureError):
+        msb_figures(given, LSB)
+
+
+@pytest.mark.parametrize("lsb", [0.0, -LSB, math.inf])
+def test_lsb_that_is_not_positive_fails(lsb):
+    with pytest.raises(MeasureError):
+        msb_figures({"below": levels(-1.0, 0.0, 1.0)}, lsb)
+
+
+def test_no_levels_fail():
+    with pytest.raises(MeasureError):
+        msb_figures({}, LSB)
+
+
+# conversion records
+
+def test_records_are_read_in_volts():
+    text = log(record(511, "dropped"), record(751, "gain", 400000),
+               record(510, "search", -834.5, 511, "below"))
+    records = read_conversions(text)
+    assert records[1] == (pytest.approx(0.4), 751, "gain", None, None)
+    assert records[2] == (pytest.approx(-834.5e-6), 510, "search", 511, "below")
+
+
+def test_garbled_record_fails():
+    text = log(record(511, "dropped")) + "conversion 1: level 12 uV, code five, gain\n"
+    with pytest.raises(MeasureError):
+        read_conversions(text)
+
+
+def test_records_out_of_order_fail():
+    text = "conversion 0: level 0 uV, code 511, dropped\nconversion 2: level 0 uV, code 511, gain\n"
+    with pytest.raises(MeasureError):
+        read_conversions(text)
+
+
+def test_code_out_of_range_fails():
+    with pytest.raises(MeasureError):
+        read_conversions("conversion 0: level 0 uV, code 1024, dropped\n")
+
+
+def test_log_without_records_fails():
+    with pytest.raises(MeasureError):
+        read_conversions("no conversions here\n")
+
+
+def test_gain_lsb_from_the_codes_at_both_levels():
+    records = read_conversions(log(record(511, "dropped"), record(751, "gain", 400000),
+                                   record(511, "gain", 0), record(272, "gain", -400000)))
+    assert gain_lsb(records, 0.4) == pytest.approx(0.8 / 479)
+
+
+def test_gain_codes_that_disagree_fail():
+    records = read_conversions(log(record(751, "gain", 400000), record(272, "gain", -400000),
+                                   record(752, "gain", 400000)))
+    with pytest.raises(MeasureError):
+        gain_lsb(records, 0.4)
+
+
+def test_brackets_from_both_sides_of_the_transition():
+    records = read_conversions(log(
+        record(300, "conditioning", -400000),
+        record(512, "search", 1000, 512, "below"),
+        record(300, "conditioning", -400000),
+        record(511, "search", -500, 512, "below"),
+        record(511, "search", 250, 512, "below"),
+        record(700, "conditioning", 400000),
+        record(512, "search", 600, 512, "above"),
+        record(700, "conditioning", 400000),
+        record(511, "search", 200, 512, "above")))
+    found = brackets(records)
+    assert found[(512, "below")] == (pytest.approx(250e-6), pytest.approx(1000e-6))
+    assert found[(512, "above")] == (pytest.approx(200e-6), pytest.approx(600e-6))
+    with pytest.raises(MeasureError):
+        transition_levels(found, LSB, 0.05)
+
+
+def test_search_after_a_code_on_the_wrong_side_fails():
+    records = read_conversions(log(
+        record(700, "conditioning", 400000),
+        record(511, "search", -500, 512, "below"),
+        record(512, "search", 500, 512, "below")))
+    with pytest.raises(MeasureError):
+        brackets(records)
+
+
+def test_search_that_is_not_monotonic_fails():
+    records = read_conversions(log(
+        record(300, "conditioning", -400000),
+        record(511, "search", 500, 512, "below"),
+        record(512, "search", -500, 512, "below"),
+        record(300, "conditioning", -400000),
+        record(511, "search", 0, 512, "below")))
+    with pytest.raises(MeasureError):
+        brackets(records)
+
+
+def test_search_with_one_side_only_fails():
+    records = read_conversions(log(
+        record(300, "conditioning", -400000),
+        record(511, "search", 500, 512, "below")))
+    with pytest.raises(MeasureError):
+        brackets(records)
+
+
+def test_level_is_the_midpoint_of_its_bracket():
+    found = {(512, "below"): (0.0, 0.04 * LSB)}
+    assert transition_levels(found, LSB, 0.05)["below"][512] == pytest.approx(0.02 * LSB)
+
+
+def test_recorded_run_gives_its_figures():
+    with open(os.path.join(CASES, "transition_run.log")) as handle:
+        records = read_conversions(handle.read())
+    lsb = gain_lsb(records, 0.4)
+    found = transition_levels(brackets(records), lsb, 0.05)
+    assert set(found) == {"below", "above"}
+    # T(512) lies between 0 and 52.2 uV from below, and between -52.2 uV and 0 from above
+    assert lsb == pytest.approx(0.8 / 479)
+    assert found["below"][512] == pytest.approx(26.096e-6, abs=1e-9)
+    assert found["above"][512] == pytest.approx(-26.096e-6, abs=1e-9)
+    widths, dnl, hysteresis = msb_figures(found, lsb)
+    assert widths["below"][511] == pytest.approx(1.03125, abs=1e-4)
+    assert widths["below"][512] == pytest.approx(1.0, abs=1e-4)
+    assert widths["above"][511] == pytest.approx(1.0, abs=1e-4)
+    assert dnl == pytest.approx(0.03125, abs=1e-4)
+    assert hysteresis == pytest.approx(0.03125, abs=1e-4)
+
+
+# the bench
+
+def test_deck_takes_another_tolerance():
+    deck = search_deck("header.spice", "netlist.spice", 1e-5)
+    assert ".option reltol=1e-05" in deck
+    assert ".option reltol=1e-4" not in deck
+    assert deck.startswith("* Hoysar MSB transition testbench\n.include header.spice\n")
+
+
+def test_deck_keeps_its_own_tolerance():
+    assert ".option reltol=1e-4" in search_deck("header.spice", "netlist.spice")
+
+
+def test_bench_outside_a_signoff_run_fails(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "transition.py")],
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+# model levels
+
+def test_model_levels_are_read(tmp_path):
+    path = tmp_path / "model_levels.txt"
+    path.write_text("gain -4.0e-01 272\ngain 4.0e-01 751\n"
+                    "transition 512 8.26e-07\ntransition 511 -1.719e-03\ntransition 513 1.722e-03\n")
+    gains, found = read_model_levels(str(path))
+    assert model_lsb(gains) == pytest.approx(0.8 / 479)
+    assert found[511] == pytest.approx(-1.719e-3)
+
+
+def test_garbled_model_line_fails(tmp_path):
+    path = tmp_path / "model_levels.txt"
+    path.write_text("gain -4.0e-01 272\ngain 4.0e-01 seven\n")
+    with pytest.raises(MeasureError):
+        read_model_levels(str(path))
+
+
+def test_model_file_without_a_level_fails(tmp_path):
+    path = tmp_path / "model_levels.txt"
+    path.write_text("gain -4.0e-01 272\ngain 4.0e-01 751\ntransition 512 8.26e-07\n")
+    with pytest.raises(MeasureError):
+        read_model_levels(str(path))
