@@ -1,5 +1,12 @@
 * Hoysar converter testbench
 
+* Top plates float near 1 V through every decision, and the default tolerance
+* (1 mV) blurs a threshold by tenths of an LSB. With tolcheck = 1 the transient
+* is repeated at a tenfold tighter tolerance and every code compared.
+.option reltol=1e-4
+.param tolcheck = 0
+.csparam tolcheck = {tolcheck}
+
 * eight DC levels, each converted twice, the second 0.5 LSB higher
 .param vcm = 0.9
 .param halflsb = 0.835m
@@ -174,5 +181,30 @@ let conversion_input = tran1.inputs
 let conversion_code = tran1.codes
 wrdata conversions.txt conversion_level conversion_input conversion_code
 echo "conversions_written = 16"
+
+* repeat at a tenfold tighter tolerance and compare the codes
+if tolcheck > 0
+  option reltol=1e-5
+  tran 0.5n 17.25u 0 2n
+  rusage time
+  let count = 16
+  let difference = 0
+  let k = 0
+  while k < count
+    let pulse = k + 2
+    unlet valid_time code_read
+    meas tran valid_time when v(valid)=0.9 rise=$&pulse
+    let read_time = valid_time + 20n
+    meas tran code_read find v(code) at=$&read_time
+    let tight = floor(code_read + 0.5)
+    let loose = tran1.codes[k]
+    echo "tolerance check, conversion $&k: code $&loose, tenfold tighter $&tight"
+    if abs(tight - loose) > difference
+      let difference = abs(tight - loose)
+    end
+    let k = k + 1
+  end
+  echo "tolerance_code_diff_lsb = $&difference"
+end
 .endc
 .end
