@@ -113,8 +113,6 @@ let low = 0*vector(3)
 let high = 0*vector(3)
 let low_known = 0*vector(3)
 let high_known = 0*vector(3)
-let below_low = 0*vector(3)
-let below_high = 0*vector(3)
 
 * stop in cycle 15 of each conversion, after its code is out
 let n = 1
@@ -159,8 +157,6 @@ while phase < 3
       * every search of this phase has closed
       let act = 0
       if phase = 1
-        let below_low = low
-        let below_high = high
         let low_known = 0*vector(3)
         let high_known = 0*vector(3)
         let pointer = 0
