@@ -198,6 +198,19 @@ and that part is listed in ``signoff/pending``.
      - Row ``stress_convergence``: the peak at half the maximum step, at
        ff_85C_1v89 and both temperatures (0.084 mV of change on the
        extracted switch).
+   * - R16
+     - No transistor-level figure saw the MSB transition, and at ngspice's
+       default tolerance (reltol 1e-3) a floating top plate near 1 V is
+       resolved to tenths of a millivolt, so codes near a threshold moved
+       by a few tenths of an LSB with the conversion before.
+     - Hides a failure
+     - The converter and agreement decks run at reltol 1e-4. The
+       ``transition`` bench bisects T511, T512 and T513 with the
+       converter's own codes, from below and from above, to 1/32 LSB.
+     - Row ``converter_convergence`` (every code at reltol 1e-5, at
+       tt_27C_1v80); rows ``msb_dnl`` and ``msb_dnl_mismatch`` at
+       tt_27C_1v80 and in five mismatch samples, with the model's figure
+       printed beside; ``tests/test_transitions.py``.
    * - S1
      - With only weak pull-downs, the bottom plates of the lower side are
        carried up when its MSB rises, and at 0.43 V differential the top

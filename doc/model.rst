@@ -140,6 +140,52 @@ The ``agreement`` bench converts the converter bench's sixteen DC inputs on the
 transistors, in a converter transient of its own, and in the model with that
 corner's parameters and noise off, and prints the largest code difference.
 
+Transition levels about mid-scale
+---------------------------------
+
+The ``transition`` bench finds, on the transistors, the inputs at which the
+code reaches 511, 512 and 513 (T511, T512 and T513), so that an offset shift
+of the comparator between the MSB decision and the later ones, or an MSB weight
+error, shows as the widths of codes 511 and 512. It runs the converter bench's
+circuit, logic and sources, with the input set by the deck's control section
+in cycle 15 of each conversion for the next one, from the code just converted.
+
+Conversions at +0.4 V, 0 V and -0.4 V come first. The two outer codes give the
+LSB used for every width (0.8 V over their code difference), and the code at
+0 V places a window two LSB wide about each level. Each level is then
+bisected to 1/32 LSB, with two approaches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - approach
+     - conversion before each search conversion for T(k)
+     - start
+   * - from below
+     - code below k: the search conversion of the level below, or a
+       conversion at -0.4 V when that is not so
+     - the window about the guess from 0 V
+   * - from above
+     - code k or more: the search conversion of the level above, or a
+       conversion at +0.4 V
+     - the bracket found from below, whose two ends are converted again
+
+A search whose bracket does not hold from above is widened by 1/4 LSB and
+bisected again. ``measure/transitions.py`` takes each level as the middle of
+the bracket that the codes give (the highest input below k and the lowest at or
+above it), and fails a search that is not monotonic, that is wider than
+0.05 LSB, or whose conversions do not follow the approach. The bench prints
+the widths of codes 511 and 512 from each approach, ``msb_dnl_lsb`` (the
+largest width error of either code from either approach) and
+``msb_hysteresis_lsb`` (the largest shift of any of the three levels between
+the approaches).
+
+The bench then measures the model's parameters at the same corner and mismatch
+sample, and the model finds the same three levels with noise off and no draw,
+from the comparator's decision margins (``model_tb.sv`` with ``+msb``). Its
+LSB comes from its own codes at +/-0.4 V, so ``model_msb_dnl_lsb`` is
+measured as the transistors' is.
+
 Results
 -------
 

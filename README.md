@@ -150,6 +150,9 @@ time with `make sampler`, `make stress`, `make cdac-step`, `make comparator` and
 `make model` measures the blocks at `CORNER` and runs the real-number model's 100
 draws there, and `make agreement` converts the converter's DC levels on transistors
 and in the model at that corner (`doc/model.rst`, about 3 and 6 minutes).
+`make transition` finds the levels on either side of codes 511 and 512 on the
+transistors, from below and from above, and the model's at the same corner (about
+13 minutes).
 
 `make logic` runs the logic's self-checking bench and reset test around the model,
 and `make flow` takes the logic through the stock OpenROAD flow and times it
