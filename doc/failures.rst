@@ -362,3 +362,34 @@ Larger comparator pair and integration capacitors
 :Fix: none kept. The comparator stays at 4/0.3 um with 6 by 6 um capacitors, and both
       budgets stand in ``signoff/pending``. A comparator change must go through the
       converter bench at tt and ss before it is kept.
+
+Control-language traps in the transition bench
+----------------------------------------------
+:Seen: in the first search at tt_27C_1v80 (``signoff sim`` of the transition deck in
+       a work tree before commit ``d5ff714``), the gain conversion meant for 0 V was
+       converted at -0.4 V. In trial decks, every ``resume`` stopped again after one
+       time step, and search flags set to zero read 1 and 2.
+:Cause: ``compose ... values 0.4 0 -0.4`` reads ``0 -0.4`` as one expression, a
+        ``stop when time > t`` condition stays met after it has fired, and
+        ``vector(n)`` counts from 0 to n - 1.
+:Fix: the levels are ``gain_level*(1 - vector(3))``, every stop is cleared with
+      ``delete all`` before the next is set, and flags start as ``0*vector(3)``. A run
+      of the converter deck stopped and resumed at every conversion gave the same codes
+      and the same power to five digits as the plain run (20.598 uW, tt_27C_1v80, work
+      tree on ``6588773``), so a resumed transient keeps its accuracy.
+
+Hysteresis of one bracket at reltol 1e-4
+----------------------------------------
+:Seen: the transition bench at tt_27C_1v80 (``signoff sim signoff/hoysar.toml
+       transition --corner tt_27C_1v80``, work tree on ``c1c9816``, schematic DAC and
+       comparator, extracted switch) read T512 at +0.0156 LSB from below and -0.0156 LSB
+       from above at reltol 1e-4, so ``msb_hysteresis_lsb = 0.0313``. The same search
+       run once outside CI at reltol 1e-5 (``benches/transition.py --reltol 1e-5
+       --no-model`` under ``signoff sim``, same commit) read -0.0156 LSB from both sides
+       (hysteresis 0), and T511 and T513 at -1.0156 and +1.0156 LSB at both tolerances.
+:Cause: at 1e-4 the top plates are resolved to about 0.1 mV, 0.06 LSB, so a level
+        within a few hundredths of an LSB of the threshold can read either way. One
+        bracket (1/32 LSB) is the bench's resolution at that tolerance.
+:Fix: none in the bench. A hysteresis or a width change of 0.03 LSB at reltol 1e-4 is
+      within the bench's resolution; the tenfold tighter run moved no level by more than
+      one bracket, and the DNL (0.0313 LSB) was the same at both tolerances.
