@@ -80,6 +80,16 @@ def model_levels(folder):
     return {"model": levels}, model_lsb(gains)
 
 
+def draws_mismatch(header):
+    """Whether the corner's header switches the kit's mismatch on."""
+    with open(header) as handle:
+        text = handle.read()
+    switches = re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if len(switches) != 1:
+        raise MeasureError(f"{header} sets MC_MM_SWITCH {len(switches)} times, not once")
+    return float(switches[0]) != 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reltol", type=float, help="run the search at this tolerance instead of the deck's")
@@ -92,6 +102,7 @@ def main():
         print("error: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 1
     try:
+        mismatch = draws_mismatch(header)
         levels, lsb, conversions, minutes = search(folder, header, netlist, arguments.reltol)
         widths, dnl, hysteresis = msb_figures(levels, lsb)
         if not arguments.no_model:
@@ -115,7 +126,10 @@ def main():
     print(f"search_minutes = {minutes:.2f}")
 
     # model figures at the same corner and sample
+    # With mismatch on, the parameter decks expand their devices in another order
+    # and so draw other devices from the same seed.
     if not arguments.no_model:
+        print(f"model_same_devices = {0 if mismatch else 1}")
         for k in (511, 512, 513):
             print(f"model_t{k}_lsb = {model['model'][k] / model_step:.4f}")
         for code in (511, 512):

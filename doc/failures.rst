@@ -393,3 +393,22 @@ Hysteresis of one bracket at reltol 1e-4
 :Fix: none in the bench. A hysteresis or a width change of 0.03 LSB at reltol 1e-4 is
       within the bench's resolution; the tenfold tighter run moved no level by more than
       one bracket, and the DNL (0.0313 LSB) was the same at both tolerances.
+
+Same sample, different devices
+------------------------------
+:Seen: in mismatch sample 1 at tt_27C_1v80 (``signoff sim signoff/hoysar.toml transition
+       --corner tt_27C_1v80 --samples 5``, work tree on ``5f8b6df``, schematic DAC and
+       comparator, extracted switch), the transistors put T512 at -2.11 LSB and the model,
+       from the parameter decks of the same sample, at +1.68 LSB; the comparator deck read
+       +2.79 mV of offset at 0.9 V. A two-transistor deck with the sample's header gave
+       the same nfet a threshold of 0.732 V alone and 0.787 V with another nfet placed
+       before it.
+:Cause: ngspice draws each device's mismatch from one seeded sequence, in the order in
+        which the netlist is expanded. A sample fixes the seed, not the draws, so a block
+        deck (``model/decks/comparator.sp``, ``weights.sp``) and the converter deck at the
+        same sample hold different devices.
+:Fix: none yet. In a mismatch sample the model's figure printed by the transition bench
+      is for another draw of the same seed, and only at a corner, where nothing is drawn,
+      are the two figures of one circuit. A model figure of the same devices needs its
+      parameters measured in the transition deck's own run, on its own instance of
+      ``hoysar``.

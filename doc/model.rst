@@ -186,6 +186,13 @@ from the comparator's decision margins (``model_tb.sv`` with ``+msb``). Its
 LSB comes from its own codes at +/-0.4 V, so ``model_msb_dnl_lsb`` is
 measured as the transistors' is.
 
+Note that the two figures are of one circuit only at a corner. ngspice draws
+each device's mismatch from the sample's seed in the order in which it expands
+the netlist, so in a mismatch sample the parameter decks hold other devices
+than the transition deck (Design failures, Same sample, different devices).
+The bench prints ``model_same_devices`` (1 at a corner, 0 in a sample) to say
+which it is.
+
 Results
 -------
 

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from benches.transition import search_deck
+from benches.transition import draws_mismatch, search_deck
 from measure.spectrum import MeasureError
 from measure.transitions import (brackets, gain_lsb, model_lsb, msb_figures, read_conversions,
                                  read_model_levels, transition_levels)
@@ -261,3 +261,17 @@ def test_model_file_without_a_level_fails(tmp_path):
     path.write_text("gain -4.0e-01 272\ngain 4.0e-01 751\ntransition 512 8.26e-07\n")
     with pytest.raises(MeasureError):
         read_model_levels(str(path))
+
+
+@pytest.mark.parametrize("line, expected", [(".param MC_MM_SWITCH=1", True), (".param MC_MM_SWITCH=0", False)])
+def test_header_says_whether_mismatch_is_drawn(tmp_path, line, expected):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt_27C_1v80\n{line}\n.param MC_PR_SWITCH=0\n")
+    assert draws_mismatch(str(header)) is expected
+
+
+def test_header_without_the_mismatch_switch_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt_27C_1v80\n.param MC_PR_SWITCH=0\n")
+    with pytest.raises(MeasureError):
+        draws_mismatch(str(header))
