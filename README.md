@@ -122,6 +122,35 @@ Wall times of that CI run, one ngspice thread a run:
 | faults of `signoff/hoysar.toml` | 2 min 53 s |
 | whole `.ci/run` | 21 min 13 s |
 
+### MSB transition and simulation tolerance
+
+The rows `converter_convergence`, `msb_dnl` and `msb_dnl_mismatch` came after that
+CI run, and the times above are from before the converter and agreement decks moved
+from ngspice's default tolerance (reltol 1e-3) to reltol 1e-4. No whole CI run has
+been made since. Single `signoff sim` runs on a shared machine (one ngspice thread a
+run, three other designers' runs beside them, schematic DAC and comparator,
+extracted switch, work tree on commits `c1c9816` to `5c19f9c`) gave:
+
+| figure at tt_27C_1v80 | reltol 1e-3 | reltol 1e-4 | reltol 1e-5 |
+|---|---|---|---|
+| converter's 16 codes | 93 to 930 | the same | the same |
+| `converter_convergence` (largest code change, 1e-4 to 1e-5) | | 0 LSB | |
+| T511, T512, T513 from below (LSB) | | -1.0156, +0.0156, +1.0156 | -1.0156, -0.0156, +1.0156 |
+| widths of codes 511 and 512 from below (LSB) | | 1.0313, 1.0000 | 1.0000, 1.0313 |
+| `msb_dnl_lsb` | | 0.0313 | 0.0313 |
+| `msb_hysteresis_lsb` | | 0.0313 | 0 |
+| model's widths of codes 511 and 512 (LSB) | | 1.0298, 1.0308 | |
+
+The search brackets each level to 1/32 LSB, and the tenfold tighter run moved no
+level by more than one bracket, so reltol 1e-4 resolves the bench's 0.05 LSB.
+
+| bench at tt_27C_1v80 | reltol 1e-3 | reltol 1e-4 | reltol 1e-5 |
+|---|---|---|---|
+| converter | 2 min 45 s | 5 min 20 s | 10 min 16 s of analysis |
+| converter with `tolcheck = 1` (1e-4, then 1e-5) | | 16 min 8 s | |
+| agreement | 2 min 59 s | 5 min 47 s | |
+| transition (about 38 conversions, then the model's parameters) | | 12 min 50 s | 24 min 41 s, no model |
+
 ## Running
 
 You need the machine's sign-off command `signoff`, which this project uses as its
@@ -149,7 +178,8 @@ time with `make sampler`, `make stress`, `make cdac-step`, `make comparator` and
 
 `make model` measures the blocks at `CORNER` and runs the real-number model's 100
 draws there, and `make agreement` converts the converter's DC levels on transistors
-and in the model at that corner (`doc/model.rst`, about 3 and 6 minutes).
+and in the model at that corner (`doc/model.rst`, about 3 and 6 minutes, the latter
+at reltol 1e-4).
 `make transition` finds the levels on either side of codes 511 and 512 on the
 transistors, from below and from above, and the model's at the same corner (about
 13 minutes).
