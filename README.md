@@ -142,14 +142,35 @@ extracted switch, work tree on commits `c1c9816` to `5c19f9c`) gave:
 | model's widths of codes 511 and 512 (LSB) | | 1.0298, 1.0308 | |
 
 The search brackets each level to 1/32 LSB, and the tenfold tighter run moved no
-level by more than one bracket, so reltol 1e-4 resolves the bench's 0.05 LSB.
+level by more than one bracket, so reltol 1e-4 resolves the bench's 0.05 LSB. The
+converter's tenfold tighter run also changed no code at ss_n40C_1v71, where its
+code error is largest (0.465 LSB at both tolerances).
+
+On the present comparator the MSB transition misses the 0.5 LSB of `msb_dnl` in
+two of the five fixed-seed mismatch samples at tt_27C_1v80, with the same levels
+from both approaches in every sample (`signoff sim signoff/hoysar.toml transition
+--corner tt_27C_1v80 --samples 5`):
+
+| sample | T511, T512, T513 (LSB) | width of 511, 512 (LSB) | `msb_dnl_lsb` | model's, other devices |
+|---|---|---|---|---|
+| none, tt_27C_1v80 | -1.0156, +0.0156, +1.0156 | 1.0313, 1.0000 | 0.0313 | 0.0308 |
+| none, ss_n40C_1v71 | -0.9844, -0.0156, +0.9844 | 0.9688, 1.0000 | 0.0312 | 0.0260 |
+| 1 | -3.4531, -2.1094, -1.6406 | 1.3438, 0.4687 | 0.5313 | 0.2079 |
+| 2 | +2.5781, +2.8594, +4.4531 | 0.2813, 1.5938 | 0.7187 | 0.1101 |
+| 3 | -0.3281, +0.2969, +1.6719 | 0.6250, 1.3750 | 0.3750 | 0.4371 |
+| 4 | +1.3906, +2.7656, +3.4531 | 1.3750, 0.6875 | 0.3750 | 0.2284 |
+| 5 | -0.6719, +0.3281, +1.5156 | 1.0000, 1.1875 | 0.1875 | 0.4203 |
+
+In a mismatch sample the model's parameter decks hold other devices than the
+transition deck, drawn from the same seed (Design failures, Same sample,
+different devices), so its figure there is only a figure of the same population.
 
 | bench at tt_27C_1v80 | reltol 1e-3 | reltol 1e-4 | reltol 1e-5 |
 |---|---|---|---|
 | converter | 2 min 45 s | 5 min 20 s | 10 min 16 s of analysis |
-| converter with `tolcheck = 1` (1e-4, then 1e-5) | | 16 min 8 s | |
+| converter with `tolcheck = 1` (1e-4, then 1e-5) | | 16 min 8 s (14 min 58 s at ss_n40C_1v71) | |
 | agreement | 2 min 59 s | 5 min 47 s | |
-| transition (about 38 conversions, then the model's parameters) | | 12 min 50 s | 24 min 41 s, no model |
+| transition (34 to 38 conversions, then the model's parameters) | | 12 min 50 s (search 9.0 to 16.5 min over seven runs) | 24 min 41 s, no model |
 
 ## Running
 
