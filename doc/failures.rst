@@ -412,3 +412,19 @@ Same sample, different devices
       are the two figures of one circuit. A model figure of the same devices needs its
       parameters measured in the transition deck's own run, on its own instance of
       ``hoysar``.
+
+MSB transition over 0.5 LSB of DNL in mismatch samples
+------------------------------------------------------
+:Seen: ``signoff sim signoff/hoysar.toml transition --corner tt_27C_1v80 --samples 5``
+       (commits ``5f8b6df`` and ``5c19f9c``, schematic DAC and comparator, extracted
+       switch, reltol 1e-4): ``msb_dnl_lsb`` is 0.531 in sample 1 (code 512 is 0.469 LSB
+       wide) and 0.719 in sample 2 (code 511 is 0.281 LSB wide), against 0.5, and 0.375,
+       0.375 and 0.188 in samples 3 to 5. Both approaches give the same levels in every
+       sample. Without mismatch it is 0.031 LSB at tt_27C_1v80 and ss_n40C_1v71.
+:Cause: T512 is decided by the MSB decision at 0.9 V common mode and T511 and T513 by
+        the last decision near 1.33 V, so a comparator offset that moves between the two
+        shifts T512 against its neighbours. The comparator's 30-sample record gives that
+        shift a sigma of 0.51 mV (0.3 LSB). The shift of these draws' own comparator was
+        not measured.
+:Fix: none yet. The comparator must hold its offset across the common-mode range; the
+      row stands in ``signoff/pending``.
