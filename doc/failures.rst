@@ -423,8 +423,8 @@ MSB transition over 0.5 LSB of DNL in mismatch samples
        sample. Without mismatch it is 0.031 LSB at tt_27C_1v80 and ss_n40C_1v71.
 :Cause: T512 is decided by the MSB decision at 0.9 V common mode and T511 and T513 by
         the last decision near 1.33 V, so a comparator offset that moves between the two
-        shifts T512 against its neighbours. The comparator's 30-sample record gives that
-        shift a sigma of 0.51 mV (0.3 LSB). The shift of these draws' own comparator was
-        not measured.
+        shifts T512 against its neighbours. In the comparator's own 30-sample record
+        that shift reaches 0.97 mV (0.58 LSB, ``offset_drift_budget`` in
+        ``signoff/pending``). The shift of these draws' own comparator was not measured.
 :Fix: none yet. The comparator must hold its offset across the common-mode range; the
       row stands in ``signoff/pending``.
