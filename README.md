@@ -151,10 +151,11 @@ two of the five fixed-seed mismatch samples at tt_27C_1v80, with the same levels
 from both approaches in every sample (`signoff sim signoff/hoysar.toml transition
 --corner tt_27C_1v80 --samples 5`):
 
-| sample | T511, T512, T513 (LSB) | width of 511, 512 (LSB) | `msb_dnl_lsb` | model's, other devices |
+| sample | T511, T512, T513 from below (LSB) | width of 511, 512 (LSB) | `msb_dnl_lsb` | model's (other devices in a sample) |
 |---|---|---|---|---|
 | none, tt_27C_1v80 | -1.0156, +0.0156, +1.0156 | 1.0313, 1.0000 | 0.0313 | 0.0308 |
 | none, ss_n40C_1v71 | -0.9844, -0.0156, +0.9844 | 0.9688, 1.0000 | 0.0312 | 0.0260 |
+| none, ff_85C_1v89 | -1.0156, -0.0156, +1.0156 | 1.0000, 1.0313 | 0.0313 | 0.0326 |
 | 1 | -3.4531, -2.1094, -1.6406 | 1.3438, 0.4687 | 0.5313 | 0.2079 |
 | 2 | +2.5781, +2.8594, +4.4531 | 0.2813, 1.5938 | 0.7187 | 0.1101 |
 | 3 | -0.3281, +0.2969, +1.6719 | 0.6250, 1.3750 | 0.3750 | 0.4371 |
