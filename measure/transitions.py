@@ -90,9 +90,16 @@ def brackets(records):
 
 
 def transition_levels(bracketed, lsb, resolution):
-    """Midpoints of the brackets, {side: {k: level}}, each bracket within resolution LSB."""
+    """Midpoints of the brackets, {side: {k: level}}, each bracket within resolution LSB.
+
+    Every level needs a bracket from each side.
+    """
     if not lsb > 0 or not math.isfinite(lsb):
         raise MeasureError(f"the LSB {lsb!r} is not a positive number")
+    for side in SIDES:
+        for k in LEVELS:
+            if (k, side) not in bracketed:
+                raise MeasureError(f"no search for T({k}) from {side}")
     levels = {}
     for (k, side), (low, high) in bracketed.items():
         if (high - low) / lsb > resolution:

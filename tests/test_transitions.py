@@ -162,8 +162,10 @@ def test_brackets_from_both_sides_of_the_transition():
     found = brackets(records)
     assert found[(512, "below")] == (pytest.approx(250e-6), pytest.approx(1000e-6))
     assert found[(512, "above")] == (pytest.approx(200e-6), pytest.approx(600e-6))
+    wide = all_brackets()
+    wide[(512, "below")] = found[(512, "below")]
     with pytest.raises(MeasureError):
-        transition_levels(found, LSB, 0.05)
+        transition_levels(wide, LSB, 0.05)
 
 
 def test_search_after_a_code_on_the_wrong_side_fails():
@@ -194,9 +196,22 @@ def test_search_with_one_side_only_fails():
         brackets(records)
 
 
+def all_brackets():
+    return {(k, side): ((k - 512) * LSB, (k - 512 + 0.03) * LSB) for k in (511, 512, 513) for side in ("below", "above")}
+
+
 def test_level_is_the_midpoint_of_its_bracket():
-    found = {(512, "below"): (0.0, 0.04 * LSB)}
+    found = all_brackets()
+    found[(512, "below")] = (0.0, 0.04 * LSB)
     assert transition_levels(found, LSB, 0.05)["below"][512] == pytest.approx(0.02 * LSB)
+
+
+@pytest.mark.parametrize("missing", [(511, "above"), (513, "below")])
+def test_search_missing_from_one_side_fails(missing):
+    found = all_brackets()
+    del found[missing]
+    with pytest.raises(MeasureError):
+        transition_levels(found, LSB, 0.05)
 
 
 def test_recorded_run_gives_its_figures():
