@@ -428,3 +428,17 @@ MSB transition over 0.5 LSB of DNL in mismatch samples
         ``signoff/pending``). The shift of these draws' own comparator was not measured.
 :Fix: none yet. The comparator must hold its offset across the common-mode range; the
       row stands in ``signoff/pending``.
+
+Transition levels at the default tolerance
+------------------------------------------
+:Seen: the transition search at reltol 1e-3 (``benches/transition.py --reltol 1e-3
+       --no-model`` under ``signoff sim``, tt_27C_1v80, mismatch samples 1 and 2, outside
+       CI, commit ``5c19f9c``) gave ``msb_dnl_lsb`` of 0.9375 in both samples, against
+       0.5313 and 0.7187 at reltol 1e-4, hysteresis between the approaches of 0.125 and
+       0.156 LSB against none, and levels up to 0.31 LSB from those at 1e-4 (T511 in
+       sample 1).
+:Cause: at the default tolerance the floating top plates are resolved to about 1 mV,
+        more than half an LSB, and the error depends on the conversion before.
+:Fix: the converter, agreement and transition decks run at reltol 1e-4. There the
+      tenfold tighter run moves no transition level by more than 1/32 LSB and changes no
+      converter code.
