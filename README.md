@@ -162,6 +162,10 @@ from both approaches in every sample (`signoff sim signoff/hoysar.toml transitio
 | 4 | +1.3906, +2.7656, +3.4531 | 1.3750, 0.6875 | 0.3750 | 0.2284 |
 | 5 | -0.6719, +0.3281, +1.5156 | 1.0000, 1.1875 | 0.1875 | 0.4203 |
 
+At ngspice's default tolerance the same search reads 0.9375 LSB in samples 1 and 2,
+with 0.125 and 0.156 LSB between the approaches, which is why the decks run at
+reltol 1e-4 (Design failures, Transition levels at the default tolerance).
+
 In a mismatch sample the model's parameter decks hold other devices than the
 transition deck, drawn from the same seed (Design failures, Same sample,
 different devices), so its figure there is only a figure of the same population.
