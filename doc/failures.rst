@@ -392,7 +392,10 @@ Hysteresis of one bracket at reltol 1e-4
         bracket (1/32 LSB) is the bench's resolution at that tolerance.
 :Fix: none in the bench. A hysteresis or a width change of 0.03 LSB at reltol 1e-4 is
       within the bench's resolution; the tenfold tighter run moved no level by more than
-      one bracket, and the DNL (0.0313 LSB) was the same at both tolerances.
+      one bracket, and the DNL (0.0313 LSB) was the same at both tolerances. In mismatch
+      sample 2, the worst of five, reltol 1e-5 gave the same three levels as 1e-4
+      (2.5781, 2.8594 and 4.4531 LSB, DNL -0.7187 LSB, no hysteresis; same command with
+      ``--samples 2``, commit ``9d5844a``).
 
 Same sample, different devices
 ------------------------------
@@ -440,5 +443,6 @@ Transition levels at the default tolerance
 :Cause: at the default tolerance the floating top plates are resolved to about 1 mV,
         more than half an LSB, and the error depends on the conversion before.
 :Fix: the converter, agreement and transition decks run at reltol 1e-4. There the
-      tenfold tighter run moves no transition level by more than 1/32 LSB and changes no
-      converter code.
+      tenfold tighter run moved no transition level by more than 1/32 LSB (tt_27C_1v80
+      without mismatch, and mismatch sample 2) and changed no converter code
+      (tt_27C_1v80 and ss_n40C_1v71).

@@ -142,7 +142,9 @@ extracted switch, work tree on commits `c1c9816` to `5c19f9c`) gave:
 | model's widths of codes 511 and 512 (LSB) | | 1.0298, 1.0308 | |
 
 The search brackets each level to 1/32 LSB, and the tenfold tighter run moved no
-level by more than one bracket, so reltol 1e-4 resolves the bench's 0.05 LSB. The
+level by more than one bracket, so reltol 1e-4 resolves the bench's 0.05 LSB. In
+mismatch sample 2 below, reltol 1e-5 gave exactly the levels of 1e-4 (20.6 min of
+search against 9.0 min). The
 converter's tenfold tighter run also changed no code at ss_n40C_1v71, where its
 code error is largest (0.465 LSB at both tolerances).
 
