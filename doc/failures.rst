@@ -395,7 +395,7 @@ Hysteresis of one bracket at reltol 1e-4
       one bracket, and the DNL (0.0313 LSB) was the same at both tolerances. In mismatch
       sample 2, the worst of five, reltol 1e-5 gave the same three levels as 1e-4
       (2.5781, 2.8594 and 4.4531 LSB, DNL -0.7187 LSB, no hysteresis; same command with
-      ``--samples 2``, commit ``9d5844a``).
+      ``--samples 2``, the search of commit ``5c19f9c``).
 
 Same sample, different devices
 ------------------------------
