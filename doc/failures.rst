@@ -602,3 +602,87 @@ Comparator too slow at ss_85C_1v71
       ff_85C_1v89, and a shift sigma of 0.084 against 0.061 mV (worst 0.223 against
       0.160 mV) in 30 samples at tt_27C_1v80. A faster latch alone (2/0.35 um NMOS,
       2/0.15 um PMOS) gave 29.1 ns.
+
+Control-language traps in the transition bench
+----------------------------------------------
+:Seen: in the first search at tt_27C_1v80 (``signoff sim`` of the transition deck in
+       a work tree before commit ``d5ff714``), the gain conversion meant for 0 V was
+       converted at -0.4 V. In trial decks, every ``resume`` stopped again after one
+       time step, and search flags set to zero read 1 and 2.
+:Cause: ``compose ... values 0.4 0 -0.4`` reads ``0 -0.4`` as one expression, a
+        ``stop when time > t`` condition stays met after it has fired, and
+        ``vector(n)`` counts from 0 to n - 1.
+:Fix: the levels are ``gain_level*(1 - vector(3))``, every stop is cleared with
+      ``delete all`` before the next is set, and flags start as ``0*vector(3)``. A run
+      of the converter deck stopped and resumed at every conversion gave the same codes
+      and the same power to five digits as the plain run (20.598 uW, tt_27C_1v80, work
+      tree on ``6588773``), so a resumed transient keeps its accuracy.
+
+Hysteresis of one bracket at reltol 1e-4
+----------------------------------------
+:Seen: the transition bench at tt_27C_1v80 (``signoff sim signoff/hoysar.toml
+       transition --corner tt_27C_1v80``, work tree on ``c1c9816``, schematic DAC and
+       comparator, extracted switch) read T512 at +0.0156 LSB from below and -0.0156 LSB
+       from above at reltol 1e-4, so ``msb_hysteresis_lsb = 0.0313``. The same search
+       run once outside CI at reltol 1e-5 (``benches/transition.py --reltol 1e-5
+       --no-model`` under ``signoff sim``, same commit) read -0.0156 LSB from both sides
+       (hysteresis 0), and T511 and T513 at -1.0156 and +1.0156 LSB at both tolerances.
+:Cause: at 1e-4 the top plates are resolved to about 0.1 mV, 0.06 LSB, so a level
+        within a few hundredths of an LSB of the threshold can read either way. One
+        bracket (1/32 LSB) is the bench's resolution at that tolerance.
+:Fix: none in the bench. A hysteresis or a width change of 0.03 LSB at reltol 1e-4 is
+      within the bench's resolution; the tenfold tighter run moved no level by more than
+      one bracket, and the DNL (0.0313 LSB) was the same at both tolerances. In mismatch
+      sample 2, the worst of five, reltol 1e-5 gave the same three levels as 1e-4
+      (2.5781, 2.8594 and 4.4531 LSB, DNL -0.7187 LSB, no hysteresis; same command with
+      ``--samples 2``, the search of commit ``5c19f9c``).
+
+Same sample, different devices
+------------------------------
+:Seen: in mismatch sample 1 at tt_27C_1v80 (``signoff sim signoff/hoysar.toml transition
+       --corner tt_27C_1v80 --samples 5``, work tree on ``5f8b6df``, schematic DAC and
+       comparator, extracted switch), the transistors put T512 at -2.11 LSB and the model,
+       from the parameter decks of the same sample, at +1.68 LSB; the comparator deck read
+       +2.79 mV of offset at 0.9 V. A two-transistor deck with the sample's header gave
+       the same nfet a threshold of 0.732 V alone and 0.787 V with another nfet placed
+       before it.
+:Cause: ngspice draws each device's mismatch from one seeded sequence, in the order in
+        which the netlist is expanded. A sample fixes the seed, not the draws, so a block
+        deck (``model/decks/comparator.sp``, ``weights.sp``) and the converter deck at the
+        same sample hold different devices.
+:Fix: none yet. In a mismatch sample the model's figure printed by the transition bench
+      is for another draw of the same seed, and only at a corner, where nothing is drawn,
+      are the two figures of one circuit. A model figure of the same devices needs its
+      parameters measured in the transition deck's own run, on its own instance of
+      ``hoysar``.
+
+MSB transition over 0.5 LSB of DNL in mismatch samples
+------------------------------------------------------
+:Seen: ``signoff sim signoff/hoysar.toml transition --corner tt_27C_1v80 --samples 5``
+       (commits ``5f8b6df`` and ``5c19f9c``, schematic DAC and comparator, extracted
+       switch, reltol 1e-4): ``msb_dnl_lsb`` is 0.531 in sample 1 (code 512 is 0.469 LSB
+       wide) and 0.719 in sample 2 (code 511 is 0.281 LSB wide), against 0.5, and 0.375,
+       0.375 and 0.188 in samples 3 to 5. Both approaches give the same levels in every
+       sample. Without mismatch it is 0.031 LSB at tt_27C_1v80 and ss_n40C_1v71.
+:Cause: T512 is decided by the MSB decision at 0.9 V common mode and T511 and T513 by
+        the last decision near 1.33 V, so a comparator offset that moves between the two
+        shifts T512 against its neighbours. In the comparator's own 30-sample record
+        that shift reaches 0.97 mV (0.58 LSB, ``offset_drift_budget`` in
+        ``signoff/pending``). The shift of these draws' own comparator was not measured.
+:Fix: none yet. The comparator must hold its offset across the common-mode range; the
+      row stands in ``signoff/pending``.
+
+Transition levels at the default tolerance
+------------------------------------------
+:Seen: the transition search at reltol 1e-3 (``benches/transition.py --reltol 1e-3
+       --no-model`` under ``signoff sim``, tt_27C_1v80, mismatch samples 1 and 2, outside
+       CI, commit ``5c19f9c``) gave ``msb_dnl_lsb`` of 0.9375 in both samples, against
+       0.5313 and 0.7187 at reltol 1e-4, hysteresis between the approaches of 0.125 and
+       0.156 LSB against none, and levels up to 0.31 LSB from those at 1e-4 (T511 in
+       sample 1).
+:Cause: at the default tolerance the floating top plates are resolved to about 1 mV,
+        more than half an LSB, and the error depends on the conversion before.
+:Fix: the converter, agreement and transition decks run at reltol 1e-4. There the
+      tenfold tighter run moved no transition level by more than 1/32 LSB (tt_27C_1v80
+      without mismatch, and mismatch sample 2) and changed no converter code
+      (tt_27C_1v80 and ss_n40C_1v71).
