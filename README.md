@@ -146,7 +146,10 @@ level by more than one bracket, so reltol 1e-4 resolves the bench's 0.05 LSB. In
 mismatch sample 2 below, reltol 1e-5 gave exactly the levels of 1e-4 (20.6 min of
 search against 9.0 min). The
 converter's tenfold tighter run also changed no code at ss_n40C_1v71, where its
-code error is largest (0.465 LSB at both tolerances).
+code error is largest (0.465 LSB at both tolerances). At reltol 1e-4 the converter's
+code error in the five mismatch samples at tt_27C_1v80 is 0.251, 0.251, 0.679, 0.251
+and 0.251 LSB, and the agreement bench's largest code difference is 0 LSB at all
+three corners (5 min 42 s at ff_85C_1v89, 7 min 22 s at ss_n40C_1v71).
 
 On the present comparator the MSB transition misses the 0.5 LSB of `msb_dnl` in
 two of the five fixed-seed mismatch samples at tt_27C_1v80, with the same levels
