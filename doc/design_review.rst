@@ -158,8 +158,7 @@ and that part is listed in ``signoff/pending``.
        0.084 mV, worst 0.223 mV, and a differential kick of at most
        0.0060 LSB in 30 samples. Its tail stops once decided, and a
        switch then shorts the pair drains so that the held kick stays
-       common-mode. The model takes its nominal offset against common
-       mode at each corner; the mismatch part is not drawn.
+       common-mode. The model draws the mismatch part too (R15).
      - ``comparator`` bench figures ``kick_cm_0v9_mv``,
        ``kick_diff_0v9_lsb``, ``kick_cm_1v35_mv``, ``kick_diff_1v35_lsb``,
        ``offset_0v9_mv``, ``offset_1v35_mv`` and ``offset_drift_mv`` at
@@ -205,6 +204,27 @@ and that part is listed in ``signoff/pending``.
      - Row ``stress_convergence``: the peak at half the maximum step, at
        ff_85C_1v89 and both temperatures (0.084 mV of change on the
        extracted switch).
+   * - R15
+     - The model drew only capacitor mismatch. The comparator's offset
+       moves between the MSB decision's common mode (0.9 V) and the later
+       ones (up to about 1.33 V), which acts as an MSB weight error, so
+       the DNL, INL and SNDR rows held only for a nominal comparator.
+     - The DNL row held only for a nominal comparator
+     - The ``model`` bench measures 30 fixed-seed mismatch samples of the
+       transistor comparator at 0.9, 1.0, 1.125, 1.25 and 1.35 V common
+       mode at its corner, and each of the 100 draws takes one of them with
+       its capacitor draw, its offset interpolated at each decision's
+       common mode. On the first comparator this gave a worst DNL of
+       0.545 LSB at tt_27C_1v80 (``signoff sim`` of the model bench on
+       commit ``e65eac5``). The comparator was then resized (R12): its
+       shift sigma over the model bench's 30 samples is 0.068 mV at
+       tt_27C_1v80 and 0.060 mV at ff_85C_1v89, and its noise estimate at
+       most 0.190 mV at ff_85C_1v89.
+     - Rows ``model_dnl``, ``model_inl`` and ``model_sndr`` on those draws
+       at every corner; the model bench prints the shift's sigma and worst
+       and which draw and comparator set each worst figure;
+       ``tests/test_model.py`` (a 1 mV shift moves the MSB transition by
+       1 mV).
    * - R16
      - No transistor-level figure saw the MSB transition, and at ngspice's
        default tolerance (reltol 1e-3) a floating top plate near 1 V is
@@ -218,6 +238,23 @@ and that part is listed in ``signoff/pending``.
        tt_27C_1v80); rows ``msb_dnl`` and ``msb_dnl_mismatch`` at
        tt_27C_1v80 and in five mismatch samples, with the model's figure
        printed beside; ``tests/test_transitions.py``.
+   * - R17
+     - At the sampling edge the cascode of the gate discharge conducted with
+       2.04 V from drain to source (tt_27C_1v80, -40 C), and ``xlate_up``
+       with 1.96 V (ff_85C_1v89, -40 C): the gate reset pulled the
+       cascode's source down in about 60 ps while the boosted gate lagged,
+       and ``phisb_late`` was coupled below ground.
+     - Costs lifetime
+     - A 0.84 um clamp from VDD, gated by the boosted gate in its own
+       isolated p-well, holds the cascode's source within a gate-source
+       voltage of the gate while it falls; the cascode is 2 um and the
+       ``phisb_late`` pull-down 1.5 um. The gate still falls before the
+       bottom plate. Four attempts are in Design failures, Drain-to-source
+       voltage over 1.95 V at the sampling edge.
+     - Row ``switch_vds`` (``stress.peak_vds_v``, every switch and DAC
+       device, at -40 C and 85 C at every corner) on the extracted switch;
+       the stress bench names the device, its terminals and the instant;
+       ``tests/test_oxide.py``.
    * - S1
      - With only weak pull-downs, the bottom plates of the lower side are
        carried up when its MSB rises, and at 0.43 V differential the top
