@@ -17,10 +17,12 @@ Features
 - 10 bits at 1 MS/s from a 16 MHz clock, 16 cycles a conversion.
 - Differential input of 1.6 Vppd full scale at 0.9 V common mode.
 - Bootstrapped sampling switches whose devices sit in isolated p-wells on a deep
-  n-well, with the gate oxide of every device held within 1.95 V at every corner.
+  n-well, with the gate oxide and the drain-to-source voltage of every device held
+  within 1.95 V at every corner.
 - Top-plate sampling on a 512-unit MIM capacitor DAC a side, with monotonic,
   upward switching from a 1.2 V reference.
-- NMOS-input StrongARM comparator with an SR output latch.
+- NMOS-input StrongARM comparator with an SR output latch, whose tail stops once it
+  has decided.
 - No trimming and no calibration.
 - Analog supply plus reference power far below the specification's 150 uW (see
   `Electrical characteristics`_).
@@ -491,10 +493,17 @@ netlists as the transistor-level rows: the switch's static transfer and
 feedthrough, each bit's weight read at the next decision instant on the whole
 top level with the comparator clocked, the top-plate capacitance for kT/C, the
 unit capacitor's mismatch from the kit, and the comparator's offset, kick and
-``.noise`` estimate. Each model figure is the worst of 100 seeded
-capacitor-mismatch draws. The model's draws leave out the comparator's own
-mismatch. Its offset shift between 0.9 V and 1.35 V common mode has a sigma of
-0.084 mV (worst 0.223 mV) in 30 fixed-seed mismatch samples at tt_27C_1v80.
+``.noise`` estimate. Each model figure is the worst of 100 seeded draws. Each draw
+carries its own capacitor mismatch and one of 30 transistor comparators, measured
+at the corner under the kit's mismatch models with fixed seeds, whose offset is
+interpolated at each decision's common mode between its values at 0.9, 1.0, 1.125,
+1.25 and 1.35 V. The comparators' noise and kick are those of the nominal
+comparator.
+
+The MSB transition is also measured on the transistors. The ``transition`` bench
+finds the levels on either side of codes 511 and 512 with the converter's own
+codes, approached from below and from above, at tt_27C_1v80 and in five mismatch
+samples there, and prints the model's figure for the same corner beside it.
 
 The logic rows come from an Icarus bench around the model with ideal
 parameters, on the RTL and on Yosys's gate netlist, and from the kit's stock
