@@ -129,8 +129,9 @@ run to run; the first five give the same code errors as the sign-off's five.
 near threshold at most 0.1 LSB at each common mode (R12), and the plan's offset
 drift budget of 0.3 mV, which is printed against every sample but gates nothing.
 
-Comparator, 30 samples at tt_27C_1v80 (``make mismatch JOBS=4`` on commit
-``c96b4a0``):
+Comparator, 30 samples at tt_27C_1v80 (``make mismatch JOBS=8`` on commit
+``bdcd69c``, the comparator with the 12/0.5 um pair, 2/0.5 um latch NMOS and tail
+stop):
 
 .. list-table::
    :header-rows: 1
@@ -142,80 +143,88 @@ Comparator, 30 samples at tt_27C_1v80 (``make mismatch JOBS=4`` on commit
      - Max
      - Worst (sample)
    * - ``offset_0v9_mv``
-     - -0.585
-     - 6.160
-     - -16.131
-     - 11.309
-     - -16.131 (7)
+     - 0.472
+     - 2.625
+     - -5.447
+     - 4.818
+     - -5.447 (20)
    * - ``offset_1v35_mv``
-     - -0.551
-     - 6.451
-     - -16.773
-     - 11.342
-     - -16.773 (7)
+     - 0.472
+     - 2.682
+     - -5.660
+     - 5.041
+     - -5.660 (20)
    * - ``offset_shift_mv`` (1.35 V less 0.9 V)
-     - 0.034
-     - 0.511
-     - -0.969
-     - 0.872
-     - -0.969 (14)
+     - 0.000
+     - 0.084
+     - -0.213
+     - 0.223
+     - 0.223 (15)
    * - ``offset_drift_mv``
-     - 0.417
-     - 0.287
-     - 0.014
-     - 0.969
-     - 0.969 (14)
-   * - ``kick_cm_0v9_mv``
-     - -1.145
-     - 0.004
-     - -1.152
-     - -1.133
-     - -1.152 (12)
-   * - ``kick_cm_1v35_mv``
-     - -2.008
-     - 0.005
-     - -2.016
-     - -1.994
-     - -2.016 (12)
-   * - ``kick_diff_0v9_lsb``
-     - 0.0013
-     - 0.0008
-     - 0.0002
-     - 0.0032
-     - 0.0032 (14)
-   * - ``kick_diff_1v35_lsb``
-     - 0.0019
-     - 0.0012
-     - 0.0001
-     - 0.0044
-     - 0.0044 (14)
-   * - ``kick_diff_peak_0v9_mv``
-     - 0.073
-     - 0.011
-     - 0.054
-     - 0.095
-     - 0.095 (14)
-   * - ``kick_diff_peak_1v35_mv``
-     - 0.064
-     - 0.003
      - 0.056
-     - 0.069
-     - 0.069 (16)
+     - 0.062
+     - 0.000
+     - 0.223
+     - 0.223 (15)
+   * - ``kick_cm_0v9_mv``
+     - -2.770
+     - 0.051
+     - -2.919
+     - -2.684
+     - -2.919 (7)
+   * - ``kick_cm_1v35_mv``
+     - -6.432
+     - 0.106
+     - -6.632
+     - -6.142
+     - -6.632 (7)
+   * - ``kick_diff_0v9_lsb``
+     - 0.0007
+     - 0.0006
+     - 0.0000
+     - 0.0024
+     - 0.0024 (15)
+   * - ``kick_diff_1v35_lsb``
+     - 0.0017
+     - 0.0016
+     - 0.0001
+     - 0.0060
+     - 0.0060 (20)
+   * - ``kick_diff_peak_0v9_mv``
+     - 0.105
+     - 0.021
+     - 0.076
+     - 0.163
+     - 0.163 (7)
+   * - ``kick_diff_peak_1v35_mv``
+     - 0.150
+     - 0.004
+     - 0.142
+     - 0.163
+     - 0.163 (20)
    * - ``kick_diff_far_mv``
-     - 0.427
-     - 0.009
-     - 0.405
-     - 0.446
-     - 0.446 (27)
+     - 0.298
+     - 0.027
+     - 0.264
+     - 0.369
+     - 0.369 (1)
 
-Both kick rows are met in every sample: the settled differential kick near
-threshold is at most 0.0044 LSB, and its peak at most
-0.095 mV. The drift budget (0.3 mV) is missed in 17 of the 30 samples, by
-up to 0.97 mV. The model's draws are of capacitor mismatch only, so
-this drift is not in the model's figures; ``signoff/pending`` keeps it
-with its effect on the model's DNL. The ``decision_errors`` and ``decision_ns`` that the
-comparator bench prints in a mismatch sample are not judged, since its 0.2 mV
+The offset shift between 0.9 V and 1.35 V has a sigma of 0.084 mV, against the
+plan's 0.15 mV, and is at most 0.223 mV. The drift row of ``benches/mismatch.toml``
+(0.3 mV a sample, printed but gating nothing) is met in every sample. Both kick
+rows are met in every sample: the settled differential kick near threshold is at
+most 0.006 LSB. The common-mode kick is larger than the first comparator's (up to
+6.6 mV at 1.35 V) because the larger pair couples more of its drain swing into the
+plates, and it returns at reset. The ``decision_errors`` and ``decision_ns`` that
+the comparator bench prints in a mismatch sample are not judged, since its 0.2 mV
 decisions lie inside the sample's offset.
+
+The comparator as first built (4/0.3 um pair, 1/0.15 um latch NMOS; ``make mismatch
+JOBS=4`` on commit ``c96b4a0``) gave offsets of 6.16 mV sigma, an offset shift of
+0.511 mV sigma (worst 0.969 mV, over the 0.3 mV drift budget in 17 of 30 samples)
+and a settled differential kick of at most 0.0044 LSB. Runs with the mismatch of
+one group of devices at a time traced nearly all of that shift to the latch NMOS
+(Design failures, Comparator offset shift carried by the latch NMOS).
 
 Converter, 30 samples at tt_27C_1v80 (the same run, switch from its extracted
 layout):

@@ -3,8 +3,8 @@
 Hoysar is a 10-bit, 1 MS/s differential successive-approximation ADC, delivered as
 hard IP for SKY130 with 1.8 V devices and sky130_fd_sc_hd logic. It is meant for
 battery products that sit at the top of a 1.8 V rail for years. Its input is a
-pair of bootstrapped sampling switches that keep every gate oxide within 1.95 V on
-every edge, in front of a top-plate-sampled binary capacitor DAC, a StrongARM
+pair of bootstrapped sampling switches that keep every gate oxide, and every
+drain-to-source voltage, within 1.95 V on every edge, in front of a top-plate-sampled binary capacitor DAC, a StrongARM
 comparator and synthesisable SAR logic.
 
 ## Block diagram
@@ -27,7 +27,7 @@ comparator and synthesisable SAR logic.
 |---|---|---|
 | `bootstrap_switch` | `circuit/bootstrap_switch.sp`, drawn by `layout/bootstrap_switch.py` | bootstrapped switch with its MIM boost capacitor, isolated p-wells on deep n-well |
 | `cdac` | `circuit/cdac.sp` (typed out by `circuit/gen_cdac.py`) | 512 cap_mim_m3_1 units a side, attenuation capacitor, lvt pull-ups to VREF, weak and strong pull-downs |
-| `comparator` | `circuit/comparator.sp` | NMOS-input StrongARM latch with an SR output latch |
+| `comparator` | `circuit/comparator.sp` | NMOS-input StrongARM latch, its pair near weak inversion and its tail stopped once decided, with an SR output latch |
 | `clock_phases` | `circuit/clock_phases.sp` | clock buffer, sampling phases and comparator clock with non-overlap, DAC hold phase |
 | `hoysar` | `circuit/hoysar.sp` | analog top level |
 | `sar_logic` | `rtl/sar_logic.sv` | conversion sequence, 16 clock cycles a conversion |
