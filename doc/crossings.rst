@@ -227,7 +227,7 @@ one group of devices at a time traced nearly all of that shift to the latch NMOS
 (Design failures, Comparator offset shift carried by the latch NMOS).
 
 Converter, 30 samples at tt_27C_1v80 (the same run, switch from its extracted
-layout):
+layout, decks at reltol 1e-4):
 
 .. list-table::
    :header-rows: 1
@@ -239,38 +239,50 @@ layout):
      - Max
      - Worst (sample)
    * - ``code_error_lsb``
-     - 0.332
-     - 0.153
-     - 0.251
-     - 0.679
-     - 0.679 (28)
+     - 0.545
+     - 0.036
+     - 0.464
+     - 0.678
+     - 0.678 (5)
    * - ``lsb_mv``
-     - 1.6734
-     - 0.0004
-     - 1.6726
-     - 1.6736
-     - 1.6736 (1)
+     - 1.6692
+     - 0.0005
+     - 1.6687
+     - 1.6696
+     - 1.6696 (2)
    * - ``offset_codes``
-     - 511.08
-     - 3.76
-     - 504.00
-     - 517.50
-     - 517.50 (17)
+     - 511.04
+     - 1.50
+     - 507.50
+     - 514.00
+     - 514.00 (25)
    * - ``power_uw``
-     - 20.60
-     - 0.04
-     - 20.54
-     - 20.75
-     - 20.75 (18)
+     - 27.38
+     - 0.35
+     - 26.80
+     - 28.13
+     - 28.13 (24)
 
-The code-error row (at most 1 LSB) is met in all 30 samples; 23 of them read
-0.251 LSB, the quantization of the 16 test levels alone.
+The code-error row (at most 1 LSB) is met in all 30 samples. Without mismatch the
+same deck gives 0.536 LSB at tt_27C_1v80, against 0.251 LSB for the comparator as
+first built at the same tolerance. Part of each figure is the quantization of the
+16 test levels (0.251 LSB alone); the rest is the larger pair's gate capacitance on
+the top plates, which follows the plate voltage. The analog plus reference power
+rose from 20.6 uW to 27.4 uW on average, most of it the comparator's source
+precharge and larger integration capacitors.
 
-An earlier run on commit ``80fe1dc`` (comparator at ``9f9bce5``), before the
-DAC's bottom plates were held at the start of tracking and before the switch was
-drawn, gave a code error of 0.415 LSB mean and 0.751 LSB worst, and an offset
-drift of up to 1.19 mV (16 of 30 samples over 0.3 mV), with offsets of
-4.4 mV sigma.
+The same target also ran the converter's tolerance check at tt_27C_1v80
+(``tolcheck = 1``), which is not a mismatch figure. It was stopped by the bench's
+20-minute time-out of that commit, with eight runs sharing the machine, so the
+target exited with status 2 after writing its summary (Design failures, Tolerance
+check stopped by its time-out).
+
+The comparator as first built, on commit ``c96b4a0`` at the default tolerance, gave
+a code error of 0.332 LSB mean and 0.679 LSB worst, and 20.60 uW. An earlier run on
+commit ``80fe1dc`` (comparator at ``9f9bce5``), before the DAC's bottom plates were
+held at the start of tracking and before the switch was drawn, gave 0.415 LSB mean
+and 0.751 LSB worst, and an offset drift of up to 1.19 mV (16 of 30 samples over
+0.3 mV), with offsets of 4.4 mV sigma.
 
 Crossings
 ---------

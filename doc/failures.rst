@@ -686,3 +686,15 @@ Transition levels at the default tolerance
       tenfold tighter run moved no transition level by more than 1/32 LSB (tt_27C_1v80
       without mismatch, and mismatch sample 2) and changed no converter code
       (tt_27C_1v80 and ss_n40C_1v71).
+
+Tolerance check stopped by its time-out
+---------------------------------------
+:Seen: ``make mismatch JOBS=8`` on commit ``bdcd69c`` also ran the converter at
+       tt_27C_1v80 with ``tolcheck = 1``, since the ``converter_convergence`` row
+       names that corner. signoff stopped it after 20 minutes ("ngspice had not
+       finished"), so the row was not measured and the target exited with status 2.
+:Cause: the run repeats the whole transient at reltol 1e-5 after the one at 1e-4,
+        about 16 minutes on a lightly loaded machine with the first comparator and
+        longer with eight runs beside it, and the converter bench's time-out was
+        still the 20 minutes of a single run at the default tolerance.
+:Fix: the converter bench's time-out is 45 minutes and the model bench's 20.
