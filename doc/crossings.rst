@@ -266,10 +266,11 @@ layout, decks at reltol 1e-4):
 The code-error row (at most 1 LSB) is met in all 30 samples. Without mismatch the
 same deck gives 0.536 LSB at tt_27C_1v80, against 0.251 LSB for the comparator as
 first built at the same tolerance. Part of each figure is the quantization of the
-16 test levels (0.251 LSB alone); the rest is the larger pair's gate capacitance on
-the top plates, which follows the plate voltage. The analog plus reference power
-rose from 20.6 uW to 27.4 uW on average, most of it the comparator's source
-precharge and larger integration capacitors.
+16 test levels (0.251 LSB alone). What sets the rest was not isolated; the larger
+pair's gate capacitance on the top plates, which follows the plate voltage, is the
+first candidate. The analog plus reference power rose from 20.6 uW to 27.4 uW on
+average. The comparator bench's own power figure at tt_27C_1v80 rose from 10.2 uW
+to 20.9 uW with the source precharge and the larger integration capacitors.
 
 The same target also ran the converter's tolerance check at tt_27C_1v80
 (``tolcheck = 1``), which is not a mismatch figure. It was stopped by the bench's
