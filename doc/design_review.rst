@@ -234,6 +234,11 @@ and that part is listed in ``signoff/pending``.
      - The converter and agreement decks run at reltol 1e-4. The
        ``transition`` bench bisects T511, T512 and T513 with the
        converter's own codes, from below and from above, to 1/32 LSB.
+       With the first comparator the MSB transition missed 0.5 LSB in two
+       of five mismatch samples (0.531 and 0.719 LSB); with the resized one
+       (R12, R15) it gives 0.031 LSB at tt_27C_1v80 and at most 0.125 LSB
+       in the five samples, with no difference between the approaches
+       (``signoff sim`` of the transition bench on commit ``66588a3``).
      - Row ``converter_convergence`` (every code at reltol 1e-5, at
        tt_27C_1v80); rows ``msb_dnl`` and ``msb_dnl_mismatch`` at
        tt_27C_1v80 and in five mismatch samples, with the model's figure
