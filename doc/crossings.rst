@@ -285,6 +285,124 @@ held at the start of tracking and before the switch was drawn, gave 0.415 LSB me
 and 0.751 LSB worst, and an offset drift of up to 1.19 mV (16 of 30 samples over
 0.3 mV), with offsets of 4.4 mV sigma.
 
+MSB transition
+--------------
+
+The ``transition`` bench finds the levels on either side of codes 511 and 512 with
+the converter's own codes (T511, T512 and T513, each bracketed to 1/32 LSB), once
+with every search conversion following a conversion below the level and once
+following one above it. It runs in CI at tt_27C_1v80 and in five mismatch samples
+there (``doc/model.rst`` describes the search).
+
+With the first comparator, ``signoff sim signoff/hoysar.toml transition --corner
+tt_27C_1v80 --samples 5`` on commits ``5f8b6df`` and ``5c19f9c`` (levels in LSB from
+mid-scale, widths and DNL in LSB, from below; both approaches gave the same levels):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - T511, T512, T513
+     - Widths of 511, 512
+     - ``msb_dnl_lsb``
+   * - none
+     - -1.016, +0.016, +1.016
+     - 1.031, 1.000
+     - 0.031
+   * - 1
+     - -3.453, -2.109, -1.641
+     - 1.344, 0.469
+     - 0.531
+   * - 2
+     - +2.578, +2.859, +4.453
+     - 0.281, 1.594
+     - 0.719
+   * - 3
+     - -0.328, +0.297, +1.672
+     - 0.625, 1.375
+     - 0.375
+   * - 4
+     - +1.391, +2.766, +3.453
+     - 1.375, 0.688
+     - 0.375
+   * - 5
+     - -0.672, +0.328, +1.516
+     - 1.000, 1.188
+     - 0.188
+
+Two of five samples missed the 0.5 LSB row, as the first comparator's offset shift
+predicts. With the resized comparator, the same command on commit ``66588a3``
+(eight runs sharing the machine, 16 to 17 minutes of search each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Widths of 511, 512
+     - ``msb_dnl_lsb``
+     - Model's figure
+   * - none
+     - 1.031, 1.000
+     - 0.031
+     - 0.035
+   * - 1
+     - 0.938, 0.875
+     - 0.125
+     - 0.088
+   * - 2
+     - 0.969, 0.938
+     - 0.063
+     - 0.042
+   * - 3
+     - 1.063, 0.938
+     - 0.063
+     - 0.069
+   * - 4
+     - 1.031, 1.031
+     - 0.031
+     - 0.041
+   * - 5
+     - 1.125, 1.094
+     - 0.125
+     - 0.090
+
+``msb_hysteresis_lsb`` is 0 in every run. In a mismatch sample the model's
+parameter decks draw other devices from the same seed than the transition deck
+(Design failures, Same sample, different devices), so the model's figure there is
+one of the same population, not of the same devices.
+
+The tolerance was chosen on the first comparator, with single ``signoff sim`` runs
+at tt_27C_1v80 on commits ``c1c9816`` to ``5c19f9c`` on a shared machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - reltol 1e-3
+     - reltol 1e-4
+     - reltol 1e-5
+   * - converter's 16 codes
+     - 93 to 930
+     - the same
+     - the same
+   * - converter run time
+     - 2 min 45 s
+     - 5 min 20 s
+     - 10 min 16 s of analysis
+   * - agreement run time
+     - 2 min 59 s
+     - 5 min 47 s
+     - not run
+   * - transition levels, samples 1 and 2
+     - up to 0.31 LSB from 1e-4, 0.125 and 0.156 LSB between approaches
+     - reference
+     - sample 2 the same as 1e-4 (20.6 min of search against 9.0 min)
+
+At reltol 1e-4 the tenfold tighter run moved no converter code at tt_27C_1v80 or
+ss_n40C_1v71 and no transition level by more than one 1/32 LSB bracket, so the
+converter, agreement and transition decks run at reltol 1e-4 and the
+``converter_convergence`` row repeats the check in CI.
+
 Crossings
 ---------
 
