@@ -317,7 +317,7 @@ Status says whether every value meets the limit. Only the last line of
 .. include:: electrical.rst
 
 Other figures, from the benches' logs of the same run (``.ci/run`` on a clean
-clone of commit ``eaa95c5``):
+clone of commit ``b210157``):
 
 .. list-table::
    :header-rows: 1
@@ -329,36 +329,42 @@ clone of commit ``eaa95c5``):
      - ff_85C_1v89
      - Bench and netlist
    * - LSB (mV), from the endpoint fit
-     - 1.6736
-     - 1.6756
      - 1.6696
+     - 1.6716
+     - 1.6657
      - converter
    * - Analog supply plus reference power (uW)
-     - 20.60
-     - 20.24
-     - 23.04
+     - 27.14
+     - 25.43
+     - 37.17
      - converter
    * - Drift of the held difference over the nine decision instants after the
        first (uV rms)
-     - 221.5
-     - 191.8
-     - 254.6
+     - 280.6
+     - 247.9
+     - 317.8
      - sampler, extracted switch
    * - Largest oxide voltage in the 30 ns after the sampling edge (V), worse
        of -40 C and 85 C
-     - 1.808
-     - 1.730
-     - 1.891
+     - 1.807
+     - 1.879
+     - 1.893
      - stress, extracted switch
+   * - Largest drain-to-source voltage of any switch or DAC device (V),
+       worse of -40 C and 85 C
+     - 1.841
+     - 1.879
+     - 1.914
+     - stress, extracted switch, DAC schematic
    * - Largest oxide voltage of any DAC device (V), worse of -40 C and 85 C
      - 1.821
      - 1.732
-     - 1.914
+     - 1.913
      - stress, DAC schematic
    * - Dip of a top plate below its input as the DAC is released (V)
-     - 0.072
-     - 0.066
-     - 0.074
+     - 0.073
+     - 0.067
+     - 0.076
      - stress, extracted switch
    * - Gap between ``phis`` and the comparator clock (ns)
      - 1.97
@@ -366,51 +372,57 @@ clone of commit ``eaa95c5``):
      - 1.71
      - clock_phases, schematic
    * - Comparator decision time for a 0.2 mV input (ns)
-     - 7.98
-     - 11.28
-     - 5.86
+     - 15.70
+     - 20.54
+     - 11.93
      - comparator, schematic
    * - Comparator input-referred noise, 1.35 V common mode (mV rms),
        ``.noise`` estimate
-     - 0.293
-     - 0.248
-     - 0.345
+     - 0.157
+     - 0.130
+     - 0.190
+     - model bench, schematic comparator
+   * - Comparator offset shift from 0.9 V to 1.35 V, sigma over 30 mismatch
+       samples (mV)
+     - 0.068
+     - 0.068
+     - 0.060
      - model bench, schematic comparator
    * - kT/C of the sampled difference (uV rms)
-     - 46.1
-     - 36.4
+     - 46.0
+     - 36.3
      - 56.5
      - model bench, top-plate capacitance by AC
    * - Top-plate capacitance (pF)
-     - 3.905
-     - 4.863
-     - 3.093
+     - 3.915
+     - 4.873
+     - 3.102
      - model bench
    * - DAC attenuation alpha
-     - 0.7138
-     - 0.7148
-     - 0.7124
+     - 0.7122
+     - 0.7136
+     - 0.7105
      - model bench, bit weights on the whole top level
    * - Feedthrough of the input while the switches hold (per volt)
-     - 4.84e-4
-     - 4.23e-4
-     - 5.46e-4
+     - 4.83e-4
+     - 4.22e-4
+     - 5.45e-4
      - model bench, extracted switch
    * - Model SNDR, median of the 100 draws (dB)
-     - 59.64
-     - 60.05
-     - 58.78
+     - 60.32
+     - 60.54
+     - 60.17
      - model
    * - Model SNDR of draw 0, measured switch / ideal switch (dB)
-     - 59.69 / 59.29
-     - 60.08 / 59.63
-     - 58.78 / 59.23
+     - 60.49 / 60.39
+     - 60.30 / 60.64
+     - 60.13 / 60.08
      - model
    * - Sampling instant after the rising edge of ``clk`` (ns)
      - 0.87
      - 1.02
      - not run
-     - timing probe on commit ``a332d9d``
+     - timing probe on commit ``a332d9d``, before the gate-discharge clamp
 
 The draw-0 pair shows that the switch's distortion is far below the noise floor:
 with the same noise, the ideal switch moves the SNDR by under 0.5 dB either way.
@@ -418,7 +430,13 @@ The timing probe is a copy of the converter deck of a specification run on
 commit ``a332d9d`` (``signoff run signoff/hoysar.toml --only spec``), cut to the
 first two conversions after reset with a 0.5 ns maximum step and probes on
 ``clk``, ``clkl``, ``sample``, ``phis``, ``phic`` and ``valid``, run with
-ngspice outside the project. The circuits it simulates are unchanged since.
+ngspice outside the project. It has not been run since the switch's gate
+discharge gained its clamp, which changes the gate's fall at the sampling edge, so
+these figures may no longer hold.
+
+The model and the transistors disagree by one code at one level at tt_27C_1v80
+and at ss_n40C_1v71, in each case a level within a fraction of an LSB of a
+transition (the agreement bench's log), which is the row's limit.
 
 Plots
 -----
@@ -430,7 +448,7 @@ Plots
    with ``phis`` and the input and top plate of the side that sets the peak.
    The lower row magnifies the three ``phis`` edges. Extracted switch, from
    ``signoff sim signoff/hoysar.toml stress --corner ff_85C_1v89 --samples 0``
-   in ``.ci/run`` on a clean clone of commit ``eaa95c5`` (its run at -40 C),
+   in ``.ci/run`` on a clean clone of commit ``b210157`` (its run at -40 C),
    drawn by ``make plots``.
 
 .. figure:: sampler_spectrum.png
@@ -438,7 +456,7 @@ Plots
    Spectrum of the 128 held top-plate differences at the MSB decision instant,
    for a -0.5 dBFS input at 445.3 kHz, at tt_27C_1v80. Extracted switch, without
    device noise, from the sampler run at tt_27C_1v80 in ``.ci/run`` on a clean
-   clone of commit ``eaa95c5``, drawn by ``make plots``.
+   clone of commit ``b210157``, drawn by ``make plots``.
 
 .. figure:: model_spectrum.png
 
@@ -446,18 +464,19 @@ Plots
    ff_85C_1v89, the corner with the lowest model SNDR, 4096 samples with kT/C
    and comparator noise. Full scale is the code range (+/-alpha VREF), so the
    -0.5 dBFS input of 1.6 Vppd reads about -1.1 dBFS. From the model bench's
-   run at ff_85C_1v89 in ``.ci/run`` on a clean clone of commit ``eaa95c5``,
+   run at ff_85C_1v89 in ``.ci/run`` on a clean clone of commit ``b210157``,
    drawn by ``make plots``.
 
 .. figure:: model_linearity.png
 
    DNL and INL (endpoint fit) of the model's draw with the largest INL at
    ff_85C_1v89, from its transition levels with noise off. The steps at the
-   major transitions are that draw's capacitor mismatch. Same run.
+   major transitions are that draw's capacitor mismatch and its comparator's
+   offset shift with common mode. Same run.
 
 .. figure:: bootstrap_switch_layout.png
 
-   Drawn sampling switch, 33.17 um by 14.92 um, plotted from the GDS that
+   Drawn sampling switch, 36.55 um by 14.92 um, plotted from the GDS that
    ``layout/bootstrap_switch.py`` draws (``make layout-plot``). The converter's
    two switches are mirrored copies of this cell.
 
@@ -533,3 +552,8 @@ specification is met. No release is cut while one stands.
    * - Oxide margin
      - The switch's oxide peak meets the 1.95 V row at ff_85C_1v89, but not the
        design's aim of 1.90 V at 1.89 V.
+   * - CI time
+     - The sign-off of this IP takes longer than the plan's 30 minutes on 8
+       cores, because the decks that resolve a code near a threshold run at a
+       tenfold tighter tolerance and the MSB transition is searched on the
+       transistors in five mismatch samples. It does not change the product.

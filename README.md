@@ -39,15 +39,15 @@ output coding are in the datasheet, `doc/datasheet.rst`.
 
 ## Results
 
-`.ci/run` on a clean clone of commit `eaa95c5`, with an empty HOME, exited 0 in
-21 min 13 s on this machine (8 cores, nothing else running). Both configurations
+`.ci/run` on a clean clone of commit `b210157`, with an empty HOME, exited 0 in
+41 min 43 s on this machine (8 cores, nothing else running). Both configurations
 ended SIGNOFF PASS, which is the sign-off tool's verdict and the only one that
 means signed off:
 
 | configuration | verdict | what it judged |
 |---|---|---|
 | `signoff/bootstrap_switch.toml` | SIGNOFF PASS | the drawn switch alone: DRC, LVS, extraction, its stress row, two planted faults |
-| `signoff/hoysar.toml` | SIGNOFF PASS | all 24 rows at every corner and mismatch sample, two planted faults |
+| `signoff/hoysar.toml` | SIGNOFF PASS | every row at every corner and mismatch sample, two planted faults |
 
 Every row of the specification is met. The table of each row at each corner, with
 its limit and source, is the datasheet's electrical table (`doc/datasheet.rst`,
@@ -55,22 +55,40 @@ generated into `doc/electrical.rst` from that run). The worst figures are:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| sampler SFDR | at least 66 dB | 107.9 dB | ss_n40C_1v71 | extracted switch |
-| switch gate-oxide peak, every device | at most 1.95 V | 1.917 V | ff_85C_1v89, -40 C | extracted switch |
-| converter code error | at most 1 LSB | 0.465 LSB | ss_n40C_1v71 | extracted switch, schematic DAC and comparator |
-| analog plus reference power | at most 150 uW | 20.6 uW | tt_27C_1v80 | same |
-| model SNDR, 100 draws | at least 57 dB | 58.59 dB | ff_85C_1v89 | model |
-| model DNL, INL | at most 0.5, 1 LSB | 0.151, 0.185 LSB | ff_85C_1v89 | model |
-| model SFDR (stretch) | at least 72 dB | 73.17 dB | tt_27C_1v80 | model |
-| model against transistor codes | at most 1 LSB | 0 LSB | every corner | model and transistors |
+| sampler SFDR | at least 66 dB | 92.1 dB | ss_n40C_1v71 | extracted switch |
+| switch gate-oxide peak, every device | at most 1.95 V | 1.914 V | ff_85C_1v89, -40 C | extracted switch |
+| drain-to-source peak, every switch and DAC device (project row) | at most 1.95 V | 1.914 V | ff_85C_1v89, -40 C | extracted switch, schematic DAC |
+| converter code error | at most 1 LSB | 0.678 LSB | tt_27C_1v80, mismatch sample 5 | extracted switch, schematic DAC and comparator |
+| MSB transition DNL (project row) | at most 0.5 LSB | 0.125 LSB | tt_27C_1v80, mismatch samples 1 and 5 | same |
+| converter codes at tenfold tighter tolerance (project row) | 0 LSB of change | 0 LSB | tt_27C_1v80 | same |
+| analog plus reference power | at most 150 uW | 27.1 uW | tt_27C_1v80 | same |
+| model SNDR, 100 draws | at least 57 dB | 59.78 dB | ff_85C_1v89 | model |
+| model DNL, INL | at most 0.5, 1 LSB | 0.235, 0.180 LSB | ff_85C_1v89 | model |
+| model SFDR (stretch) | at least 72 dB | 70.34 dB, missed | ss_n40C_1v71 | model |
+| model against transistor codes | at most 1 LSB | 1 LSB (0 at ff_85C_1v89) | every corner | model and transistors |
 | logic bench, reset test | 0 | 0 failures, 0 unknowns | | RTL and gate netlist |
 | flow: violations, setup, hold | 0, at least 0 ns | 0, 0.436 ns, 0.279 ns | slow and fast Liberty | routed logic |
 
-The model's noise comes from kT/C and a `.noise` estimate of the comparator,
-since ngspice's devices are silent in transient; the transistor-level codes and
-spectra carry no device noise. `signoff/pending` lists the plan's budgets that
-are not met (input feedthrough, kT/C at ff, the oxide margin), each with its
-figure. None of them is a row of the specification.
+Each of the model's 100 draws carries its own capacitor mismatch and one of 30
+transistor comparators measured at the corner under the PDK's mismatch models,
+with its offset interpolated at each decision's common mode (`doc/model.rst`,
+Comparator mismatch). Their offset shift between 0.9 V and 1.35 V has a sigma of
+0.068 mV at tt_27C_1v80. The model's noise comes from kT/C and a `.noise` estimate
+of the comparator (at most 0.190 mV rms, at ff_85C_1v89), since ngspice's devices
+are silent in transient; the transistor-level codes and spectra carry no device
+noise. The model SFDR stretch row is missed: the quieter comparator dithers the
+quantization less (Design failures, Model SFDR with a quieter comparator).
+`signoff/pending` lists the plan's budgets that are not met (input feedthrough,
+kT/C at ff, the oxide margin) and the CI time, each with its figure. None of them
+is a row of the specification.
+
+The comparator was resized so that its offset does not move with common mode: the
+latch NMOS are 2/0.5 um, the input pair 12/0.5 um near weak inversion, and the tail
+stops once the latch has decided. Over 30 fixed-seed mismatch samples its offset
+shift has a sigma of 0.084 mV (0.511 mV before) and the MSB transition on the
+transistors stays within 0.125 LSB in the five samples of CI. It costs power: the
+analog plus reference power at tt_27C_1v80 rose from 20.6 uW to 27.1 uW, and to
+37.2 uW at ff_85C_1v89. The records are in `doc/crossings.rst`.
 
 The drawn switch, from the same run of `signoff/bootstrap_switch.toml`:
 
@@ -78,8 +96,8 @@ The drawn switch, from the same run of `signoff/bootstrap_switch.toml`:
 |---|---|
 | DRC, KLayout's deck and Magic's full rules | no errors |
 | LVS, Magic and netgen | match |
-| cell | 33.17 um by 14.92 um, 494.9 um2 |
-| extracted wiring and well capacitance | 85.0 fF |
+| cell | 36.55 um by 14.92 um, 545.3 um2 |
+| extracted wiring and well capacitance | 92.4 fF |
 | planted faults (no deep n-well under the main switch; cascode gate on the boosted node) | both caught, by LVS and by the stress row |
 
 ![Drawn sampling switch](doc/bootstrap_switch_layout.png)
@@ -87,103 +105,46 @@ The drawn switch, from the same run of `signoff/bootstrap_switch.toml`:
 The layout is drawn by `layout/bootstrap_switch.py` (`make layout`) and plotted
 from the built GDS by `layout/plot.py` (`make layout-plot`). Inputs enter on the
 left and the output leaves on the right, so the converter's two switches are
-mirrored copies. The main switch, and the two NMOS of the bottom plate and the
-kick, sit in isolated p-wells on one deep n-well with its ring on VDDA. The
-isolated wells' junctions are simulated as their extracted overlap capacitance,
-without their leakage.
+mirrored copies. The main switch, the two NMOS of the bottom plate and the kick,
+and the clamp of the gate discharge sit in isolated p-wells on one deep n-well
+with its ring on VDDA. The isolated wells' junctions are simulated as their
+extracted overlap capacitance, without their leakage.
 
 The planted faults of `signoff/hoysar.toml` are one unit capacitor left out of
-bit 7 by the DAC's generator (caught by the model DNL row, 1.156 LSB at
-ff_85C_1v89) and the logic's last DAC step dropped (caught by the logic bench).
-The crossings of the supply, temperature and passive ranges and 30 mismatch
-samples of the comparator and converter are recorded in `doc/crossings.rst`, on
-earlier commits with the same analog circuits and the logic before its
-restructuring for timing (the same cycle sequence).
+bit 7 by the DAC's generator (caught by the model DNL row, 1.142 LSB at tt_27C_1v80) and the
+logic's last DAC step dropped (caught by the logic bench). The crossings of the
+supply, temperature and passive ranges are recorded in `doc/crossings.rst` on
+earlier commits; 30 mismatch samples of the resized comparator and the converter
+are recorded there on commit `bdcd69c`, whose circuits are those of this run.
 
 ### Run times
 
-Wall times of that CI run, one ngspice thread a run:
+Wall times of that CI run, one ngspice thread a run, eight runs at a time:
 
 | bench | one run |
 |---|---|
-| sampler (137 us), tt_27C_1v80 | 3 min 6 s |
-| converter (17.25 us, logic in d_cosim), tt_27C_1v80 | 4 min 9 s |
-| agreement (parameters, then its own converter transient), tt_27C_1v80 | 6 min 1 s |
-| model (parameters, then 100 draws in Icarus), ff_85C_1v89 | 3 min 16 s (longer since `e65eac5`, see below) |
-| stress (6.2 us, extracted switch), ff_85C_1v89 | 37 s |
-| comparator, tt_27C_1v80 | 32 s |
-| clock_phases, tt_27C_1v80 | 29 s |
-| cdac_step, tt_27C_1v80 | 11 s |
-| logic (RTL and gate netlist) | 23 s |
-| flow (stock OpenROAD flow and OpenSTA) | 1 min 35 s |
-| spec group of `signoff/hoysar.toml` | 16 min |
-| faults of `signoff/hoysar.toml` | 2 min 53 s |
-| whole `.ci/run` | 21 min 13 s |
+| sampler (137 us), tt_27C_1v80 | 3.0 min |
+| stress (6.2 us, extracted switch), ff_85C_1v89 | 0.5 min (2.0 min with the half-step repeat) |
+| converter (17.25 us, logic in d_cosim, reltol 1e-4), tt_27C_1v80 | 7.4 min |
+| converter with its tolerance check at reltol 1e-5, tt_27C_1v80 | 19.3 min |
+| agreement (parameters, then its own converter transient), tt_27C_1v80 | 9.5 min |
+| model (parameters, 30 mismatched comparators, 100 draws in Icarus), ss_n40C_1v71 | 5.5 min |
+| transition (38 conversions, then the model's parameters), tt_27C_1v80 | 14.7 min (15.2 min in sample 3) |
+| comparator, clock_phases, cdac_step | 0.5, 0.4, 0.1 min |
+| logic (RTL and gate netlist) | 0.3 min |
+| flow (stock OpenROAD flow and OpenSTA) | 1.2 min |
+| spec group of `signoff/hoysar.toml` | 35 min 43 s |
+| faults of `signoff/hoysar.toml` | 4 min 7 s |
+| whole `.ci/run` | 41 min 43 s |
 
-Since commit `e65eac5` the model bench adds 30 runs of its comparator mismatch
-deck (88 to 109 s). Four `signoff sim` runs of it, on one ngspice thread with
-other runs sharing the machine, took 3 min 42 s and 5 min 8 s at tt_27C_1v80
-and 4 min 6 s and 4 min 57 s at ff_85C_1v89.
+Each figure is the time from a run's deck being written to its last output, read
+from the run folders.
 
-### MSB transition and simulation tolerance
-
-The rows `converter_convergence`, `msb_dnl` and `msb_dnl_mismatch` came after that
-CI run, and the times above are from before the converter and agreement decks moved
-from ngspice's default tolerance (reltol 1e-3) to reltol 1e-4. No whole CI run has
-been made since. Single `signoff sim` runs on a shared machine (one ngspice thread a
-run, three other designers' runs beside them, schematic DAC and comparator,
-extracted switch, work tree on commits `c1c9816` to `5c19f9c`) gave:
-
-| figure at tt_27C_1v80 | reltol 1e-3 | reltol 1e-4 | reltol 1e-5 |
-|---|---|---|---|
-| converter's 16 codes | 93 to 930 | the same | the same |
-| `converter_convergence` (largest code change, 1e-4 to 1e-5) | | 0 LSB | |
-| T511, T512, T513 from below (LSB) | | -1.0156, +0.0156, +1.0156 | -1.0156, -0.0156, +1.0156 |
-| widths of codes 511 and 512 from below (LSB) | | 1.0313, 1.0000 | 1.0000, 1.0313 |
-| `msb_dnl_lsb` | | 0.0313 | 0.0313 |
-| `msb_hysteresis_lsb` | | 0.0313 | 0 |
-| model's widths of codes 511 and 512 (LSB) | | 1.0298, 1.0308 | |
-
-The search brackets each level to 1/32 LSB, and the tenfold tighter run moved no
-level by more than one bracket, so reltol 1e-4 resolves the bench's 0.05 LSB. In
-mismatch sample 2 below, reltol 1e-5 gave exactly the levels of 1e-4 (20.6 min of
-search against 9.0 min). The
-converter's tenfold tighter run also changed no code at ss_n40C_1v71, where its
-code error is largest (0.465 LSB at both tolerances). At reltol 1e-4 the converter's
-code error in the five mismatch samples at tt_27C_1v80 is 0.251, 0.251, 0.679, 0.251
-and 0.251 LSB, and the agreement bench's largest code difference is 0 LSB at all
-three corners (5 min 42 s at ff_85C_1v89, 7 min 22 s at ss_n40C_1v71).
-
-On the present comparator the MSB transition misses the 0.5 LSB of `msb_dnl` in
-two of the five fixed-seed mismatch samples at tt_27C_1v80, with the same levels
-from both approaches in every sample (`signoff sim signoff/hoysar.toml transition
---corner tt_27C_1v80 --samples 5`):
-
-| sample | T511, T512, T513 from below (LSB) | width of 511, 512 (LSB) | `msb_dnl_lsb` | model's (other devices in a sample) |
-|---|---|---|---|---|
-| none, tt_27C_1v80 | -1.0156, +0.0156, +1.0156 | 1.0313, 1.0000 | 0.0313 | 0.0308 |
-| none, ss_n40C_1v71 | -0.9844, -0.0156, +0.9844 | 0.9688, 1.0000 | 0.0312 | 0.0260 |
-| none, ff_85C_1v89 | -1.0156, -0.0156, +1.0156 | 1.0000, 1.0313 | 0.0313 | 0.0326 |
-| 1 | -3.4531, -2.1094, -1.6406 | 1.3438, 0.4687 | 0.5313 | 0.2079 |
-| 2 | +2.5781, +2.8594, +4.4531 | 0.2813, 1.5938 | 0.7187 | 0.1101 |
-| 3 | -0.3281, +0.2969, +1.6719 | 0.6250, 1.3750 | 0.3750 | 0.4371 |
-| 4 | +1.3906, +2.7656, +3.4531 | 1.3750, 0.6875 | 0.3750 | 0.2284 |
-| 5 | -0.6719, +0.3281, +1.5156 | 1.0000, 1.1875 | 0.1875 | 0.4203 |
-
-At ngspice's default tolerance the same search reads 0.9375 LSB in samples 1 and 2,
-with 0.125 and 0.156 LSB between the approaches, which is why the decks run at
-reltol 1e-4 (Design failures, Transition levels at the default tolerance).
-
-In a mismatch sample the model's parameter decks hold other devices than the
-transition deck, drawn from the same seed (Design failures, Same sample,
-different devices), so its figure there is only a figure of the same population.
-
-| bench at tt_27C_1v80 | reltol 1e-3 | reltol 1e-4 | reltol 1e-5 |
-|---|---|---|---|
-| converter | 2 min 45 s | 5 min 20 s | 10 min 16 s of analysis |
-| converter with `tolcheck = 1` (1e-4, then 1e-5) | | 16 min 8 s (14 min 58 s at ss_n40C_1v71) | |
-| agreement | 2 min 59 s | 5 min 47 s | |
-| transition (34 to 38 conversions, then the model's parameters) | | 12 min 50 s (search 9.0 to 16.5 min over seven runs) | 24 min 41 s, no model |
+The decks that resolve a code near a threshold run at reltol 1e-4, which doubles
+the converter and agreement runs against the default tolerance; the tolerance
+check at reltol 1e-5 and the transition bench's six runs are the longest. The
+runs of the project's rows start after those of the specification's rows, so
+these two set the end of the spec group (`ci_time` in `signoff/pending`).
 
 ## Running
 
@@ -225,8 +186,8 @@ and `make flow` takes the logic through the stock OpenROAD flow and times it
 Two longer records are kept outside CI: `make crossings` runs the short benches and
 the converter at the crossings of the supply, temperature and passive ranges
 (about 12 minutes with `JOBS=4`), and `make mismatch` runs 30 fixed-seed mismatch samples of the
-comparator and the converter (about 46 minutes with `JOBS=4`). `doc/crossings.rst` holds their
-figures.
+comparator and the converter (about 46 minutes with `JOBS=8`, the converter's
+tolerance check included). `doc/crossings.rst` holds their figures.
 
 The datasheet's plots are drawn from run folders by `make plots`. `make plot-runs`
 makes the stress run at ff_85C_1v89 and the sampler run at typical that they come
