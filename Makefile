@@ -8,7 +8,7 @@ PYTHON := python3
 PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
 
-.PHONY: all setup cosim cdac layout layout-plot test converter sampler stress cdac-step comparator clock-phases signoff clean
+.PHONY: all setup cosim cdac layout layout-plot test converter tolerance sampler stress cdac-step comparator clock-phases signoff clean
 .PHONY: mismatch crossings plots plot-runs logic flow model agreement transition
 
 all: cosim cdac layout
@@ -53,9 +53,16 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # One bench at one corner, no mismatch samples
+# The converter prints each code as it comes out, then the code error table.
 converter: setup cosim layout
-	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0 --out build/signoff/converter
+	$(PYTHON) benches/follow.py build/signoff/converter --expect "17 conversions, about 6 minutes on one core" -- \
+		signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0 --out build/signoff/converter
 	cat build/signoff/converter/spec/converter/$(CORNER)/post.log
+
+# The converter's tolerance check, four runs of four conversions side by side
+tolerance: setup cosim layout
+	$(PYTHON) benches/follow.py build/signoff/tolerance --expect "four runs of 5 conversions at two tolerances, about 10 minutes on four cores" -- \
+		signoff sim $(CONFIG) tolerance --corner tt_27C_1v80 --samples 0 -j 4 --out build/signoff/tolerance
 
 sampler: setup
 sampler stress: layout

@@ -4,8 +4,24 @@
 * (1 mV) blurs a threshold by tenths of an LSB. With tolcheck = 1 the transient
 * is repeated at a tenfold tighter tolerance and every code compared.
 .option reltol=1e-4
+
+* KLU solves this circuit's matrix faster than the default sparse solver.
+.option klu
+
 .param tolcheck = 0
 .csparam tolcheck = {tolcheck}
+
+* record or part of it
+* Part 0 is the whole record of 16 conversions. Parts 1 to 4 convert four of
+* them each, so that the tolerance check runs as four short runs.
+.param part = 0
+.param first = {part > 0 ? 4*(part - 1) : 0}
+.param count = {part > 0 ? 4 : 16}
+.param tstop = {0.25u + (count + 1)*1u}
+.csparam part = {part}
+.csparam first = {first}
+.csparam count = {count}
+.csparam tstop = {tstop}
 
 * eight DC levels, each converted twice, the second 0.5 LSB higher
 .param vcm = 0.9
@@ -37,41 +53,47 @@ rclock clocksource clk 50
 vreset rst_n 0 pwl(0 0 110n 0 110.2n {vdd})
 
 * input levels through 50 ohm
-* Each level is applied in cycle 15 of the conversion before, while the switch is off.
-vinp sourcep 0 pwl(0 {vcm+lev0/2}
-+ 1187.5n {vcm+(lev0)/2} 1188.5n {vcm+(lev0)/2}
-+ 2187.5n {vcm+(lev0)/2} 2188.5n {vcm+(lev0+halflsb)/2}
-+ 3187.5n {vcm+(lev0+halflsb)/2} 3188.5n {vcm+(lev1)/2}
-+ 4187.5n {vcm+(lev1)/2} 4188.5n {vcm+(lev1+halflsb)/2}
-+ 5187.5n {vcm+(lev1+halflsb)/2} 5188.5n {vcm+(lev2)/2}
-+ 6187.5n {vcm+(lev2)/2} 6188.5n {vcm+(lev2+halflsb)/2}
-+ 7187.5n {vcm+(lev2+halflsb)/2} 7188.5n {vcm+(lev3)/2}
-+ 8187.5n {vcm+(lev3)/2} 8188.5n {vcm+(lev3+halflsb)/2}
-+ 9187.5n {vcm+(lev3+halflsb)/2} 9188.5n {vcm+(lev4)/2}
-+ 10187.5n {vcm+(lev4)/2} 10188.5n {vcm+(lev4+halflsb)/2}
-+ 11187.5n {vcm+(lev4+halflsb)/2} 11188.5n {vcm+(lev5)/2}
-+ 12187.5n {vcm+(lev5)/2} 12188.5n {vcm+(lev5+halflsb)/2}
-+ 13187.5n {vcm+(lev5+halflsb)/2} 13188.5n {vcm+(lev6)/2}
-+ 14187.5n {vcm+(lev6)/2} 14188.5n {vcm+(lev6+halflsb)/2}
-+ 15187.5n {vcm+(lev6+halflsb)/2} 15188.5n {vcm+(lev7)/2}
-+ 16187.5n {vcm+(lev7)/2} 16188.5n {vcm+(lev7+halflsb)/2})
-vinn sourcen 0 pwl(0 {vcm-lev0/2}
-+ 1187.5n {vcm-(lev0)/2} 1188.5n {vcm-(lev0)/2}
-+ 2187.5n {vcm-(lev0)/2} 2188.5n {vcm-(lev0+halflsb)/2}
-+ 3187.5n {vcm-(lev0+halflsb)/2} 3188.5n {vcm-(lev1)/2}
-+ 4187.5n {vcm-(lev1)/2} 4188.5n {vcm-(lev1+halflsb)/2}
-+ 5187.5n {vcm-(lev1+halflsb)/2} 5188.5n {vcm-(lev2)/2}
-+ 6187.5n {vcm-(lev2)/2} 6188.5n {vcm-(lev2+halflsb)/2}
-+ 7187.5n {vcm-(lev2+halflsb)/2} 7188.5n {vcm-(lev3)/2}
-+ 8187.5n {vcm-(lev3)/2} 8188.5n {vcm-(lev3+halflsb)/2}
-+ 9187.5n {vcm-(lev3+halflsb)/2} 9188.5n {vcm-(lev4)/2}
-+ 10187.5n {vcm-(lev4)/2} 10188.5n {vcm-(lev4+halflsb)/2}
-+ 11187.5n {vcm-(lev4+halflsb)/2} 11188.5n {vcm-(lev5)/2}
-+ 12187.5n {vcm-(lev5)/2} 12188.5n {vcm-(lev5+halflsb)/2}
-+ 13187.5n {vcm-(lev5+halflsb)/2} 13188.5n {vcm-(lev6)/2}
-+ 14187.5n {vcm-(lev6)/2} 14188.5n {vcm-(lev6+halflsb)/2}
-+ 15187.5n {vcm-(lev6+halflsb)/2} 15188.5n {vcm-(lev7)/2}
-+ 16187.5n {vcm-(lev7)/2} 16188.5n {vcm-(lev7+halflsb)/2})
+* Conversion c of the record (0 to 15) takes level(c), applied in cycle 15 of the
+* conversion before it while the switch is off. The dropped conversion after
+* reset takes the level of the conversion before the first one, so a part of the
+* record sees the same history as the whole.
+.func plain(c) {c < 2 ? lev0 : c < 4 ? lev1 : c < 6 ? lev2 : c < 8 ? lev3
++ : c < 10 ? lev4 : c < 12 ? lev5 : c < 14 ? lev6 : lev7}
+.func level(c) {plain(min(max(c, 0), 15)) + (min(max(c, 0), 15) - 2*floor(min(max(c, 0), 15)/2))*halflsb}
+vinp sourcep 0 pwl(0 {vcm+level(first-1)/2}
++ 1187.5n {vcm+level(first-1)/2} 1188.5n {vcm+level(first)/2}
++ 2187.5n {vcm+level(first)/2} 2188.5n {vcm+level(first+1)/2}
++ 3187.5n {vcm+level(first+1)/2} 3188.5n {vcm+level(first+2)/2}
++ 4187.5n {vcm+level(first+2)/2} 4188.5n {vcm+level(first+3)/2}
++ 5187.5n {vcm+level(first+3)/2} 5188.5n {vcm+level(first+4)/2}
++ 6187.5n {vcm+level(first+4)/2} 6188.5n {vcm+level(first+5)/2}
++ 7187.5n {vcm+level(first+5)/2} 7188.5n {vcm+level(first+6)/2}
++ 8187.5n {vcm+level(first+6)/2} 8188.5n {vcm+level(first+7)/2}
++ 9187.5n {vcm+level(first+7)/2} 9188.5n {vcm+level(first+8)/2}
++ 10187.5n {vcm+level(first+8)/2} 10188.5n {vcm+level(first+9)/2}
++ 11187.5n {vcm+level(first+9)/2} 11188.5n {vcm+level(first+10)/2}
++ 12187.5n {vcm+level(first+10)/2} 12188.5n {vcm+level(first+11)/2}
++ 13187.5n {vcm+level(first+11)/2} 13188.5n {vcm+level(first+12)/2}
++ 14187.5n {vcm+level(first+12)/2} 14188.5n {vcm+level(first+13)/2}
++ 15187.5n {vcm+level(first+13)/2} 15188.5n {vcm+level(first+14)/2}
++ 16187.5n {vcm+level(first+14)/2} 16188.5n {vcm+level(first+15)/2})
+vinn sourcen 0 pwl(0 {vcm-level(first-1)/2}
++ 1187.5n {vcm-level(first-1)/2} 1188.5n {vcm-level(first)/2}
++ 2187.5n {vcm-level(first)/2} 2188.5n {vcm-level(first+1)/2}
++ 3187.5n {vcm-level(first+1)/2} 3188.5n {vcm-level(first+2)/2}
++ 4187.5n {vcm-level(first+2)/2} 4188.5n {vcm-level(first+3)/2}
++ 5187.5n {vcm-level(first+3)/2} 5188.5n {vcm-level(first+4)/2}
++ 6187.5n {vcm-level(first+4)/2} 6188.5n {vcm-level(first+5)/2}
++ 7187.5n {vcm-level(first+5)/2} 7188.5n {vcm-level(first+6)/2}
++ 8187.5n {vcm-level(first+6)/2} 8188.5n {vcm-level(first+7)/2}
++ 9187.5n {vcm-level(first+7)/2} 9188.5n {vcm-level(first+8)/2}
++ 10187.5n {vcm-level(first+8)/2} 10188.5n {vcm-level(first+9)/2}
++ 11187.5n {vcm-level(first+9)/2} 11188.5n {vcm-level(first+10)/2}
++ 12187.5n {vcm-level(first+10)/2} 12188.5n {vcm-level(first+11)/2}
++ 13187.5n {vcm-level(first+11)/2} 13188.5n {vcm-level(first+12)/2}
++ 14187.5n {vcm-level(first+12)/2} 14188.5n {vcm-level(first+13)/2}
++ 15187.5n {vcm-level(first+13)/2} 15188.5n {vcm-level(first+14)/2}
++ 16187.5n {vcm-level(first+14)/2} 16188.5n {vcm-level(first+15)/2})
 rinp sourcep vinp 50
 rinn sourcen vinn 50
 
@@ -134,43 +156,63 @@ xbdn0 dn0l 0 0 vddd vddd dacn0 sky130_fd_sc_hd__buf_2
 bcode code 0 v = (512*v(data9) + 256*v(data8) + 128*v(data7) + 64*v(data6) + 32*v(data5)
 + + 16*v(data4) + 8*v(data3) + 4*v(data2) + 2*v(data1) + v(data0)) / {vdd}
 
-.tran 0.5n 17.25u 0 2n
+.tran 0.5n {tstop} 0 2n
 .control
 set num_threads=1
+* An XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit.
+* xtrtol sets it instead; the tolerance check shows that 5 moves no code.
+set xtrtol=5
 save valid code sourcep sourcen supply reference vsupply#branch vreference#branch
-run
-rusage time
 
-* read every conversion
+* convert, stopping in cycle 15 of each conversion to print its code
 * The code is read 20 ns after valid rises; the input at its sampling edge.
 * The first conversion after reset is dropped.
-let count = 16
-let input_diff = v(sourcep) - v(sourcen)
 let levels = vector(count)
 let inputs = vector(count)
 let codes = vector(count)
 let k = 0
 while k < count
+  let stop_time = 2180n + k*1u
+  delete all
+  stop when time > $&stop_time
+  if k = 0
+    run
+  else
+    resume
+  end
   let pulse = k + 2
   unlet valid_time code_read input_read
+  let input_diff = v(sourcep) - v(sourcen)
   meas tran valid_time when v(valid)=0.9 rise=$&pulse
   let read_time = valid_time + 20n
   let sample_time = 1457.5n + k*1u
   meas tran code_read find v(code) at=$&read_time
   meas tran input_read find input_diff at=$&sample_time
-  let levels[k] = floor(k/2)
+  let global = first + k
+  let levels[k] = floor(global/2)
   let inputs[k] = input_read
   let codes[k] = floor(code_read + 0.5)
+  let code_now = codes[k]
+  let input_mv = input_read*1e3
+  let shown = k + 1
+  let end_us = tstop*1e6
+  let now_us = stop_time*1e6
+  echo "conversion $&shown of $&count, $&now_us of $&end_us us: input $&input_mv mV, code $&code_now"
   let k = k + 1
 end
+delete all
+resume
+rusage time
 
 * mean analog and reference power over whole conversions
-let supply_draw = -v(supply)*i(vsupply)
-let reference_draw = -v(reference)*i(vreference)
-meas tran supply_power avg supply_draw from=1207.5n to=17207.5n
-meas tran reference_power avg reference_draw from=1207.5n to=17207.5n
-let power = (supply_power + reference_power)*1e6
-echo "power_uw = $&power"
+if part = 0
+  let supply_draw = -v(supply)*i(vsupply)
+  let reference_draw = -v(reference)*i(vreference)
+  meas tran supply_power avg supply_draw from=1207.5n to=17207.5n
+  meas tran reference_power avg reference_draw from=1207.5n to=17207.5n
+  let power = (supply_power + reference_power)*1e6
+  echo "power_uw = $&power"
+end
 
 let tran1.levels = levels
 let tran1.inputs = inputs
@@ -180,14 +222,15 @@ let conversion_level = tran1.levels
 let conversion_input = tran1.inputs
 let conversion_code = tran1.codes
 wrdata conversions.txt conversion_level conversion_input conversion_code
-echo "conversions_written = 16"
+echo "conversions_written = $&count"
 
 * repeat at a tenfold tighter tolerance and compare the codes
+* The repeat also takes trtol back to 1, so it checks the truncation tolerance too.
 if tolcheck > 0
   option reltol=1e-5
-  tran 0.5n 17.25u 0 2n
+  set xtrtol=1
+  tran 0.5n $&tstop 0 2n
   rusage time
-  let count = 16
   let difference = 0
   let k = 0
   while k < count
@@ -198,7 +241,8 @@ if tolcheck > 0
     meas tran code_read find v(code) at=$&read_time
     let tight = floor(code_read + 0.5)
     let loose = tran1.codes[k]
-    echo "tolerance check, conversion $&k: code $&loose, tenfold tighter $&tight"
+    let global = first + k
+    echo "tolerance check, conversion $&global: code $&loose, tenfold tighter $&tight"
     if abs(tight - loose) > difference
       let difference = abs(tight - loose)
     end

@@ -59,6 +59,8 @@ xadc vinp vinn vref clk sample conv
 xloadp compp 0 0 vddd vddd loadp sky130_fd_sc_hd__inv_1
 xloadn compn 0 0 vddd vddd loadn sky130_fd_sc_hd__inv_1
 
+* KLU solves the matrix faster than the default sparse solver, with the same held values.
+.option klu
 .tran 1n 137u 0 5n
 .control
 set num_threads=1
