@@ -62,7 +62,7 @@ sampler stress: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # Model benches: block parameters at the corner, then the model's draws or its agreement,
-# and the transition levels about mid-scale on transistors beside the model's
+# and the transition levels about mid-scale on transistors
 model agreement transition: setup cosim layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 

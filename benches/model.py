@@ -1,4 +1,4 @@
-"""Model bench: block parameters at the corner, then 100 seeded draws of the model"""
+"""Model bench: block parameters at the corner, 100 seeded draws of the model, and its MSB levels"""
 
 import os
 import subprocess
@@ -9,6 +9,7 @@ sys.path.insert(0, ROOT)
 
 from measure.linearity import linearity, read_transitions, worst  # noqa: E402
 from measure.spectrum import MeasureError, coherent_figures, read_draws  # noqa: E402
+from measure.transitions import LEVELS, MSB_CODES, model_lsb, msb_figures, read_model_levels  # noqa: E402
 
 DRAWS = 100
 SAMPLES = 4096
@@ -87,6 +88,19 @@ def record_figures(codes_path, transitions_path, draws=DRAWS, samples=SAMPLES):
     return figures
 
 
+def msb_record(path):
+    """The model's levels about mid-scale, code widths and DNL, as printed figures."""
+    gains, levels = read_model_levels(path)
+    lsb = model_lsb(gains)
+    widths, dnl, _ = msb_figures({"model": levels}, lsb)
+    figures = {f"model_t{k}_lsb": f"{levels[k] / lsb:.4f}" for k in LEVELS}
+    figures.update({f"model_width_{code}_lsb": f"{widths['model'][code]:.4f}" for code in MSB_CODES})
+    figures["model_lsb_mv"] = f"{lsb * 1e3:.5f}"
+    figures["model_msb_dnl_lsb"] = f"{abs(dnl):.4f}"
+    figures["model_msb_dnl_signed_lsb"] = f"{dnl:.4f}"
+    return figures
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -97,6 +111,7 @@ def main():
     transitions = os.path.join(folder, "transitions.txt")
     ideal_codes = os.path.join(folder, "codes_ideal_switch.txt")
     comparators = os.path.join(folder, "comparators.txt")
+    msb_levels = os.path.join(folder, "model_levels.txt")
     try:
         # Measure the blocks at this corner
         output = run([sys.executable, os.path.join(ROOT, "model/parameters.py"), "--comparators", folder],
@@ -120,6 +135,12 @@ def main():
         figures = record_figures(codes, transitions)
         taken = read_comparators(comparators)
         ideal = coherent_figures(read_draws(ideal_codes, SAMPLES)[0], CYCLES, repeated=True)
+
+        # Find the levels about mid-scale, noise off and no draw
+        if os.path.exists(msb_levels):
+            os.remove(msb_levels)
+        run(["vvp", "-n", image, f"+params={parameters}", f"+msb={msb_levels}"], folder, "model_msb.log")
+        msb = msb_record(msb_levels)
     except (OSError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -146,6 +167,10 @@ def main():
     print(f"draw0_ideal_switch_sndr_db = {ideal['sndr_db']:.2f}")
     print(f"draw0_sfdr_db = {figures[0]['sfdr_db']:.2f}")
     print(f"draw0_ideal_switch_sfdr_db = {ideal['sfdr_db']:.2f}")
+
+    # MSB levels with the parameters' own devices, to set beside the transition bench
+    for name, value in msb.items():
+        print(f"{name} = {value}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Transition bench: codes 511 and 512 on transistors, and in the model at the same corner"""
+"""Transition bench: codes 511 and 512 on transistors"""
 
 import argparse
 import os
@@ -10,10 +10,8 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches.model import compile_model, run  # noqa: E402
 from measure.spectrum import MeasureError  # noqa: E402
-from measure.transitions import (brackets, gain_lsb, model_lsb, msb_figures, read_conversions,  # noqa: E402
-                                 read_model_levels, transition_levels)
+from measure.transitions import brackets, gain_lsb, msb_figures, read_conversions, transition_levels  # noqa: E402
 
 GAIN_LEVEL = 0.4
 RESOLUTION = 0.05
@@ -64,36 +62,9 @@ def search(folder, header, netlist, reltol):
     return levels, lsb, len(records), minutes
 
 
-def model_levels(folder):
-    """Measure the blocks at this corner and find the model's levels about mid-scale."""
-    parameters = os.path.join(folder, "params.txt")
-    output = run([sys.executable, os.path.join(ROOT, "model/parameters.py"), folder], folder, "parameters.log")
-    sys.stdout.write(output)
-    if not os.path.exists(parameters):
-        raise MeasureError("the parameter run wrote no params.txt")
-    path = os.path.join(folder, "model_levels.txt")
-    if os.path.exists(path):
-        os.remove(path)
-    image = compile_model(folder)
-    run(["vvp", "-n", image, f"+params={parameters}", f"+msb={path}"], folder, "model.log")
-    gains, levels = read_model_levels(path)
-    return {"model": levels}, model_lsb(gains)
-
-
-def draws_mismatch(header):
-    """Whether the corner's header switches the kit's mismatch on."""
-    with open(header) as handle:
-        text = handle.read()
-    switches = re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
-    if len(switches) != 1:
-        raise MeasureError(f"{header} sets MC_MM_SWITCH {len(switches)} times, not once")
-    return float(switches[0]) != 0
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reltol", type=float, help="run the search at this tolerance instead of the deck's")
-    parser.add_argument("--no-model", action="store_true", help="leave out the model's figures")
     arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -102,17 +73,12 @@ def main():
         print("error: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 1
     try:
-        mismatch = draws_mismatch(header)
         levels, lsb, conversions, minutes = search(folder, header, netlist, arguments.reltol)
         widths, dnl, hysteresis = msb_figures(levels, lsb)
-        if not arguments.no_model:
-            model, model_step = model_levels(folder)
-            model_widths, model_dnl, _ = msb_figures(model, model_step)
     except (OSError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    # transistor figures
     for side in ("below", "above"):
         for k in (511, 512, 513):
             print(f"t{k}_{side}_lsb = {levels[side][k] / lsb:.4f}")
@@ -124,19 +90,6 @@ def main():
     print(f"msb_hysteresis_lsb = {hysteresis:.4f}")
     print(f"search_conversions = {conversions}")
     print(f"search_minutes = {minutes:.2f}")
-
-    # model figures at the same corner and sample
-    # With mismatch on, the parameter decks expand their devices in another order
-    # and so draw other devices from the same seed.
-    if not arguments.no_model:
-        print(f"model_same_devices = {0 if mismatch else 1}")
-        for k in (511, 512, 513):
-            print(f"model_t{k}_lsb = {model['model'][k] / model_step:.4f}")
-        for code in (511, 512):
-            print(f"model_width_{code}_lsb = {model_widths['model'][code]:.4f}")
-        print(f"model_lsb_mv = {model_step * 1e3:.5f}")
-        print(f"model_msb_dnl_lsb = {abs(model_dnl):.4f}")
-        print(f"model_msb_dnl_signed_lsb = {model_dnl:.4f}")
     return 0
 
 

@@ -93,26 +93,57 @@ bcode code 0 v = (512*v(data9) + 256*v(data8) + 128*v(data7) + 64*v(data6) + 32*
 .tran 0.5n 120u 0 2n
 .control
 set num_threads=1
+* ngspice drops trtol to 1 for the whole circuit when an XSPICE device is present; xtrtol sets it
+set xtrtol=5
 save code
 
 * search settings
-* Gain conversions at +0.4 V, 0 V and -0.4 V give the LSB and a first guess of
-* each transition. A search brackets T(k), the input at which the code reaches k,
-* to within `resolution` LSB. A conversion of a search from below must follow one
-* whose code is below k, and from above one whose code is k or more; otherwise a
-* conditioning conversion at -0.4 V or +0.4 V goes first. Searches from above
-* start on the bracket found from below, so agreeing approaches cost two
-* conversions each.
+* Conversions at +0.4 V and -0.4 V give the LSB. A search brackets T(k), the
+* input at which the code reaches k, to within `resolution` LSB from below
+* (every conversion follows a code below k) and from above (a code of k or
+* more). Search s = 2*(k - 511) + side holds a measured bound on each side of
+* T(k) and a guessed window.
+* The last code puts every level on one side for the next conversion, so the
+* next conversion goes to the first open search of T512, T511 and T513 on that
+* side, and a conditioning conversion at -0.4 V or +0.4 V is made only when
+* none is open. T512 goes first because its bracket places the other two.
+* Every search conversion bounds all three levels, each on its own side.
 let gain_level = 0.4
 let resolution = 0.05
-let first_window = 2
-let second_window = 0.25
-let most = 90
-let gain_levels = gain_level*(1 - vector(3))
-let low = 0*vector(3)
-let high = 0*vector(3)
-let low_known = 0*vector(3)
-let high_known = 0*vector(3)
+let most = 64
+
+* bounds not measured yet, outside the input range
+let unknown = 1
+
+* The dropped conversion's code at 0 V places T512's window, 1.5 LSB wide and
+* bisected in five conversions, so no gain conversion at 0 V is made. T511 and
+* T513 lie about 1 LSB either side of T512, so their windows are 0.38 LSB wide
+* and take three.
+let first_window = 0.75
+let next_window = 0.19
+
+* A guess that a conversion contradicts moves out by 1/16 LSB, then twice as
+* far each time. The approaches differ by a bracket or less at a corner, so
+* the widening is small.
+let first_widening = 0.0625
+
+let low_measured = 0*vector(6) - unknown
+let high_measured = 0*vector(6) + unknown
+let low_guess = 0*vector(6)
+let high_guess = 0*vector(6)
+let widening = 0*vector(6)
+let started = 0*vector(3)
+let level_order = vector(3)
+let level_order[0] = 1
+let level_order[1] = 0
+let level_order[2] = 2
+let search_order = vector(6)
+let search_order[0] = 2
+let search_order[1] = 3
+let search_order[2] = 0
+let search_order[3] = 1
+let search_order[4] = 4
+let search_order[5] = 5
 
 * stop in cycle 15 of each conversion, after its code is out
 let n = 1
@@ -122,174 +153,253 @@ run
 
 let last = length(time) - 1
 let previous_code = floor(v(code)[last] + 0.5)
+let code_dropped = previous_code
 echo "conversion 0: level 0 uV, code $&previous_code, dropped"
 
-let phase = 0
-let pointer = 0
 let failed = 0
-while phase < 3
+let finished = 0
+while finished = 0
   * choose the next conversion
-  let act = 1
   let role = 0
-  if phase = 0
-    let level = gain_levels[n - 1]
-  else
-    * next open search, in turn
-    let tries = 0
-    let chosen = -1
-    while tries < 3 & chosen < 0
-      let j = pointer
-      if phase = 2
-        let j = 2 - pointer
+  if n = 1
+    let level = gain_level
+  end
+  if n = 2
+    let level = -gain_level
+  end
+  if n > 2
+    let open_count = 0
+    let s = 0
+    while s < 6
+      if high_measured[s] - low_measured[s] > resolution*lsb
+        let open_count = open_count + 1
       end
-      let width = high[j] - low[j]
-      if width > resolution*lsb | low_known[j] = 0 | high_known[j] = 0
-        let chosen = j
-      else
-        let pointer = pointer + 1
-        if pointer > 2
-          let pointer = 0
-        end
-        let tries = tries + 1
-      end
+      let s = s + 1
     end
+    if open_count = 0
+      let finished = 1
+      break
+    end
+
+    * first open search on the side that the last code gives
+    let chosen = -1
+    let position = 0
+    while position < 3 & chosen < 0
+      let j = level_order[position]
+      let s = 2*j
+      if previous_code >= 511 + j
+        let s = s + 1
+      end
+      if high_measured[s] - low_measured[s] > resolution*lsb
+        let chosen = s
+      end
+      let position = position + 1
+    end
+
     if chosen < 0
-      * every search of this phase has closed
-      let act = 0
-      if phase = 1
-        let low_known = 0*vector(3)
-        let high_known = 0*vector(3)
-        let pointer = 0
+      * condition toward the first open search
+      let role = 1
+      let position = 0
+      let s = -1
+      while position < 6 & s < 0
+        let target = search_order[position]
+        if high_measured[target] - low_measured[target] > resolution*lsb
+          let s = target
+        end
+        let position = position + 1
       end
-      let phase = phase + 1
-    else
-      let j = chosen
-      let k = 511 + j
-      let wrong_side = 0
-      if phase = 1 & previous_code >= k
-        let wrong_side = 1
-        let level = -gain_level
-      end
-      if phase = 2 & previous_code < k
-        let wrong_side = 1
+      let level = -gain_level
+      if s - 2*floor(s/2) = 1
         let level = gain_level
       end
-      if wrong_side = 1
-        let role = 1
-      else
-        let role = 2
-        let width = high[j] - low[j]
-        let kind = 0
-        let level = (low[j] + high[j])/2
-        if width <= resolution*lsb
-          if low_known[j] = 0
-            let kind = 1
-            let level = low[j]
-          else
-            let kind = 2
-            let level = high[j]
+    else
+      let role = 2
+      let s = chosen
+      let j = floor(s/2)
+      let side = s - 2*j
+      let k = 511 + j
+
+      * open a level's window on its first conversion
+      if started[j] = 0
+        if j = 1
+          let centre = (511.5 - code_dropped)*lsb
+          let half = first_window*lsb
+        else
+          * about T512, from its narrower window
+          let target = 2
+          let best = 2*unknown
+          while target < 4
+            let low = low_measured[target]
+            if low_guess[target] > low
+              let low = low_guess[target]
+            end
+            let high = high_measured[target]
+            if high_guess[target] < high
+              let high = high_guess[target]
+            end
+            if high - low < best
+              let best = high - low
+              let centre = (low + high)/2 + (j - 1)*lsb
+            end
+            let target = target + 1
+          end
+          let half = next_window*lsb
+        end
+        let target = 2*j
+        while target < 2*j + 2
+          let low_guess[target] = centre - half
+          let high_guess[target] = centre + half
+          let widening[target] = first_widening*lsb
+          if low_measured[target] >= high_guess[target]
+            let high_guess[target] = low_measured[target] + widening[target]
+            let widening[target] = 2*widening[target]
+          end
+          if high_measured[target] <= low_guess[target]
+            let low_guess[target] = high_measured[target] - widening[target]
+            let widening[target] = 2*widening[target]
+          end
+          let target = target + 1
+        end
+        let started[j] = 1
+      end
+
+      * bisect the window, or convert at a guessed end once it is narrow enough
+      let low = low_measured[s]
+      let low_guessed = 0
+      if low_guess[s] > low
+        let low = low_guess[s]
+        let low_guessed = 1
+      end
+      let high = high_measured[s]
+      let high_guessed = 0
+      if high_guess[s] < high
+        let high = high_guess[s]
+        let high_guessed = 1
+      end
+      let level = (low + high)/2
+      if high - low <= resolution*lsb
+        * From above, the end expected to read k or more goes first, and from
+        * below the other, so that the same search can follow.
+        if side = 1
+          let level = low
+          if high_guessed = 1
+            let level = high
+          end
+        else
+          let level = high
+          if low_guessed = 1
+            let level = low
           end
         end
       end
     end
   end
 
-  if act = 1
-    * convert the chosen level
-    if n > most
-      echo "error: the searches did not close within $&most conversions"
-      let failed = 1
+  * convert the chosen level
+  if n > most
+    echo "error: the searches did not close within $&most conversions"
+    let failed = 1
+    break
+  end
+  alter vlevel dc = $&level
+  delete all
+  let stop_time = 1180n + n*1u
+  stop when time > $&stop_time
+  resume
+  let last = length(time) - 1
+  let code_now = floor(v(code)[last] + 0.5)
+  let level_uv = level*1e6
+
+  * record it
+  if role = 0
+    echo "conversion $&n: level $&level_uv uV, code $&code_now, gain"
+    if n = 1
+      let code_plus = code_now
+    end
+    if n = 2
+      let span = code_plus - code_now
+      if span < 200
+        echo "error: the gain conversions span only $&span codes"
+        let failed = 1
+        break
+      end
+      let lsb = 2*gain_level/span
+    end
+  end
+  if role = 1
+    echo "conversion $&n: level $&level_uv uV, code $&code_now, conditioning"
+  end
+  if role = 2
+    if side = 0
+      echo "conversion $&n: level $&level_uv uV, code $&code_now, search $&k below"
+    else
+      echo "conversion $&n: level $&level_uv uV, code $&code_now, search $&k above"
+    end
+
+    * bound every level on the side that the code before gives
+    let j = 0
+    while j < 3
+      let target = 2*j
+      if previous_code >= 511 + j
+        let target = target + 1
+      end
+      if code_now >= 511 + j
+        if level < high_measured[target]
+          let high_measured[target] = level
+        end
+      else
+        if level > low_measured[target]
+          let low_measured[target] = level
+        end
+      end
+      if low_measured[target] >= high_measured[target]
+        let k_failed = 511 + j
+        echo "error: the search for T($&k_failed) is not monotonic"
+        let failed = 1
+      end
+
+      if started[j] = 1
+        * move a contradicted guess out
+        if low_measured[target] >= high_guess[target]
+          let high_guess[target] = low_measured[target] + widening[target]
+          let widening[target] = 2*widening[target]
+        end
+        if high_measured[target] <= low_guess[target]
+          let low_guess[target] = high_measured[target] - widening[target]
+          let widening[target] = 2*widening[target]
+        end
+
+        * This side's window is the other side's guess, where the two agree.
+        let other = 4*j + 1 - target
+        let low = low_measured[target]
+        if low_guess[target] > low
+          let low = low_guess[target]
+        end
+        let high = high_measured[target]
+        if high_guess[target] < high
+          let high = high_guess[target]
+        end
+        let other_low = low_measured[other]
+        if low > other_low
+          let other_low = low
+        end
+        let other_high = high_measured[other]
+        if high < other_high
+          let other_high = high
+        end
+        if other_low < other_high
+          let low_guess[other] = low
+          let high_guess[other] = high
+        end
+      end
+      let j = j + 1
+    end
+    if failed = 1
       break
     end
-    alter vlevel dc = $&level
-    delete all
-    let stop_time = 1180n + n*1u
-    stop when time > $&stop_time
-    resume
-    let last = length(time) - 1
-    let code_now = floor(v(code)[last] + 0.5)
-    let level_uv = level*1e6
-
-    * record it and move the search
-    if role = 0
-      echo "conversion $&n: level $&level_uv uV, code $&code_now, gain"
-      if n = 1
-        let code_first = code_now
-      end
-      if n = 2
-        let code_second = code_now
-      end
-      if n = 3
-        let code_minus = code_now
-        let code_plus = code_first
-        let code_zero = code_second
-        let span = code_plus - code_minus
-        if span < 200
-          echo "error: the gain conversions span only $&span codes"
-          let failed = 1
-          break
-        end
-        let lsb = 2*gain_level/span
-        let j = 0
-        while j < 3
-          let centre = (511 + j - code_zero - 0.5)*lsb
-          let low[j] = centre - first_window*lsb/2
-          let high[j] = centre + first_window*lsb/2
-          let j = j + 1
-        end
-        let phase = 1
-      end
-    end
-    if role = 1
-      echo "conversion $&n: level $&level_uv uV, code $&code_now, conditioning"
-    end
-    if role = 2
-      if phase = 1
-        echo "conversion $&n: level $&level_uv uV, code $&code_now, search $&k below"
-        let window = first_window*lsb
-      else
-        echo "conversion $&n: level $&level_uv uV, code $&code_now, search $&k above"
-        let window = second_window*lsb
-      end
-      let reached = 0
-      if code_now >= k
-        let reached = 1
-      end
-      if kind = 0
-        if reached = 1
-          let high[j] = level
-          let high_known[j] = 1
-        else
-          let low[j] = level
-          let low_known[j] = 1
-        end
-      end
-      if kind = 1
-        if reached = 1
-          let high[j] = low[j]
-          let high_known[j] = 1
-          let low[j] = low[j] - window
-        else
-          let low_known[j] = 1
-        end
-      end
-      if kind = 2
-        if reached = 1
-          let high_known[j] = 1
-        else
-          let low[j] = high[j]
-          let low_known[j] = 1
-          let high[j] = high[j] + window
-        end
-      end
-      let pointer = pointer + 1
-      if pointer > 2
-        let pointer = 0
-      end
-    end
-    let previous_code = code_now
-    let n = n + 1
   end
+  let previous_code = code_now
+  let n = n + 1
 end
 rusage time
 

@@ -522,7 +522,7 @@ comparator.
 The MSB transition is also measured on the transistors. The ``transition`` bench
 finds the levels on either side of codes 511 and 512 with the converter's own
 codes, approached from below and from above, at tt_27C_1v80 and in five mismatch
-samples there, and prints the model's figure for the same corner beside it.
+samples there. The ``model`` bench prints the model's figure for the same corner.
 
 The logic rows come from an Icarus bench around the model with ideal
 parameters, on the RTL and on Yosys's gate netlist, and from the kit's stock

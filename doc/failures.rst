@@ -650,7 +650,7 @@ Same sample, different devices
         which the netlist is expanded. A sample fixes the seed, not the draws, so a block
         deck (``model/decks/comparator.sp``, ``weights.sp``) and the converter deck at the
         same sample hold different devices.
-:Fix: none yet. In a mismatch sample the model's figure printed by the transition bench
+:Fix: none yet. In a mismatch sample the model's figure (now printed by the model bench)
       is for another draw of the same seed, and only at a corner, where nothing is drawn,
       are the two figures of one circuit. A model figure of the same devices needs its
       parameters measured in the transition deck's own run, on its own instance of

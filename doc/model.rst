@@ -218,48 +218,53 @@ error, shows as the widths of codes 511 and 512. It runs the converter bench's
 circuit, logic and sources, with the input set by the deck's control section
 in cycle 15 of each conversion for the next one, from the code just converted.
 
-Conversions at +0.4 V, 0 V and -0.4 V come first. The two outer codes give the
-LSB used for every width (0.8 V over their code difference), and the code at
-0 V places a window two LSB wide about each level. Each level is then
-bisected to 1/32 LSB, with two approaches:
+The first conversion, at 0 V, is dropped, and its code places a window 1.5 LSB
+wide about T512. Conversions at +0.4 V and -0.4 V follow and give the LSB used
+for every width (0.8 V over their code difference). Each level is then
+bracketed to within 0.05 LSB from both approaches:
 
 .. list-table::
    :header-rows: 1
 
    * - approach
      - conversion before each search conversion for T(k)
-     - start
    * - from below
-     - code below k: the search conversion of the level below, or a
-       conversion at -0.4 V when that is not so
-     - the window about the guess from 0 V
+     - code below k
    * - from above
-     - code k or more: the search conversion of the level above, or a
-       conversion at +0.4 V
-     - the bracket found from below, whose two ends are converted again
+     - code k or more
 
-A search whose bracket does not hold from above is widened by 1/4 LSB and
-bisected again. ``measure/transitions.py`` takes each level as the middle of
+The code of the last conversion decides the approach of every level for the
+next one, so the deck converts for the first open search of T512, T511 and
+T513 on the side that this code gives. A conversion at -0.4 V or +0.4 V
+conditions the next one only when none of them is open. Each approach keeps a
+measured bound on each side of its level and a guessed window, which is the
+other approach's window wherever the two agree. The window is bisected, and
+once it is within 0.05 LSB, the ends that were only guessed are converted on
+this side. A guess that a conversion contradicts moves out by 1/16 LSB, then
+by twice as much each time. T511 and T513 start in windows 0.38 LSB wide,
+1 LSB below and above T512.
+
+Every search conversion bounds all three levels, each from the side that the
+code before it gives, whichever level it was aimed at. ``measure/transitions.py``
+does the same from the logged conversions. It takes each level as the middle of
 the bracket that the codes give (the highest input below k and the lowest at or
 above it), and fails a search that is not monotonic, that is wider than
-0.05 LSB, or whose conversions do not follow the approach. The bench prints
-the widths of codes 511 and 512 from each approach, ``msb_dnl_lsb`` (the
-largest width error of either code from either approach) and
+0.05 LSB, or whose aimed conversions do not follow its approach. The gain and
+conditioning conversions bound nothing. At a corner T512 sits on 0 V, and
+there the gain conversion read 511 after the one at +0.4 V while a search
+conversion read 512 after code 513, both from above. The bench prints the widths of codes 511 and 512 from each approach,
+``msb_dnl_lsb`` (the largest width error of either code from either approach),
 ``msb_hysteresis_lsb`` (the largest shift of any of the three levels between
-the approaches).
+the approaches) and ``search_conversions``.
 
-The bench then measures the model's parameters at the same corner and mismatch
-sample, and the model finds the same three levels with noise off and no draw,
-from the comparator's decision margins (``model_tb.sv`` with ``+msb``). Its
-LSB comes from its own codes at +/-0.4 V, so ``model_msb_dnl_lsb`` is
-measured as the transistors' is.
-
-Note that the two figures are of one circuit only at a corner. ngspice draws
-each device's mismatch from the sample's seed in the order in which it expands
-the netlist, so in a mismatch sample the parameter decks hold other devices
-than the transition deck (Design failures, Same sample, different devices).
-The bench prints ``model_same_devices`` (1 at a corner, 0 in a sample) to say
-which it is.
+The ``model`` bench prints the model's levels about mid-scale, found with noise
+off and no draw from the comparator's decision margins (``model_tb.sv`` with
+``+msb``), with that run's parameters. Its LSB comes from its own codes at
++/-0.4 V, so ``model_msb_dnl_lsb`` is measured as the transistors' is. Note
+that the two benches hold the same devices only at a corner. ngspice draws each
+device's mismatch from the sample's seed in the order in which it expands the
+netlist, so in a mismatch sample the parameter decks hold other devices than
+the transition deck (Design failures, Same sample, different devices).
 
 Results
 -------

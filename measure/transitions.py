@@ -61,12 +61,19 @@ def gain_lsb(records, level):
 
 
 def brackets(records):
-    """Each search's bracket: the highest level below its transition and the lowest at or above.
+    """Each level's bracket from each side: the highest input below it and the lowest at or above.
 
-    A conversion of the search for T(k) from below must follow one whose code is
-    below k, and from above one whose code is k or more.
+    Every search conversion bounds T(k) for each of 511, 512 and 513, from
+    below when the code before it is below k and from above otherwise, whichever
+    level it was aimed at. A search record must still name the side that the
+    code before it gives, and a search that was aimed at needs a conversion on
+    each side of its level; a level only bounded in passing is left out until it
+    has both. Gain and conditioning conversions bound nothing. At a
+    corner T512 sits on 0 V, where a gain conversion read 511 after the +0.4 V
+    conversion and a search conversion read 512 after code 513, both from above.
     """
     found = {}
+    aimed = set()
     previous = None
     for number, (volts, code, role, k, side) in enumerate(records):
         if role == "search":
@@ -75,11 +82,16 @@ def brackets(records):
             if (side == "below") != (previous < k):
                 raise MeasureError(f"conversion {number} approaches T({k}) from {side}, "
                                    f"but the code before it is {previous}")
-            low, high = found.setdefault((k, side), ([], []))
-            (high if code >= k else low).append(volts)
+            aimed.add((k, side))
+            for level in set(LEVELS) | {k}:
+                approach = "below" if previous < level else "above"
+                low, high = found.setdefault((level, approach), ([], []))
+                (high if code >= level else low).append(volts)
         previous = code
     result = {}
     for (k, side), (low, high) in found.items():
+        if (not low or not high) and (k, side) not in aimed:
+            continue
         if not low or not high:
             raise MeasureError(f"the search for T({k}) from {side} has no conversion on one side")
         if max(low) >= min(high):

@@ -265,3 +265,59 @@ def test_dc_conversions_need_no_mismatched_comparator(image, tmp_path):
     inputs = [-0.3 + 0.0017, 0.0008, 0.4 + 0.0005]
     expected = [math.floor(value / IDEAL_LSB) + 512 for value in inputs]
     assert convert(image, tmp_path, inputs, parameters) == expected
+
+
+# the model bench's levels about mid-scale
+
+def write_msb_levels(path, t511, t512, t513, plus=751, minus=272):
+    lsb = 0.8 / (plus - minus)
+    path.write_text(f"gain -4.0e-01 {minus}\ngain 4.0e-01 {plus}\n"
+                    f"transition 512 {t512 * lsb:.9e}\ntransition 511 {t511 * lsb:.9e}\n"
+                    f"transition 513 {t513 * lsb:.9e}\n")
+
+
+@pytest.mark.parametrize("levels, widths, signed", [
+    ((-1.2, 0.1, 1.0), ("1.3000", "0.9000"), "0.3000"),
+    ((-0.9, 0.0, 1.3), ("0.9000", "1.3000"), "0.3000"),
+    ((-0.6, 0.0, 1.2), ("0.6000", "1.2000"), "-0.4000")])
+def test_msb_record_gives_the_widths_and_the_worst_dnl(tmp_path, levels, widths, signed):
+    path = tmp_path / "model_levels.txt"
+    write_msb_levels(path, *levels)
+    figures = model_bench.msb_record(str(path))
+    assert figures["model_t511_lsb"] == f"{levels[0]:.4f}"
+    assert figures["model_t513_lsb"] == f"{levels[2]:.4f}"
+    assert (figures["model_width_511_lsb"], figures["model_width_512_lsb"]) == widths
+    assert figures["model_msb_dnl_signed_lsb"] == signed
+    assert figures["model_msb_dnl_lsb"] == signed.lstrip("-")
+    assert figures["model_lsb_mv"] == f"{0.8 / 479 * 1e3:.5f}"
+
+
+def test_msb_record_takes_the_lsb_from_the_gain_codes(tmp_path):
+    # The same levels in volts, with half the code span between the gain levels, read half as wide.
+    step = 0.8 / 479
+    path = tmp_path / "model_levels.txt"
+    path.write_text(f"gain -4.0e-01 512\ngain 4.0e-01 751\ntransition 511 {-step:.9e}\n"
+                    f"transition 512 0\ntransition 513 {step:.9e}\n")
+    figures = model_bench.msb_record(str(path))
+    assert figures["model_width_511_lsb"] == f"{239 / 479:.4f}"
+    assert figures["model_lsb_mv"] == f"{0.8 / 239 * 1e3:.5f}"
+
+
+@pytest.mark.parametrize("text", ["gain -4.0e-01 272\ngain 4.0e-01 751\ntransition 512 0\ntransition 511 -1e-3\n",
+                                  "gain -4.0e-01 272\ngain 4.0e-01 x\ntransition 512 0\n"])
+def test_a_damaged_msb_record_fails(tmp_path, text):
+    path = tmp_path / "model_levels.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        model_bench.msb_record(str(path))
+
+
+def test_ideal_model_gives_codes_of_one_lsb_about_mid_scale(image, tmp_path):
+    path = tmp_path / "model_levels.txt"
+    result = subprocess.run(["vvp", "-n", str(image), f"+msb={path}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = model_bench.msb_record(str(path))
+    # The gain codes span 513 codes over 0.8 V, so one ideal LSB reads 1.6 * 513 / 1024 / 0.8 of theirs.
+    assert float(figures["model_width_511_lsb"]) == pytest.approx(513 / 512, abs=1e-4)
+    assert float(figures["model_width_512_lsb"]) == pytest.approx(513 / 512, abs=1e-4)
+    assert float(figures["model_t512_lsb"]) == pytest.approx(0.0, abs=1e-4)

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from benches.transition import draws_mismatch, search_deck
+from benches.transition import search_deck
 from measure.spectrum import MeasureError
 from measure.transitions import (brackets, gain_lsb, model_lsb, msb_figures, read_conversions,
                                  read_model_levels, transition_levels)
@@ -168,6 +168,59 @@ def test_brackets_from_both_sides_of_the_transition():
         transition_levels(wide, LSB, 0.05)
 
 
+def test_search_conversion_bounds_every_level_on_its_own_side():
+    records = read_conversions(log(
+        record(300, "conditioning", -400000),
+        record(510, "search", -1700, 511, "below"),
+        record(511, "search", -1650, 511, "below"),
+        record(512, "search", 20, 512, "below"),
+        record(511, "search", -10, 512, "above"),
+        record(512, "search", 1660, 513, "below"),
+        record(513, "search", 1690, 513, "below")))
+    found = brackets(records)
+    assert found[(511, "below")] == (pytest.approx(-1700e-6), pytest.approx(-1650e-6))
+    # -1650 uV (code 511 after 510) is below T512, and 1660 uV (512 after 511) at or above it
+    assert found[(512, "below")] == (pytest.approx(-1650e-6), pytest.approx(20e-6))
+    # 1690 uV follows code 512, so it bounds T512 from above; 1660 uV followed 511
+    assert found[(512, "above")] == (pytest.approx(-10e-6), pytest.approx(1690e-6))
+    # -10 uV (511 after 512) is below T513 from below, as are the two aimed at T511
+    assert found[(513, "below")] == (pytest.approx(1660e-6), pytest.approx(1690e-6))
+    # T511 from above is bounded only in passing, and only from above, so it is left out
+    assert (511, "above") not in found
+    assert (513, "above") not in found
+
+
+def test_bound_in_passing_that_contradicts_a_search_fails():
+    # 50 uV reads 512 after 272, below the 100 uV that read 511 after 300
+    records = read_conversions(log(
+        record(300, "conditioning", -400000),
+        record(511, "search", 100, 512, "below"),
+        record(272, "conditioning", -400000),
+        record(512, "search", 50, 511, "below"),
+        record(300, "conditioning", -400000),
+        record(510, "search", -1700, 511, "below")))
+    with pytest.raises(MeasureError):
+        brackets(records)
+
+
+def test_gain_and_conditioning_conversions_bound_nothing():
+    # The gain conversion at 0 V reads 511 after 751, and the last conversion 512
+    # at -100 uV after 700; either would contradict the search's bracket from above.
+    records = read_conversions(log(
+        record(511, "dropped"),
+        record(751, "gain", 400000),
+        record(511, "gain", 0),
+        record(272, "gain", -400000),
+        record(751, "conditioning", 400000),
+        record(513, "search", 1700, 513, "above"),
+        record(512, "search", -10, 512, "above"),
+        record(511, "search", -60, 512, "above"),
+        record(700, "conditioning", 400000),
+        record(512, "conditioning", -100)))
+    found = brackets(records)
+    assert found[(512, "above")] == (pytest.approx(-60e-6), pytest.approx(-10e-6))
+
+
 def test_search_after_a_code_on_the_wrong_side_fails():
     records = read_conversions(log(
         record(700, "conditioning", 400000),
@@ -276,17 +329,3 @@ def test_model_file_without_a_level_fails(tmp_path):
     path.write_text("gain -4.0e-01 272\ngain 4.0e-01 751\ntransition 512 8.26e-07\n")
     with pytest.raises(MeasureError):
         read_model_levels(str(path))
-
-
-@pytest.mark.parametrize("line, expected", [(".param MC_MM_SWITCH=1", True), (".param MC_MM_SWITCH=0", False)])
-def test_header_says_whether_mismatch_is_drawn(tmp_path, line, expected):
-    header = tmp_path / "header.spice"
-    header.write_text(f"* tt_27C_1v80\n{line}\n.param MC_PR_SWITCH=0\n")
-    assert draws_mismatch(str(header)) is expected
-
-
-def test_header_without_the_mismatch_switch_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt_27C_1v80\n.param MC_PR_SWITCH=0\n")
-    with pytest.raises(MeasureError):
-        draws_mismatch(str(header))
