@@ -612,3 +612,99 @@ and earlier, with other work sharing the 8 cores:
      - about 12 min
    * - ``make mismatch JOBS=4`` on ``c96b4a0``, beside a whole CI run
      - about 46 min
+
+Transition search with fewer conversions
+----------------------------------------
+
+The transition deck chooses each search conversion by the code of the
+conversion before it. That code puts every level on one side, so the deck
+converts for the first open search of T512, T511 and T513 on that side, and a
+conditioning conversion at -0.4 V or +0.4 V is made only when none of them is
+open. Every search conversion bounds all three levels, each from the side that
+the code before it gives, and ``measure/transitions.py`` takes the brackets
+from the logged conversions in the same way. T512 starts in a window 1.5 LSB
+wide placed by the dropped conversion's code at 0 V, so the gain conversion at
+0 V is no longer made, and T511 and T513 start in windows 0.38 LSB wide, 1 LSB
+either side of T512. The deck sets ``xtrtol=5``. The model's MSB figures are now
+printed by the ``model`` bench, so the transition bench runs only the
+transistor search.
+
+Both runs below are ``signoff sim signoff/hoysar.toml transition --corner
+tt_27C_1v80 --samples 0`` at tt_27C_1v80 without mismatch, on the schematic DAC,
+comparator and clock phases with the extracted switch. The old search ran on
+commit ``e0d07ee`` and the new one on ``23b24d9``, side by side on a shared
+machine. Each level is the middle of its bracket, in LSB from mid-scale, from
+below and from above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``e0d07ee``
+     - ``23b24d9``
+   * - conversions
+     - 34, 5 of them conditioning
+     - 21, none conditioning
+   * - ``search_minutes``
+     - 14.85
+     - 6.06
+   * - bench wall time
+     - 16 min 0 s, with the model's parameter decks
+     - 6 min 4 s
+   * - T511
+     - -1.0156, -1.0156
+     - -0.9922, -1.0316
+   * - T512
+     - +0.0156, +0.0156
+     - -0.0078, -0.0078
+   * - T513
+     - +1.0156, +1.0156
+     - +1.0159, +1.0159
+   * - ``msb_dnl_lsb``
+     - 0.0313
+     - 0.0238
+   * - ``msb_hysteresis_lsb``
+     - 0
+     - 0.0394
+
+No level moved by more than 0.024 LSB, within the 0.05 LSB resolution, and the
+brackets of the two runs overlap for every level and approach. The new search
+put a conversion at -1683.19 uV (-1.0078 LSB), which read 510 after code 510 and
+511 after code 512, so T511 is now resolved as 0.04 LSB lower from above. The old
+run's brackets for T511, -1.031 to -1.000 LSB from both sides, hold both levels.
+A conversion took about 17 s in the new deck and 26 s in the old. The new deck's
+log reads "Override trtol to 5", and the check that this moves no code is made
+on the converter bench, not here. A repeat of the new run (the nominal run of
+``--samples 2`` below) gave the same 21 conversions and the same figures.
+
+The same command with ``--samples 2 -j 2 --out build/sim/transition_mm`` on
+``23b24d9`` gave these mismatch samples at tt_27C_1v80 (widths from below, LSB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Conversions
+     - ``search_minutes``
+     - Widths of 511, 512
+     - ``msb_dnl_lsb``
+     - ``msb_hysteresis_lsb``
+   * - 1
+     - 21, 1 conditioning
+     - 6.34
+     - 0.929, 0.881
+     - 0.119
+     - 0
+   * - 2
+     - 22, 2 conditioning
+     - 6.53
+     - 1.016, 0.929
+     - 0.071
+     - 0.039
+
+The MSB transition table above, run on commit ``66588a3``, gave 0.125 and
+0.063 LSB in the same samples. ``signoff sim signoff/hoysar.toml model --corner
+tt_27C_1v80 --samples 0`` on ``23b24d9`` printed the model's figures that the old
+transition bench printed at this corner: T511, T512 and T513 at -0.9644,
++0.0009 and +0.9667 LSB, and ``model_msb_dnl_lsb`` 0.0346. Mismatch samples 3 to
+5 and the whole sign-off were not run.

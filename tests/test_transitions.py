@@ -285,6 +285,29 @@ def test_recorded_run_gives_its_figures():
     assert hysteresis == pytest.approx(0.03125, abs=1e-4)
 
 
+def test_recorded_search_by_the_last_code_gives_its_figures():
+    with open(os.path.join(CASES, "transition_search_run.log")) as handle:
+        records = read_conversions(handle.read())
+    assert len(records) == 21
+    assert "conditioning" not in [role for _, _, role, _, _ in records]
+    lsb = gain_lsb(records, 0.4)
+    found = transition_levels(brackets(records), lsb, 0.05)
+    # T512 lies between -52.19 uV and 26.10 uV from both sides; T511 between
+    # -1683.19 uV and -1631.00 uV from below and between -1762.53 uV and
+    # -1683.19 uV from above, where -1683.19 uV read 510 after 510 and 511 after 512
+    assert found["below"][512] == pytest.approx(-13.048e-6, abs=1e-9)
+    assert found["above"][512] == pytest.approx(-13.048e-6, abs=1e-9)
+    assert found["below"][511] == pytest.approx(-1657.095e-6, abs=1e-9)
+    assert found["above"][511] == pytest.approx(-1722.86e-6, abs=1e-9)
+    assert found["below"][513] == pytest.approx(1696.765e-6, abs=1e-9)
+    widths, dnl, hysteresis = msb_figures(found, lsb)
+    assert widths["below"][511] == pytest.approx(0.98437, abs=1e-4)
+    assert widths["above"][511] == pytest.approx(1.02375, abs=1e-4)
+    assert widths["below"][512] == pytest.approx(1.02375, abs=1e-4)
+    assert dnl == pytest.approx(0.02375, abs=1e-4)
+    assert hysteresis == pytest.approx(0.03938, abs=1e-4)
+
+
 # the bench
 
 def test_deck_takes_another_tolerance():
