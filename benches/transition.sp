@@ -4,6 +4,9 @@
 * (1 mV) blurs a threshold by tenths of an LSB.
 .option reltol=1e-4
 
+* KLU solves this circuit's matrix faster than the default sparse solver.
+.option klu
+
 .param vcm = 0.9
 
 * supplies
