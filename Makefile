@@ -59,9 +59,9 @@ converter: setup cosim layout
 		signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0 --out build/signoff/converter
 	cat build/signoff/converter/spec/converter/$(CORNER)/post.log
 
-# The converter's tolerance check, four runs of four conversions side by side
+# The converter's tolerance check, eight runs of two conversions side by side
 tolerance: setup cosim layout
-	$(PYTHON) benches/follow.py build/signoff/tolerance --expect "four runs of 5 conversions at two tolerances, about 10 minutes on four cores" -- \
+	$(PYTHON) benches/follow.py build/signoff/tolerance --expect "eight runs of 3 conversions at two tolerances, about 8 minutes on four cores" -- \
 		signoff sim $(CONFIG) tolerance --corner tt_27C_1v80 --samples 0 -j 4 --out build/signoff/tolerance
 
 sampler: setup

@@ -12,11 +12,11 @@
 .csparam tolcheck = {tolcheck}
 
 * record or part of it
-* Part 0 is the whole record of 16 conversions. Parts 1 to 4 convert four of
-* them each, so that the tolerance check runs as four short runs.
+* Part 0 is the whole record of 16 conversions. Parts 1 to 8 convert two of
+* them each, so that the tolerance check runs as eight short runs.
 .param part = 0
-.param first = {part > 0 ? 4*(part - 1) : 0}
-.param count = {part > 0 ? 4 : 16}
+.param first = {part > 0 ? 2*(part - 1) : 0}
+.param count = {part > 0 ? 2 : 16}
 .param tstop = {0.25u + (count + 1)*1u}
 .csparam part = {part}
 .csparam first = {first}

@@ -708,3 +708,166 @@ tt_27C_1v80 --samples 0`` on ``23b24d9`` printed the model's figures that the ol
 transition bench printed at this corner: T511, T512 and T513 at -0.9644,
 +0.0009 and +0.9667 LSB, and ``model_msb_dnl_lsb`` 0.0346. Mismatch samples 3 to
 5 and the whole sign-off were not run.
+
+Run time of the converter-level decks
+-------------------------------------
+
+The converter, agreement, transition and tolerance runs are one transient each
+of the whole converter with the logic in d_cosim, and they set the length of CI.
+The figures in this section come from ngspice's ``rusage all`` on copies of the
+converter deck's run folder at tt_27C_1v80 (schematic DAC, comparator and clock
+phases, extracted switch), all runs of one table side by side on the 8-core
+machine, so that they share one load.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+The converter deck of commit ``e0d07ee`` simulates 17.25 us. In the batch of
+five runs of the solver table below it took 459 s: 120521 time points, of which
+31203 (26%) were rejected, and 428631 Newton iterations (3.6 a time point) on
+2372 equations. Loading the devices took 330 s (72%), factoring the matrix 64 s
+and solving it 26 s. About 4200 time points fall in each conversion, so the
+cost is in the devices and the number of steps, not in the saved data:
+
+* Saving every node instead of the eight vectors that the measurements read
+  changed nothing (281 s against 284 s). The decks already save only what they
+  read.
+* The 1024 unit capacitors cost little: with each bit's units merged into one
+  capacitor of the same value (a copy of four conversions at ff_85C_1v89, not
+  kept, since each unit carries its own mismatch) the run was 5.6% shorter.
+* The d_cosim bridges cost most through the truncation tolerance. Any XSPICE
+  device makes ngspice lower ``trtol`` from 7 to 1 for the whole circuit. Their
+  own evaluation was not isolated, because no deck converts without the logic.
+
+Truncation tolerance
+~~~~~~~~~~~~~~~~~~~~
+
+``set xtrtol=N`` sets ``trtol`` for a circuit with XSPICE devices. The deck of
+``e0d07ee`` with each value, seven runs at once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``xtrtol``
+     - Wall time
+     - Time points, rejected
+     - Newton iterations
+     - Codes
+   * - 1 (ngspice's choice)
+     - 495 s
+     - 120521, 31203
+     - 428631
+     - the reference
+   * - 2
+     - 395 s
+     - 96466, 24925
+     - 354941
+     - all 16 the same
+   * - 3
+     - 365 s
+     - 84903, 21681
+     - 323772
+     - all 16 the same
+   * - 4
+     - 342 s
+     - 76947, 19672
+     - 301563
+     - all 16 the same
+   * - 5
+     - 322 s
+     - 71129, 18123
+     - 285670
+     - all 16 the same
+
+A code shows only whether a comparison changed sides, so the same runs at 1, 4,
+5 and 7 also read the held top-plate difference after the last DAC step of each
+conversion, against the run at 1 (eight runs at once, tt_27C_1v80,
+ss_n40C_1v71 and ff_85C_1v89):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, ``xtrtol``
+     - Largest change of the held difference where the code is the same
+     - Codes that moved
+   * - tt_27C_1v80, 4
+     - 0.56 uV
+     - none
+   * - tt_27C_1v80, 5
+     - 0.49 uV
+     - none
+   * - tt_27C_1v80, 7
+     - 0.63 uV
+     - -499.165 mV, 212 to 213; +500.835 mV, 812 to 811
+   * - ss_n40C_1v71, 5
+     - 0.86 uV
+     - none
+   * - ff_85C_1v89, 5
+     - 2.12 uV
+     - +100 mV, 572 to 571
+
+One LSB is 1.67 mV, so the truncation tolerance moves the held charge by at
+most 0.0013 LSB. A code moves only where one of its comparisons sits within a
+few microvolts of the comparator's threshold. At tt_27C_1v80 the -499.165 mV
+conversion holds 27.0 uV at its last comparison, and ``xtrtol`` 7 decided that
+comparison the other way with 26.8 uV. At ff_85C_1v89 the +100 mV conversion
+ended 1.594 mV below zero with code 572 and 1.737 mV above it with code 571, so
+an earlier comparison was that close to its threshold. The same four conversions
+run on their own (the tolerance check's third part) read 572 at ``xtrtol`` 1, 2,
+3 and 5 and at reltol 1e-5, so the step history of the whole record, not a bias
+of the tolerance, decides that one. The decks keep 5, the
+largest value that moves no code at tt_27C_1v80, where the tolerance check runs
+(``converter_convergence``). That check's repeat runs at reltol 1e-5 and
+``xtrtol`` 1, so it is tighter in both tolerances.
+
+Solver and saved nodes
+~~~~~~~~~~~~~~~~~~~~~~
+
+KLU factors and solves this matrix faster than ngspice's default sparse solver.
+On the converter deck of ``cfc5275`` beside the runs above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Wall time
+     - Load, factor, solve
+   * - ``e0d07ee`` (``xtrtol`` 1, sparse)
+     - 459 s
+     - 330, 64, 26 s
+   * - ``xtrtol`` 1, KLU
+     - 413 s
+     - 295, 46, 15 s
+   * - ``xtrtol`` 5, sparse
+     - 322 s
+     - 231, 42, 17 s
+   * - ``xtrtol`` 5, KLU (the deck as kept)
+     - 284 s
+     - 205, 31, 10 s
+   * - the same, every node saved
+     - 281 s
+     - 204, 31, 10 s
+
+The kept deck takes 38% less time than the old one. The sampler deck with KLU
+took 154 s against 173 s, and its 128 held differences were the same to the
+last digit. The stress, comparator and model parameter decks are short and keep
+the default solver; KLU also breaks ``.noise``.
+
+The converter deck now stops in cycle 15 of each conversion to print its code,
+so that ``make converter`` shows progress. Its codes were the same as those of
+the uninterrupted deck at ``xtrtol`` 5, and the power 27.146 uW against
+27.151 uW.
+
+Tolerance check in four runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tolerance check repeated the whole 17.25 us record at reltol 1e-5, 16.2 min
+after the 8-minute converter run in the same job. It now runs as four runs of
+the ``tolerance`` bench, each the converter deck with ``part`` 1 to 4: a dropped
+conversion at the level of the conversion before the part in the record, then
+four conversions, once at the deck's tolerances and once at reltol 1e-5 with
+``xtrtol`` 1. Each conversion therefore follows the same level as in the whole
+record. ``make tolerance`` on ``cfc5275`` gave 0 LSB in every part, 5.6 min for
+the four parts on four cores beside a converter run. A part of four conversions
+at ff_85C_1v89 took 148 s at the deck's tolerances with ``xtrtol`` 1 and 286 s
+for its repeat at reltol 1e-5, and 98 s and 178 s with ``xtrtol`` 5 in both.

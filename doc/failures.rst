@@ -697,4 +697,36 @@ Tolerance check stopped by its time-out
         about 16 minutes on a lightly loaded machine with the first comparator and
         longer with eight runs beside it, and the converter bench's time-out was
         still the 20 minutes of a single run at the default tolerance.
-:Fix: the converter bench's time-out is 45 minutes and the model bench's 20.
+:Fix: the converter bench's time-out was raised to 45 minutes and the model bench's
+      to 20. The check now runs as four runs of the ``tolerance`` bench of about
+      6 minutes each, with a time-out of 30 minutes, and ``make mismatch`` no longer
+      runs it.
+
+Converter progress read from the first stop
+-------------------------------------------
+:Seen: the first converter deck that stopped in every conversion to print its code
+       (a work tree on ``e0d07ee``, tt_27C_1v80) printed code 92 for all sixteen
+       conversions and ran in one step a conversion, and its repeat at reltol 1e-5
+       compared the right codes with these.
+:Cause: the trap recorded for the transition bench: a ``stop when time > t`` stays met
+        once it has fired, so every ``resume`` stopped again after one time step.
+:Fix: each stop is cleared with ``delete all`` before the next is set, and the last
+      one before the run goes on to its end. The kept deck gave the same sixteen codes
+      as the deck without stops.
+
+A code moved by the truncation tolerance at the fast corner
+-----------------------------------------------------------
+:Seen: the converter deck of ``e0d07ee`` with ``xtrtol`` 5 read 571 for the +100 mV
+       conversion at ff_85C_1v89 where ``xtrtol`` 1 read 572 (copies of the run folder,
+       eight runs at once, schematic DAC, comparator and clock phases, extracted
+       switch). Every other code at tt_27C_1v80, ss_n40C_1v71 and ff_85C_1v89 was the
+       same, and the held top-plate difference moved by at most 2.1 uV.
+:Cause: one of that conversion's comparisons sits within microvolts of its threshold,
+        so any change in the step history decides it. The same four conversions run
+        as the tolerance check's third part read 572 at ``xtrtol`` 1, 2, 3 and 5 and at
+        reltol 1e-5.
+:Fix: none needed in the deck. ``xtrtol`` 5 is kept because it moves no code at
+      tt_27C_1v80, where ``converter_convergence`` compares every code with a repeat
+      at reltol 1e-5 and ``xtrtol`` 1. The converter rows at ff_85C_1v89 read this
+      level's code as the deck gives it (Crossing and mismatch runs, Truncation
+      tolerance).
