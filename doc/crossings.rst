@@ -812,10 +812,11 @@ few microvolts of the comparator's threshold. At tt_27C_1v80 the -499.165 mV
 conversion holds 27.0 uV at its last comparison, and ``xtrtol`` 7 decided that
 comparison the other way with 26.8 uV. At ff_85C_1v89 the +100 mV conversion
 ended 1.594 mV below zero with code 572 and 1.737 mV above it with code 571, so
-an earlier comparison was that close to its threshold. The same four conversions
-run on their own (the tolerance check's third part) read 572 at ``xtrtol`` 1, 2,
-3 and 5 and at reltol 1e-5, so the step history of the whole record, not a bias
-of the tolerance, decides that one. The decks keep 5, the
+an earlier comparison was that close to its threshold. The same conversion run
+in a part of the record (conversions 9 to 12 after conversion 8, as the tolerance
+check ran them on ``cfc5275``) read 572 at ``xtrtol`` 1, 2, 3 and 5 and at reltol
+1e-5, so the step history of the whole record, not a bias of the tolerance,
+decides that one. The decks keep 5, the
 largest value that moves no code at tt_27C_1v80, where the tolerance check runs
 (``converter_convergence``). That check's repeat runs at reltol 1e-5 and
 ``xtrtol`` 1, so it is tighter in both tolerances.
@@ -858,16 +859,88 @@ so that ``make converter`` shows progress. Its codes were the same as those of
 the uninterrupted deck at ``xtrtol`` 5, and the power 27.146 uW against
 27.151 uW.
 
-Tolerance check in four runs
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Tolerance check in eight runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The tolerance check repeated the whole 17.25 us record at reltol 1e-5, 16.2 min
-after the 8-minute converter run in the same job. It now runs as four runs of
-the ``tolerance`` bench, each the converter deck with ``part`` 1 to 4: a dropped
+after the 8-minute converter run in the same job. It now runs as eight runs of
+the ``tolerance`` bench, each the converter deck with ``part`` 1 to 8: a dropped
 conversion at the level of the conversion before the part in the record, then
-four conversions, once at the deck's tolerances and once at reltol 1e-5 with
+two conversions, once at the deck's tolerances and once at reltol 1e-5 with
 ``xtrtol`` 1. Each conversion therefore follows the same level as in the whole
-record. ``make tolerance`` on ``cfc5275`` gave 0 LSB in every part, 5.6 min for
-the four parts on four cores beside a converter run. A part of four conversions
-at ff_85C_1v89 took 148 s at the deck's tolerances with ``xtrtol`` 1 and 286 s
-for its repeat at reltol 1e-5, and 98 s and 178 s with ``xtrtol`` 5 in both.
+record. On commit ``cfc5275`` the parts were four of four conversions, and ``make
+tolerance`` gave 0 LSB in every part, 5.6 min for the four parts on four cores
+beside a converter run. A part of four conversions at ff_85C_1v89 took 148 s at
+the deck's tolerances with ``xtrtol`` 1 and 286 s for its repeat at reltol 1e-5,
+and 98 s and 178 s with ``xtrtol`` 5 in both. Eight shorter parts cost about a
+quarter more CPU time than four, since each adds a dropped conversion, but they
+fit between the transition runs at the end of the sign-off (CI profile below).
+
+CI profile
+~~~~~~~~~~
+
+``.ci/run`` on a clean clone of commit ``e83bbff``, with an empty HOME, on the
+otherwise idle 8-core machine, took 29 min 45 s and ended SIGNOFF PASS for both
+configurations. Installing, building and the tests took 29 s. The times below
+are minutes from the start of the spec group of ``signoff/hoysar.toml``, read
+from the first and last files written in each run folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Start
+     - End
+     - Minutes a run
+     - CPU-minutes
+   * - 11 sampler runs (locked)
+     - 0 to 3.0
+     - 2.4 to 5.5
+     - 2.4 to 2.6
+     - 27.2
+   * - 6 stress runs (locked) and 2 half-step repeats
+     - 2.4 to 2.5, repeats 12.5 and 12.7
+     - 3.0 to 3.1, repeats 14.2
+     - 0.5 to 0.7, repeats 1.5 and 1.7
+     - 6.8
+   * - 8 converter runs (locked)
+     - 3.0 to 5.5
+     - 7.5 to 10.4
+     - 4.4 to 5.0
+     - 38.3
+   * - 3 model runs (locked)
+     - 7.5 to 7.9
+     - 13.6 to 13.9
+     - 6.0 to 6.3
+     - 18.5
+   * - 3 agreement runs (locked)
+     - 7.9 to 9.9
+     - 13.8 to 15.9
+     - 5.8 to 6.2
+     - 18.0
+   * - logic and flow (locked)
+     - 9.9, 10.4
+     - 10.4, 11.7
+     - 0.4, 1.3
+     - 1.7
+   * - cdac_step, clock_phases, comparator, 3 runs each
+     - 10.4 to 12.2
+     - 10.6 to 12.7
+     - 0.1 to 0.5
+     - 3.1
+   * - 6 transition runs
+     - 13.6 to 14.2
+     - 19.1 to 19.9
+     - 5.3 to 6.0
+     - 33.2
+   * - 8 tolerance runs
+     - 14.2 to 19.5
+     - 17.7 to 22.9
+     - 3.3 to 3.5
+     - 27.3
+
+The last locked run started at 9.9 minutes and ended at 15.9, and the spec
+group ended at 22.9 minutes. Its runs add up to 174 CPU-minutes. The faults
+followed for 6.4 minutes: the model bench at the three corners with the DAC's
+planted fault, 6.3 minutes a run, and the logic bench. The switch's
+configuration ran beside them and ended first.

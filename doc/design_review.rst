@@ -260,6 +260,51 @@ and that part is listed in ``signoff/pending``.
        device, at -40 C and 85 C at every corner) on the extracted switch;
        the stress bench names the device, its terminals and the instant;
        ``tests/test_oxide.py``.
+   * - R19
+     - CI took 41 min 43 s against 30 (49 min 40 s in the review's own
+       clean clone). Its specification runs added up to about 283
+       core-minutes: six transition runs of 15 to 18 minutes, the tolerance
+       check's 24-minute run and the converter-level decks at reltol 1e-4,
+       which ngspice also ran at a truncation tolerance of 1 because of the
+       d_cosim devices. ``make converter`` ran its tolerance check after the
+       converter and printed nothing for 23 minutes.
+     - Blocks the CI aim and the drawn core
+     - The converter-level decks set ``xtrtol`` 5 and use KLU (38% less time
+       a run, no code moved at tt_27C_1v80, the held difference moved by at
+       most 2.1 uV at the three corners). The transition search takes about
+       21 conversions instead of 34 to 38, and the model's MSB figures moved
+       to the model bench. The tolerance check runs as eight short parts of
+       the ``tolerance`` bench at reltol 1e-5 and ``xtrtol`` 1. ``make
+       converter`` runs the converter alone and prints each code as it comes
+       out. Records in Crossing and mismatch runs (Run time of the
+       converter-level decks).
+     - Row ``converter_convergence`` (every code of the record against the
+       repeat, tt_27C_1v80); the README's run-time table from the CI run on
+       ``e83bbff``, 29 min 45 s with both configurations SIGNOFF PASS;
+       ``ci_time`` in ``signoff/pending``, since that run is over the plan's
+       160 CPU-minutes and 5-minute fault tail; ``tests/test_follow.py``.
+   * - R21
+     - signoff starts the locked rows' runs first, so listing cannot bring the
+       project's long runs forward; the tolerance check and the transition runs
+       started 17 to 22 minutes in.
+     - The fix that R19 first proposed could not work
+     - Every project run is sized to end soon after the locked runs: the
+       transition runs take about 6 minutes, the tolerance check's parts about
+       4. The block configurations start once the converter's specification
+       group has written its table, beside its fault runs.
+     - The CI profile in Crossing and mismatch runs (CI run on ``e83bbff``):
+       the locked runs end at 15.9 minutes of the spec group and the
+       project's runs at 22.9.
+   * - R22
+     - Each later piece of work adds CI time: rows at the ends of the input
+       common-mode range, sampler runs at a higher source impedance, and three
+       drawn blocks whose extractions slow the converter-level decks.
+     - Would lose the CI time won once
+     - The README gives what each later piece of work adds to CI at today's
+       run times. The CI run on ``e83bbff`` leaves no allowance under the
+       30-minute ceiling, so each must pay for its own runs.
+     - The CI time of every final run in the README, against the ceiling and
+       the plan's budget.
    * - S1
      - With only weak pull-downs, the bottom plates of the lower side are
        carried up when its MSB rises, and at 0.43 V differential the top

@@ -698,8 +698,8 @@ Tolerance check stopped by its time-out
         longer with eight runs beside it, and the converter bench's time-out was
         still the 20 minutes of a single run at the default tolerance.
 :Fix: the converter bench's time-out was raised to 45 minutes and the model bench's
-      to 20. The check now runs as four runs of the ``tolerance`` bench of about
-      6 minutes each, with a time-out of 30 minutes, and ``make mismatch`` no longer
+      to 20. The check now runs as eight runs of the ``tolerance`` bench of about
+      4 minutes each, with a time-out of 30 minutes, and ``make mismatch`` no longer
       runs it.
 
 Converter progress read from the first stop
@@ -722,11 +722,46 @@ A code moved by the truncation tolerance at the fast corner
        switch). Every other code at tt_27C_1v80, ss_n40C_1v71 and ff_85C_1v89 was the
        same, and the held top-plate difference moved by at most 2.1 uV.
 :Cause: one of that conversion's comparisons sits within microvolts of its threshold,
-        so any change in the step history decides it. The same four conversions run
-        as the tolerance check's third part read 572 at ``xtrtol`` 1, 2, 3 and 5 and at
-        reltol 1e-5.
+        so any change in the step history decides it. The same conversion run in a
+        part of the record (conversions 9 to 12 after conversion 8) read 572 at
+        ``xtrtol`` 1, 2, 3 and 5 and at reltol 1e-5.
 :Fix: none needed in the deck. ``xtrtol`` 5 is kept because it moves no code at
       tt_27C_1v80, where ``converter_convergence`` compares every code with a repeat
       at reltol 1e-5 and ``xtrtol`` 1. The converter rows at ff_85C_1v89 read this
       level's code as the deck gives it (Crossing and mismatch runs, Truncation
       tolerance).
+
+CI over its budget
+------------------
+:Seen: ``.ci/run`` on a clean clone of ``b210157`` took 41 min 43 s on 8 cores, against
+       the plan's ceiling of 30 minutes and its aim of about 20. Three attempts at
+       cutting it, each a whole ``.ci/run`` on a clean clone with an empty HOME on the
+       otherwise idle machine:
+
+       1. ``a092c0d``, 33 min 2 s (spec group 26.3 min, faults 6.2 min): the
+          converter-level decks at ``xtrtol`` 5 with KLU, the transition search with
+          about 21 conversions, the tolerance check in four parts of four
+          conversions, and the switch's configuration beside the converter's from
+          the start. The switch's runs slowed the first eight sampler runs from
+          2.5 to 4 minutes, and the ten project runs of about 6 minutes that follow
+          the locked runs took two rounds on eight cores: the last two started at
+          21 minutes and ended at 26.3.
+       2. ``35ac386``, 30 min 0 s (spec group 23.3 min, faults 6.2 min): the
+          switch's configuration started once the converter's spec group had
+          written its table, and the tolerance check in eight parts of two
+          conversions (3.4 min each). Listed before the transition runs, the parts
+          took the cores first, and the transition runs started at 17.1 minutes
+          and ended at 23.2.
+       3. ``e83bbff``, 29 min 45 s (spec group 22.9 min, faults 6.4 min): the
+          transition runs listed before the tolerance check, so they started at
+          13.6 to 14.2 minutes and the parts filled the cores around them. Both
+          configurations ended SIGNOFF PASS.
+:Cause: the locked runs alone take about 107 CPU-minutes and end at 15.9 minutes,
+        and signoff starts every project run after them. The benches add up to 174
+        CPU-minutes against the plan's 160, and the fault tail is the model bench
+        rerun at three corners, 6.3 minutes a run (parameter decks 3.9 minutes,
+        100 draws in Icarus 2.4 minutes), against the plan's 5.
+:Fix: the third attempt is kept and meets the 30-minute ceiling by 15 s. The plan's
+      160 CPU-minutes and 5-minute fault tail stay unmet (``ci_time`` in
+      ``signoff/pending``); a faster model bench would shorten both the locked runs
+      and the fault tail.

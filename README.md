@@ -39,8 +39,8 @@ output coding are in the datasheet, `doc/datasheet.rst`.
 
 ## Results
 
-`.ci/run` on a clean clone of commit `b210157`, with an empty HOME, exited 0 in
-41 min 43 s on this machine (8 cores, nothing else running). Both configurations
+`.ci/run` on a clean clone of commit `e83bbff`, with an empty HOME, exited 0 in
+29 min 45 s on this machine (8 cores, nothing else running). Both configurations
 ended SIGNOFF PASS, which is the sign-off tool's verdict and the only one that
 means signed off:
 
@@ -59,8 +59,8 @@ generated into `doc/electrical.rst` from that run). The worst figures are:
 | switch gate-oxide peak, every device | at most 1.95 V | 1.914 V | ff_85C_1v89, -40 C | extracted switch |
 | drain-to-source peak, every switch and DAC device (project row) | at most 1.95 V | 1.914 V | ff_85C_1v89, -40 C | extracted switch, schematic DAC |
 | converter code error | at most 1 LSB | 0.678 LSB | tt_27C_1v80, mismatch sample 5 | extracted switch, schematic DAC and comparator |
-| MSB transition DNL (project row) | at most 0.5 LSB | 0.125 LSB | tt_27C_1v80, mismatch samples 1 and 5 | same |
-| converter codes at tenfold tighter tolerance (project row) | 0 LSB of change | 0 LSB | tt_27C_1v80 | same |
+| MSB transition DNL (project row) | at most 0.5 LSB | 0.119 LSB | tt_27C_1v80, mismatch samples 1 and 5 | same |
+| converter codes at tenfold tighter tolerance (project row) | 0 LSB of change | 0 LSB | tt_27C_1v80, all eight parts | same |
 | analog plus reference power | at most 150 uW | 27.1 uW | tt_27C_1v80 | same |
 | model SNDR, 100 draws | at least 57 dB | 59.78 dB | ff_85C_1v89 | model |
 | model DNL, INL | at most 0.5, 1 LSB | 0.235, 0.180 LSB | ff_85C_1v89 | model |
@@ -68,6 +68,11 @@ generated into `doc/electrical.rst` from that run). The worst figures are:
 | model against transistor codes | at most 1 LSB | 1 LSB (0 at ff_85C_1v89) | every corner | model and transistors |
 | logic bench, reset test | 0 | 0 failures, 0 unknowns | | RTL and gate netlist |
 | flow: violations, setup, hold | 0, at least 0 ns | 0, 0.436 ns, 0.279 ns | slow and fast Liberty | routed logic |
+
+Against the previous CI run, on `b210157`, every row's figure is the same but two:
+the power reads 27.15 uW instead of 27.14 uW, and the MSB transition, whose search
+now takes fewer conversions (`doc/crossings.rst`, Transition search with fewer
+conversions), reads 0.119 LSB instead of 0.125 LSB.
 
 Each of the model's 100 draws carries its own capacitor mismatch and one of 30
 transistor comparators measured at the corner under the PDK's mismatch models,
@@ -86,7 +91,7 @@ The comparator was resized so that its offset does not move with common mode: th
 latch NMOS are 2/0.5 um, the input pair 12/0.5 um near weak inversion, and the tail
 stops once the latch has decided. Over 30 fixed-seed mismatch samples its offset
 shift has a sigma of 0.084 mV (0.511 mV before) and the MSB transition on the
-transistors stays within 0.125 LSB in the five samples of CI. It costs power: the
+transistors stays within 0.119 LSB in the five samples of CI. It costs power: the
 analog plus reference power at tt_27C_1v80 rose from 20.6 uW to 27.1 uW, and to
 37.2 uW at ff_85C_1v89. The records are in `doc/crossings.rst`.
 
@@ -119,32 +124,46 @@ are recorded there on commit `bdcd69c`, whose circuits are those of this run.
 
 ### Run times
 
-Wall times of that CI run, one ngspice thread a run, eight runs at a time:
+Wall times of that CI run, one ngspice thread a run, eight runs at a time, read
+from the first and last files of each run folder:
 
 | bench | one run |
 |---|---|
-| sampler (137 us), tt_27C_1v80 | 3.0 min |
-| stress (6.2 us, extracted switch), ff_85C_1v89 | 0.5 min (2.0 min with the half-step repeat) |
-| converter (17.25 us, logic in d_cosim, reltol 1e-4), tt_27C_1v80 | 7.4 min |
-| converter with its tolerance check at reltol 1e-5, tt_27C_1v80 | 19.3 min |
-| agreement (parameters, then its own converter transient), tt_27C_1v80 | 9.5 min |
-| model (parameters, 30 mismatched comparators, 100 draws in Icarus), ss_n40C_1v71 | 5.5 min |
-| transition (38 conversions, then the model's parameters), tt_27C_1v80 | 14.7 min (15.2 min in sample 3) |
-| comparator, clock_phases, cdac_step | 0.5, 0.4, 0.1 min |
-| logic (RTL and gate netlist) | 0.3 min |
-| flow (stock OpenROAD flow and OpenSTA) | 1.2 min |
-| spec group of `signoff/hoysar.toml` | 35 min 43 s |
-| faults of `signoff/hoysar.toml` | 4 min 7 s |
-| whole `.ci/run` | 41 min 43 s |
+| sampler (137 us, KLU), each corner and sample | 2.4 to 2.6 min |
+| stress (6.2 us, extracted switch) | 0.5 to 0.7 min (1.5 to 1.7 min with the half-step repeat) |
+| converter (17.25 us, logic in d_cosim, reltol 1e-4, `xtrtol` 5, KLU) | 4.4 to 5.0 min |
+| agreement (parameters, then its own converter transient) | 5.8 to 6.2 min |
+| model (parameters, 30 mismatched comparators, 100 draws in Icarus) | 6.0 to 6.3 min |
+| transition (about 21 conversions), tt_27C_1v80 and five samples | 5.3 to 6.0 min |
+| tolerance (one eighth of the record at reltol 1e-4 and again at 1e-5), eight parts | 3.3 to 3.5 min |
+| comparator, clock_phases, cdac_step | 0.5, 0.4, 0.15 min |
+| logic (RTL and gate netlist), flow (stock OpenROAD flow and OpenSTA) | 0.4, 1.3 min |
+| spec group of `signoff/hoysar.toml` (174 CPU-minutes) | 22 min 54 s |
+| faults of `signoff/hoysar.toml` | 6 min 21 s |
+| `signoff/bootstrap_switch.toml`, beside the faults | ended before them |
+| whole `.ci/run` | 29 min 45 s |
 
-Each figure is the time from a run's deck being written to its last output, read
-from the run folders.
+The locked rows' runs start first and end at 15.9 minutes; the six transition runs
+and the tolerance check's eight parts follow. The fault tail is the model bench
+rerun at three corners with the DAC's planted fault. `doc/crossings.rst` (Run time
+of the converter-level decks) has the profile of each deck and of this run.
 
-The decks that resolve a code near a threshold run at reltol 1e-4, which doubles
-the converter and agreement runs against the default tolerance; the tolerance
-check at reltol 1e-5 and the transition bench's six runs are the longest. The
-runs of the project's rows start after those of the specification's rows, so
-these two set the end of the spec group (`ci_time` in `signoff/pending`).
+The run meets the 30-minute ceiling by 15 s, but not the plan's budget of 160
+CPU-minutes of benches and a 5-minute fault tail, about 20 minutes in all
+(`ci_time` in `signoff/pending`). The next pieces of work therefore have no
+allowance: each must pay for its runs before it lands. Their costs at today's run
+times, for planning:
+
+| later work | what it adds to CI |
+|---|---|
+| comparator over its input common-mode range | comparator runs at two temperatures (about 3 CPU-minutes) and one transition run at the low end at ss_n40C_1v71 (about 6 minutes, on the critical path) |
+| sampling edge independent of the input | three sampler runs at 1 kΩ a side (about 8 CPU-minutes) and a planted fault of three more |
+| comparator and clock phases drawn | two small configurations beside the faults, and slower converter-level decks in proportion to their extracted devices |
+| DAC drawn | its own configuration, its extraction in the main one and in its planted fault, and slower converter-level decks |
+
+The cheapest room is in the model bench, which both ends the locked runs and makes
+the whole fault tail: its 100 draws in Icarus take 2.4 minutes a run and its 30
+mismatched comparators 2.6 minutes.
 
 ## Running
 
@@ -154,11 +173,15 @@ Yosys with its built-in `read_slang`, OpenROAD with OpenROAD-flow-scripts under
 `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and Python 3.
 
 Run the converter at typical and print its codes (builds the logic and installs the
-Python packages first):
+Python packages first). It prints each code as the conversion ends, about every
+20 seconds, then the code error table, in about 5 minutes:
 
 ```
 make converter
 ```
+
+`make tolerance` runs the converter's tolerance check, its record in eight parts
+at two tolerances (about 8 minutes on four cores).
 
 Run the measurement tests:
 
@@ -173,11 +196,10 @@ time with `make sampler`, `make stress`, `make cdac-step`, `make comparator` and
 
 `make model` measures the blocks at `CORNER` and runs the real-number model's 100
 draws there, and `make agreement` converts the converter's DC levels on transistors
-and in the model at that corner (`doc/model.rst`, about 4 and 6 minutes, the latter
-at reltol 1e-4).
+and in the model at that corner (`doc/model.rst`, about 6 minutes each).
 `make transition` finds the levels on either side of codes 511 and 512 on the
-transistors, from below and from above, and the model's at the same corner (about
-13 minutes).
+transistors, from below and from above (about 6 minutes); the model bench prints the
+model's levels at the same corner.
 
 `make logic` runs the logic's self-checking bench and reset test around the model,
 and `make flow` takes the logic through the stock OpenROAD flow and times it
@@ -186,8 +208,9 @@ and `make flow` takes the logic through the stock OpenROAD flow and times it
 Two longer records are kept outside CI: `make crossings` runs the short benches and
 the converter at the crossings of the supply, temperature and passive ranges
 (about 12 minutes with `JOBS=4`), and `make mismatch` runs 30 fixed-seed mismatch samples of the
-comparator and the converter (about 46 minutes with `JOBS=8`, the converter's
-tolerance check included). `doc/crossings.rst` holds their figures.
+comparator and the converter (about 46 minutes with `JOBS=8` before the converter
+decks were made faster, with the tolerance check, which it no longer runs).
+`doc/crossings.rst` holds their figures.
 
 The datasheet's plots are drawn from run folders by `make plots`. `make plot-runs`
 makes the stress run at ff_85C_1v89 and the sampler run at typical that they come
