@@ -944,3 +944,8 @@ group ended at 22.9 minutes. Its runs add up to 174 CPU-minutes. The faults
 followed for 6.4 minutes: the model bench at the three corners with the DAC's
 planted fault, 6.3 minutes a run, and the logic bench. The switch's
 configuration ran beside them and ended first.
+
+A repeat on a clean clone of ``f127860``, which changes only documents, took
+31 min 7 s: the spec group 24.2 minutes and the faults 6.4. Every run was about
+5% slower (182.9 CPU-minutes against 174.1), the locked runs ended at 17.1
+minutes, and every figure was the same.

@@ -280,9 +280,11 @@ and that part is listed in ``signoff/pending``.
        converter-level decks).
      - Row ``converter_convergence`` (every code of the record against the
        repeat, tt_27C_1v80); the README's run-time table from the CI run on
-       ``e83bbff``, 29 min 45 s with both configurations SIGNOFF PASS;
-       ``ci_time`` in ``signoff/pending``, since that run is over the plan's
-       160 CPU-minutes and 5-minute fault tail; ``tests/test_follow.py``.
+       ``e83bbff``, 29 min 45 s with both configurations SIGNOFF PASS, and
+       31 min 7 s for its repeat on ``f127860``; ``ci_time`` in
+       ``signoff/pending``, since the time sits at the 30-minute ceiling and
+       over the plan's 160 CPU-minutes and 5-minute fault tail;
+       ``tests/test_follow.py``.
    * - R21
      - signoff starts the locked rows' runs first, so listing cannot bring the
        project's long runs forward; the tolerance check and the transition runs
@@ -301,8 +303,9 @@ and that part is listed in ``signoff/pending``.
        drawn blocks whose extractions slow the converter-level decks.
      - Would lose the CI time won once
      - The README gives what each later piece of work adds to CI at today's
-       run times. The CI run on ``e83bbff`` leaves no allowance under the
-       30-minute ceiling, so each must pay for its own runs.
+       run times. The CI runs on ``e83bbff`` and ``f127860`` leave no
+       allowance under the 30-minute ceiling, so each must pay for its own
+       runs.
      - The CI time of every final run in the README, against the ceiling and
        the plan's budget.
    * - S1

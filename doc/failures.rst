@@ -761,7 +761,10 @@ CI over its budget
         CPU-minutes against the plan's 160, and the fault tail is the model bench
         rerun at three corners, 6.3 minutes a run (parameter decks 3.9 minutes,
         100 draws in Icarus 2.4 minutes), against the plan's 5.
-:Fix: the third attempt is kept and meets the 30-minute ceiling by 15 s. The plan's
-      160 CPU-minutes and 5-minute fault tail stay unmet (``ci_time`` in
-      ``signoff/pending``); a faster model bench would shorten both the locked runs
-      and the fault tail.
+:Fix: the third attempt is kept. It met the 30-minute ceiling by 15 s, but a repeat
+      on a clean clone of ``f127860``, whose changes are documents only, took
+      31 min 7 s (spec group 24.2 min, faults 6.4 min), with every run about 5%
+      slower and the same figures. The CI time therefore sits at the ceiling with no
+      margin, and the plan's 160 CPU-minutes and 5-minute fault tail stay unmet
+      (``ci_time`` in ``signoff/pending``). A faster model bench would shorten both
+      the locked runs and the fault tail.
