@@ -553,6 +553,6 @@ specification is met. No release is cut while one stands.
      - The switch's oxide peak meets the 1.95 V row at ff_85C_1v89, but not the
        design's aim of 1.90 V at 1.89 V.
    * - CI time
-     - The sign-off of this IP takes 29 min 45 s to 31 min 7 s on 8 cores, at
+     - The sign-off of this IP takes 29 min 0 s to 31 min 7 s on 8 cores, at
        the plan's ceiling of 30 minutes and over its budget of 160 CPU-minutes
        of benches and a 5-minute fault tail. It does not change the product.

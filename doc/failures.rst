@@ -764,7 +764,8 @@ CI over its budget
 :Fix: the third attempt is kept. It met the 30-minute ceiling by 15 s, but a repeat
       on a clean clone of ``f127860``, whose changes are documents only, took
       31 min 7 s (spec group 24.2 min, faults 6.4 min), with every run about 5%
-      slower and the same figures. The CI time therefore sits at the ceiling with no
+      slower and the same figures, and a third on ``876797c``, documents only
+      again, took 29 min 0 s. The CI time therefore sits at the ceiling with no
       margin, and the plan's 160 CPU-minutes and 5-minute fault tail stay unmet
       (``ci_time`` in ``signoff/pending``). A faster model bench would shorten both
       the locked runs and the fault tail.

@@ -150,7 +150,8 @@ of the converter-level decks) has the profile of each deck and of this run.
 
 The run meets the 30-minute ceiling by 15 s, but a repeat on a clean clone of
 `f127860`, which changes only documents, took 31 min 7 s: every run was about 5%
-slower (183 CPU-minutes), and every figure was the same. The CI time therefore
+slower (183 CPU-minutes), and every figure was the same; a third, on `876797c`,
+also documents only, took 29 min 0 s. The CI time therefore
 sits at the ceiling with no margin, and the plan's budget of 160 CPU-minutes of
 benches and a 5-minute fault tail, about 20 minutes in all, is missed (`ci_time`
 in `signoff/pending`). The next pieces of work therefore have no
