@@ -27,16 +27,40 @@ splate_p plate_p inp track 0 plate_switch
 splate_n plate_n inn track 0 plate_switch
 .model plate_switch sw vt=0.5 vh=0 ron=50 roff=1e12
 
+* common modes
+* The MSB is decided at the input's own common mode, every later decision with the
+* top plates about 0.45 V higher. The input's range is 0.80 V to 1.00 V.
+.param vcm = 0.9
+.param vcm_low = 0.8
+.param vcm_high = 1.0
+.param top_shift = 0.45
+
 * plate levels
-* Cycles 0 to 7: decisions of +/-0.2 mV, four at 0.9 V and four at 1.35 V common mode.
-* These hold only without mismatch, since a mismatch sample's offset is several mV.
-* Cycles 8 to 23 and 24 to 39: offset searches at 0.9 V and 1.35 V.
+* Cycles 0 to 7: decisions of +/-0.2 mV, four at the input's common mode and four at
+* the later decisions' one. These hold only without mismatch, since a mismatch
+* sample's offset is several mV.
+* Cycles 8 to 23 and 24 to 39: offset searches at the same two common modes.
 * Cycle 40: the plates 0.27 V apart at 0.98 V and 1.25 V.
-vcommon common 0 pwl(0 0.9 260n 0.9 261n 1.35 510n 1.35 511n 0.9 1510n 0.9 1511n 1.35
-+ 2510n 1.35 2511n 1.115)
+* Cycles 41 to 52: +/-0.2 mV at the bottom of the input range, at the top plates'
+* common mode for the top of the range, and 50 mV below the range.
+* Cycles 53 to 68: +/-2 uV at the four common modes of the range's decisions.
+vcommon common 0 pwl(0 {vcm} 260n {vcm} 261n {vcm+top_shift} 510n {vcm+top_shift}
++ 511n {vcm} 1510n {vcm} 1511n {vcm+top_shift} 2510n {vcm+top_shift} 2511n 1.115
++ 2571.5n 1.115 2572.5n {vcm_low} 2821.5n {vcm_low} 2822.5n {vcm_high+top_shift}
++ 3071.5n {vcm_high+top_shift} 3072.5n {vcm_low-0.05} 3321.5n {vcm_low-0.05}
++ 3322.5n {vcm_low} 3571.5n {vcm_low} 3572.5n {vcm} 3821.5n {vcm} 3822.5n {vcm+top_shift}
++ 4071.5n {vcm+top_shift} 4072.5n {vcm_high+top_shift})
 vfixed fixed 0 pwl(0 -0.2m 72.5n -0.2m 73.5n 0.2m 135n 0.2m 136n -0.2m 197.5n -0.2m 198.5n 0.2m
 + 260n 0.2m 261n -0.2m 322.5n -0.2m 323.5n 0.2m 385n 0.2m 386n -0.2m 447.5n -0.2m 448.5n 0.2m
-+ 510n 0.2m 511n 0 2510n 0 2511n -0.27)
++ 510n 0.2m 511n 0 2510n 0 2511n -0.27
++ 2571.5n -0.27 2572.5n 0.2m 2634n 0.2m 2635n -0.2m 2696.5n -0.2m 2697.5n 0.2m
++ 2759n 0.2m 2760n -0.2m 2821.5n -0.2m 2822.5n 0.2m 2884n 0.2m 2885n -0.2m
++ 2946.5n -0.2m 2947.5n 0.2m 3009n 0.2m 3010n -0.2m 3071.5n -0.2m 3072.5n 0.2m
++ 3134n 0.2m 3135n -0.2m 3196.5n -0.2m 3197.5n 0.2m 3259n 0.2m 3260n -0.2m
++ 3321.5n -0.2m 3322.5n 2u 3384n 2u 3385n -2u 3446.5n -2u 3447.5n 2u 3509n 2u 3510n -2u
++ 3571.5n -2u 3572.5n 2u 3634n 2u 3635n -2u 3696.5n -2u 3697.5n 2u 3759n 2u 3760n -2u
++ 3821.5n -2u 3822.5n 2u 3884n 2u 3885n -2u 3946.5n -2u 3947.5n 2u 4009n 2u 4010n -2u
++ 4071.5n -2u 4072.5n 2u 4134n 2u 4135n -2u 4196.5n -2u 4197.5n 2u 4259n 2u 4260n -2u)
 bdifference difference 0 v = v(fixed) + v(search_low)*v(in_low) + v(search_high)*v(in_high)
 bplate_p plate_p 0 v = v(common) + v(difference)/2
 bplate_n plate_n 0 v = v(common) - v(difference)/2
@@ -65,7 +89,7 @@ xload_p outp 0 0 vdda vdda load_p sky130_fd_sc_hd__inv_1
 xload_n outn 0 0 vdda vdda load_n sky130_fd_sc_hd__inv_1
 .ic v(outp)=0 v(outn)={vdd} v(search_low)=0 v(search_high)=0
 
-.tran 0.05n 2562.5n 0 0.1n
+.tran 0.05n 4312.5n 0 0.1n
 .control
 set num_threads=1
 save clock outp outn inp inn supply vsupply#branch search_low search_high
@@ -73,61 +97,96 @@ run
 rusage time
 
 * check every decision and time those that toggle the outputs
+* Blocks of four decisions share a common mode and alternate in sign, so each right
+* decision toggles the outputs. Blocks 0 to 4 carry +/-0.2 mV (the input's and the
+* later decisions' common modes, the range's bottom and its top plates, 50 mV below
+* the range), blocks 5 to 8 +/-2 uV. A decision is timed only when it and the one
+* before it are right, since otherwise the outputs do not toggle.
 let rail = v(supply)[0]
 let half = rail/2
-compose expected values 0 1 0 1 0 1 0 1
+let worst = vector(9)
 let errors = 0
-let worst_low = 0
-let worst_high = 0
+let errors_2uv = 0
+let previous_right = 1
 let k = 0
-while k < 8
+while k < 69
+  if k = 8
+    let k = 41
+  end
+  if k < 8
+    let block = floor(k/4)
+    let wanted = k - 2*floor(k/2)
+  else
+    let block = 2 + floor((k - 41)/4)
+    let wanted = 1 - (k - 41) + 2*floor((k - 41)/2)
+  end
   let edge = 31.35e-9 + 62.5e-9*k
   let late = edge + 30e-9
   unlet level toggle
   meas tran level find v(outp) at=$&late
-  let wanted = expected[k]
   let got = 0
   if level > half
     let got = 1
   end
+  let right = 1
   if got <> wanted
-    let errors = errors + 1
+    let right = 0
   end
-  if k > 0
+  if k > 0 & right = 1 & previous_right = 1
     meas tran toggle when v(outp)=$&half cross=1 td=$&edge
     let delay = (toggle - edge)*1e9
     if delay < 0 | delay > 30
-      let errors = errors + 1
+      let right = 0
     end
-    if k < 4 & delay > worst_low
-      let worst_low = delay
-    end
-    if k > 3 & delay > worst_high
-      let worst_high = delay
+    if delay > worst[block]
+      let worst[block] = delay
     end
   end
+  if k > 0 & previous_right = 0
+    let worst[block] = 99
+  end
+  if right = 0
+    let worst[block] = 99
+    if block < 5
+      let errors = errors + 1
+    else
+      let errors_2uv = errors_2uv + 1
+    end
+  end
+  let previous_right = right
   let k = k + 1
 end
+let input_cm = worst[0]
+let later_cm = worst[1]
+let range_low = worst[2]
+let range_high = worst[3]
+let below_range = worst[4]
+let decision = max(max(input_cm, later_cm), max(range_low, range_high))
+let decision_2uv = max(max(worst[5], worst[6]), max(worst[7], worst[8]))
 echo "decision_errors = $&errors"
-echo "decision_ns_cm090 = $&worst_low"
-echo "decision_ns_cm135 = $&worst_high"
-let decision = worst_low
-if worst_high > worst_low
-  let decision = worst_high
-end
+echo "decision_ns_input_cm = $&input_cm"
+echo "decision_ns_later_cm = $&later_cm"
+echo "decision_ns_range_low = $&range_low"
+echo "decision_ns_range_high = $&range_high"
+echo "decision_ns_below_range = $&below_range"
 echo "decision_ns = $&decision"
+echo "decision_2uv_errors = $&errors_2uv"
+echo "decision_2uv_ns = $&decision_2uv"
 
 * supply current over one period with a decision, at each common mode
 meas tran current_low avg i(vsupply) from=156.25n to=218.75n
 meas tran current_high avg i(vsupply) from=406.25n to=468.75n
+meas tran current_range_low avg i(vsupply) from=2656.25n to=2718.75n
+meas tran current_range_high avg i(vsupply) from=2906.25n to=2968.75n
 let supply_low = -current_low*1e6
 let supply_high = -current_high*1e6
-let power = supply_high*rail
-if supply_low > supply_high
-  let power = supply_low*rail
-end
-echo "supply_ua_cm090 = $&supply_low"
-echo "supply_ua_cm135 = $&supply_high"
+let supply_range_low = -current_range_low*1e6
+let supply_range_high = -current_range_high*1e6
+let power = max(max(supply_low, supply_high), max(supply_range_low, supply_range_high))*rail
+echo "supply_ua_input_cm = $&supply_low"
+echo "supply_ua_later_cm = $&supply_high"
+echo "supply_ua_range_low = $&supply_range_low"
+echo "supply_ua_range_high = $&supply_range_high"
 echo "power_uw = $&power"
 
 * kick of every evaluation

@@ -6,7 +6,9 @@
 * The tail stops once either side has decided, so the integration capacitors are
 * not run down to ground in every evaluation: 21 uW against 27 uW at 16 MHz in the
 * comparator bench at tt_27C_1v80, and 35 to 45 % less common-mode kick.
-xtail tail clk tail_stop vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 0.42 um wide took 30.2 ns to decide at ss_85C_1v71
+* With a 12 um low-threshold pair, a 0.84 um tail decided 3 ns sooner at 0.80 V and
+* ss_n40C_1v71 but raised the offset shift from 0.13 to 0.16 mV sigma.
+xtail tail clk tail_stop vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xstop tail_stop running vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail release once decided
@@ -24,16 +26,20 @@ xdecided_p decided running vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 xequalise pair_p decided pair_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-* W/L of 24 keeps the pair near weak inversion at both ends of the common-mode range,
-* so its gain into the latch barely moves. The 6 um2 gate sets the flicker part of the
-* noise (about 0.09 mV of 0.157 mV at tt_27C_1v80) and adds about 40 fF, partly
-* voltage-dependent, to each top plate.
-xinput_p pair_p inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xinput_n pair_n inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Low-threshold devices leave the tail a few hundred millivolts more at a low input
+* common mode. With standard devices at 12/0.5 um the tail starved below 0.85 V, and
+* at 0.80 V the MSB was not decided within the half cycle at ss_n40C_1v71. At 24 um
+* the pair runs at half the current density, nearer weak inversion, so its gain into
+* the latch moves less with common mode: 0.10 mV sigma of offset shift between 0.9 V
+* and 1.35 V at tt_27C_1v80, against 0.13 mV at 12 um (30 mismatch samples).
+* The wider gates raise each top plate by 12 fF at tt_27C_1v80 (3.926 against
+* 3.914 pF, model bench), partly voltage-dependent.
+xinput_p pair_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xinput_n pair_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * integration capacitors
-* About 210 fF on each pair drain sets the thermal part of the noise: 0.190 mV rms in
-* all at ff_85C_1v89 (model bench). 8 by 8 um with a 0.42/1 um tail gave 0.200 mV.
+* About 210 fF on each pair drain sets the thermal part of the noise: 0.124 mV rms in
+* all at ff_85C_1v89 (model bench).
 xintegrate_p pair_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xintegrate_n pair_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
