@@ -178,10 +178,14 @@ module hoysar_model (
   endtask
 
   // Offset of the drawn comparator at a common mode
-  // Linear between the measured common modes, and along the end segments
-  // beyond them.
+  // Linear between the measured common modes. A decision outside them stops the
+  // model rather than extrapolate from offsets that were never measured there.
+  // The 1 uV allowance absorbs rounding of a decision exactly at an end.
   function automatic real offset_at(input real common);
     int j;
+    if (common < comparator_common[0] - 1e-6 || common > comparator_common[comparator_commons - 1] + 1e-6)
+      $fatal(1, "model: a decision at %0.4f V common mode lies outside the offset table's %0.4f V to %0.4f V",
+             common, comparator_common[0], comparator_common[comparator_commons - 1]);
     j = 1;
     while (j < comparator_commons - 1 && common > comparator_common[j]) j++;
     return drawn_offset[j - 1] + (drawn_offset[j] - drawn_offset[j - 1])

@@ -62,11 +62,15 @@ DECISION_PERIOD = 62.5e-9
 
 # mismatch deck: one run for each comparator, on seeds from FIRST_SEED up, the
 # common modes that its searches visit in turn, and the first step and step
-# count of the first search and of each later one, as the deck sets them
+# count of the first search and of each later one
 COMPARATOR_SAMPLES = 30
 FIRST_SEED = 101
-COMMON_MODES = [0.9, 1.0, 1.125, 1.25, 1.35]
-SEARCHES = {"first_step": 16e-3, "first_steps": 14, "next_step": 2e-3, "next_steps": 11}
+COMMON_MODES = [0.8, 0.9, 1.0, 1.125, 1.25, 1.35, 1.45]
+SEARCHES = {"first_step": 16e-3, "first_steps": 14, "next_step": 0.25e-3, "next_steps": 7}
+
+# The datasheet's input common-mode range. Every decision of a conversion in it
+# must fall inside the offset table, because the model does not extrapolate.
+INPUT_COMMON_MODES = (0.80, 1.00)
 
 # The kit widens each side of a MIM capacitor by this much (sw_cap_mim_dw).
 MIM_WIDENING_UM = 0.15
@@ -274,6 +278,11 @@ def check_binary(weights):
                                      f"its share of the side's sum is {share:.6g} V")
 
 
+def alpha_vref(parameters):
+    """Attenuation times the reference: the whole array's step on the top plate."""
+    return parameters["attenuation"] * parameters["reference_v"]
+
+
 def attenuation(weights, reference):
     """Array share of the top-plate capacitance from both sides' weight sums."""
     if not reference > 0:
@@ -334,11 +343,51 @@ def window_noise(frequency, output, density, window):
     return math.sqrt(variance) / gain
 
 
+def search_schedule(commons, searches=SEARCHES):
+    """Tokens of the mismatch deck for one search at each common mode in turn."""
+    first, steps = searches["first_steps"], searches["next_steps"]
+    points = [f"0 {commons[0]:g}"]
+    for j in range(1, len(commons)):
+        start = DECISION_PERIOD * (1 + first + steps * (j - 1)) + 2e-9
+        points.append(f"{start * 1e9:.6g}n {commons[j - 1]:g} {(start + 1e-9) * 1e9:.6g}n {commons[j]:g}")
+    stop = DECISION_PERIOD * (1 + first + steps * (len(commons) - 1)) + 12.5e-9
+    return {
+        "COMMON_LEVELS": " ".join(points),
+        "COMMON_COUNT": len(commons),
+        "STOP": f"{stop * 1e9:.6g}n",
+        "FIRST_STEP": f"{searches['first_step']:g}",
+        "FIRST_STEPS": first,
+        "NEXT_STEP": f"{searches['next_step']:g}",
+        "NEXT_STEPS": steps,
+    }
+
+
+def decision_commons(weights, input_common):
+    """Lowest and highest common mode of a conversion's decisions, as the model places them.
+
+    The MSB is decided at the input's own common mode. Each later decision is
+    lifted by half of every bit raised before it, one side for each bit, so the
+    last one is at most half the sum of each bit's larger weight higher.
+    """
+    rise = sum(max(weights[f"weight_p{bit}_v"], weights[f"weight_n{bit}_v"]) for bit in BITS) / 2
+    return input_common, input_common + rise
+
+
+def check_coverage(commons, weights, inputs=INPUT_COMMON_MODES):
+    """Raise unless the common modes span every decision over the input range."""
+    low = decision_commons(weights, inputs[0])[0]
+    high = decision_commons(weights, inputs[1])[1]
+    if commons[0] > low + 1e-9 or commons[-1] < high - 1e-9:
+        raise ParameterError(f"the offset table's common modes {commons[0]:g} V to {commons[-1]:g} V "
+                             f"do not span the decisions' {low:.4g} V to {high:.4g} V")
+
+
 def offset_row(figures, commons):
     """One comparator's offsets at the common modes, from its mismatch run's figures.
 
-    Every search must end inside the range it can reach from where it started
-    (0 V for the first common mode, the last offset for the others).
+    Every evaluation of a search must decide in time, and every search must end
+    inside the range it can reach from where it started (0 V for the first
+    common mode, the last offset for the others).
     """
     def reach(step, steps):
         return 2 * step - 4 * step / 2 ** (steps - 1)
@@ -349,6 +398,9 @@ def offset_row(figures, commons):
         level = figures[f"comparator_common_{j}_v"]
         if abs(level - common) > 1e-6:
             raise ParameterError(f"search {j} ran at {level} V, not {common} V")
+        late = figures[f"comparator_late_{j}"]
+        if late != 0:
+            raise ParameterError(f"the search at {common} V has {late:g} late decisions")
         offset = figures[f"comparator_offset_{j}_v"]
         if j == 0:
             limit = reach(SEARCHES["first_step"], SEARCHES["first_steps"])
@@ -571,12 +623,14 @@ def comparator_mismatch(folder, values, header, count=COMPARATOR_SAMPLES, first_
     """
     side = f"{plate_side(Path(values['SIGNOFF_NETLIST']).read_text()):.4f}"
     names = [f"comparator_{kind}_{j}_v" for j in range(len(COMMON_MODES)) for kind in ("common", "offset")]
+    names += [f"comparator_late_{j}" for j in range(len(COMMON_MODES))]
     table = []
     seconds = 0.0
     for k in range(count):
         path = folder / f"mismatch_header_{k}.spice"
         path.write_text(mismatch_header(header, first_seed + k))
         deck_values = dict(values, MISMATCH_HEADER=str(path), PLATE_SIDE=side)
+        deck_values.update(search_schedule(COMMON_MODES))
         deck = f"comparator_mismatch_{k}.sp"
         text, run_seconds = run_deck("comparator_mismatch.sp", folder, deck_values, written=deck)
         try:
@@ -656,6 +710,7 @@ def main(argv):
         # mismatched comparators, for the model's draws only
         table = []
         if mismatch:
+            check_coverage(COMMON_MODES, parameters)
             header = Path(environment["SIGNOFF_HEADER"]).read_text()
             table, times["comparator_mismatch"] = comparator_mismatch(folder, values, header)
             check_table(table, COMMON_MODES)
@@ -670,6 +725,7 @@ def main(argv):
         print(f"integration_{common}_ns = {window * 1e9:.4g}")
         print(f"comparator_noise_{common}_v = {noise[common]:.6g}")
     print(f"sampler_fit_residual_v = {residual:.6g}")
+    print(f"alpha_vref_v = {alpha_vref(parameters):.5f}")
     for deck, seconds in times.items():
         print(f"{deck} deck: {seconds:.1f} s")
     print(f"ngspice in all: {sum(times.values()):.1f} s")

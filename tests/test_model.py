@@ -220,6 +220,19 @@ def test_a_damaged_offset_table_stops_the_model(image, tmp_path, change):
     assert "model:" in result.stdout + result.stderr
 
 
+@pytest.mark.parametrize("commons", [[0.95, 1.125, 1.35], [0.9, 1.0, 1.25]])
+def test_a_decision_outside_the_offset_table_stops_the_model(image, tmp_path, commons):
+    # ideal weights put the decisions of an input at 0.9 V between 0.9 V and 1.299 V
+    parameters = tmp_path / "params.txt"
+    write_parameters(parameters, with_table(ideal_parameters(), commons, [[0.0, 0.0, 0.0]]))
+    command = ["vvp", "-n", str(image), f"+params={parameters}", "+draws=1", "+samples=16",
+               f"+codes={tmp_path / 'codes.txt'}", f"+transitions={tmp_path / 'levels.txt'}",
+               f"+comparators={tmp_path / 'comparators.txt'}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "outside the offset table" in result.stdout + result.stderr
+
+
 def test_draws_need_a_measured_comparator(image, tmp_path):
     parameters = tmp_path / "params.txt"
     write_parameters(parameters, with_table(ideal_parameters(), [0.9, 1.125, 1.35], []))

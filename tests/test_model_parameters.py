@@ -413,27 +413,53 @@ def test_the_plate_needs_the_array():
         parameters.plate_side(".subckt cdac top vss\ncwire top vss 15f\n.ends\n")
 
 
-def test_the_deck_searches_as_the_script_expects():
+def test_the_schedule_of_five_common_modes_is_the_earlier_deck():
+    searches = {"first_step": 16e-3, "first_steps": 14, "next_step": 2e-3, "next_steps": 11}
+    tokens = parameters.search_schedule([0.9, 1.0, 1.125, 1.25, 1.35], searches)
+    assert tokens["COMMON_LEVELS"] == ("0 0.9 939.5n 0.9 940.5n 1 1627n 1 1628n 1.125 "
+                                       "2314.5n 1.125 2315.5n 1.25 3002n 1.25 3003n 1.35")
+    assert tokens["STOP"] == "3700n"
+    assert tokens["COMMON_COUNT"] == 5
+    assert (tokens["FIRST_STEP"], tokens["FIRST_STEPS"]) == ("0.016", 14)
+    assert (tokens["NEXT_STEP"], tokens["NEXT_STEPS"]) == ("0.002", 11)
+
+
+def test_the_schedule_moves_each_common_mode_after_its_search():
+    searches = {"first_step": 16e-3, "first_steps": 14, "next_step": 0.5e-3, "next_steps": 8}
+    tokens = parameters.search_schedule([0.8, 0.9, 1.45], searches)
+    # changes 2 ns into cycles 15 and 23; the last offset is read in cycle 31
+    assert tokens["COMMON_LEVELS"] == "0 0.8 939.5n 0.8 940.5n 0.9 1439.5n 0.9 1440.5n 1.45"
+    assert tokens["STOP"] == "1950n"
+
+
+def test_the_filled_deck_searches_as_the_script_expects():
     with open(os.path.join(ROOT, "model", "decks", "comparator_mismatch.sp")) as handle:
-        text = handle.read()
+        template = handle.read()
+    values = {"MISMATCH_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "PLATE_SIDE": "40"}
+    values.update(parameters.search_schedule(parameters.COMMON_MODES))
+    text = parameters.substitute(template, values)
     found = dict(re.findall(r"^\.param (\w+) = (\S+)$", text, re.MULTILINE))
-    units = {"m": 1e-3}
     for name, value in parameters.SEARCHES.items():
-        number = float(found[name][:-1]) * units[found[name][-1]] if found[name][-1] in units \
-            else float(found[name])
-        assert number == pytest.approx(value), name
+        assert float(found[name]) == pytest.approx(value), name
+    assert text.count(f"while j < {len(parameters.COMMON_MODES)}\n") == 2
 
 
-def mismatch_run(offsets, commons=parameters.COMMON_MODES):
+def mismatch_run(offsets, commons=parameters.COMMON_MODES, late=None):
     """Figures of one comparator's mismatch run, as its deck prints them."""
-    return "".join(f"comparator_common_{j}_v = {common!r}\ncomparator_offset_{j}_v = {offset!r}\n"
-                   for j, (common, offset) in enumerate(zip(commons, offsets)))
+    late = late or [0] * len(commons)
+    return "".join(f"comparator_late_{j} = {count!r}\n" for j, count in enumerate(late)) + \
+        "".join(f"comparator_common_{j}_v = {common!r}\ncomparator_offset_{j}_v = {offset!r}\n"
+                for j, (common, offset) in enumerate(zip(commons, offsets)))
 
 
 NAMES = [f"comparator_{kind}_{j}_v" for j in range(len(parameters.COMMON_MODES))
-         for kind in ("common", "offset")]
-TABLE = [[9.289e-3, 9.565e-3, 9.901e-3, 10.219e-3, 10.482e-3],
-         [-1.474e-3, -1.375e-3, -1.257e-3, -1.145e-3, -1.056e-3]]
+         for kind in ("common", "offset")] + \
+    [f"comparator_late_{j}" for j in range(len(parameters.COMMON_MODES))]
+# comparator 0 (seed 101) at tt_27C_1v80, as its run printed them
+RUN_LOG_OFFSETS = [-2.742821e-3, -2.754539e-3, -2.768211e-3, -2.781889e-3, -2.803376e-3, -2.817052e-3,
+                   -2.846347e-3]
+TABLE = [[9.012e-3, 9.289e-3, 9.565e-3, 9.901e-3, 10.219e-3, 10.482e-3, 10.701e-3],
+         [-1.562e-3, -1.474e-3, -1.375e-3, -1.257e-3, -1.145e-3, -1.056e-3, -0.981e-3]]
 
 
 def test_the_offset_table_is_read_from_the_runs():
@@ -447,25 +473,39 @@ def test_the_offset_table_is_read_from_the_runs():
 def test_a_run_log_gives_its_offsets():
     figures = parameters.read_figures(case("comparator_mismatch_run.log"), NAMES)
     offsets = parameters.offset_row(figures, parameters.COMMON_MODES)
-    assert offsets == [-3.902804e-03, -3.967214e-03, -4.043374e-03, -4.11938e-03, -4.1799e-03]
+    assert offsets == pytest.approx(RUN_LOG_OFFSETS, abs=1e-12)
+
+
+def test_the_five_point_log_of_the_earlier_deck_fails():
+    with pytest.raises(ParameterError):
+        parameters.read_figures(case("comparator_mismatch_run_five.log"), NAMES)
+
+
+@pytest.mark.parametrize("j", [0, 3, 6])
+def test_a_late_decision_fails(j):
+    late = [0] * len(parameters.COMMON_MODES)
+    late[j] = 1
+    figures = parameters.read_figures(mismatch_run(TABLE[1], late=late), NAMES)
+    with pytest.raises(ParameterError, match="late"):
+        parameters.offset_row(figures, parameters.COMMON_MODES)
 
 
 def test_a_missing_sample_fails():
-    text = mismatch_run(TABLE[1]).replace("comparator_offset_3_v = -0.001145\n", "")
+    text = mismatch_run(TABLE[1]).replace("comparator_offset_4_v = -0.001145\n", "")
     with pytest.raises(ParameterError):
         parameters.read_figures(text, NAMES)
 
 
 @pytest.mark.parametrize("value", ["-0.001145x", "nan", "inf"])
 def test_a_garbled_sample_fails(value):
-    text = mismatch_run(TABLE[1]).replace("comparator_offset_3_v = -0.001145",
+    text = mismatch_run(TABLE[1]).replace("comparator_offset_4_v = -0.001145",
                                           f"comparator_offset_3_v = {value}")
     with pytest.raises(ParameterError):
         parameters.read_figures(text, NAMES)
 
 
-@pytest.mark.parametrize("j, value", [(0, 31.999e-3), (0, -31.999e-3), (2, -1.375e-3 + 3.999e-3),
-                                      (2, -1.375e-3 - 3.999e-3)])
+@pytest.mark.parametrize("j, value", [(0, 31.999e-3), (0, -31.999e-3), (2, -1.474e-3 + 0.999e-3),
+                                      (2, -1.474e-3 - 0.999e-3)])
 def test_a_search_out_of_reach_fails(j, value):
     offsets = list(TABLE[1])
     offsets[j] = value
@@ -476,7 +516,7 @@ def test_a_search_out_of_reach_fails(j, value):
 
 def test_a_search_at_the_wrong_common_mode_fails():
     commons = list(parameters.COMMON_MODES)
-    commons[2] = 1.15
+    commons[3] = 1.15
     figures = parameters.read_figures(mismatch_run(TABLE[0], commons), NAMES)
     with pytest.raises(ParameterError):
         parameters.offset_row(figures, parameters.COMMON_MODES)
@@ -490,10 +530,10 @@ def test_the_worst_shift_is_the_largest_magnitude_in_either_order(values, index)
 
 def test_the_table_lines_hold_every_entry():
     lines = parameters.table_lines(TABLE, parameters.COMMON_MODES)
-    assert lines[:2] == ["comparator_samples = 2", "comparator_commons = 5"]
-    assert "comparator_common_4_v = 1.35" in lines
-    assert "comparator_1_offset_4_v = -0.001056" in lines
-    assert len(lines) == 2 + 5 + 10
+    assert lines[:2] == ["comparator_samples = 2", "comparator_commons = 7"]
+    assert "comparator_common_0_v = 0.8" in lines and "comparator_common_6_v = 1.45" in lines
+    assert "comparator_1_offset_5_v = -0.001056" in lines
+    assert len(lines) == 2 + 7 + 14
     assert parameters.table_lines([], parameters.COMMON_MODES)[0] == "comparator_samples = 0"
 
 
@@ -503,6 +543,31 @@ def test_the_table_lines_hold_every_entry():
 def test_an_unusable_table_fails(table, commons):
     with pytest.raises(ParameterError):
         parameters.check_table(table, commons)
+
+
+def test_the_decisions_span_half_the_larger_weights_above_the_input():
+    weights = ideal_weights(1.6729e-3, 1.6731e-3)
+    low, high = parameters.decision_commons(weights, 1.0)
+    assert low == 1.0
+    assert high == pytest.approx(1.0 + 511 * 1.6731e-3 / 2, abs=1e-12)
+
+
+def test_a_table_over_the_input_range_passes():
+    weights = ideal_weights(1.6729e-3, 1.6731e-3)
+    parameters.check_coverage(parameters.COMMON_MODES, weights)
+
+
+@pytest.mark.parametrize("commons", [[0.9, 1.0, 1.125, 1.25, 1.35], [0.8, 0.9, 1.35, 1.42],
+                                     [0.81, 0.9, 1.45]])
+def test_a_table_short_of_the_input_range_fails(commons):
+    # the last decision at an input of 1.0 V sits at 1.4275 V
+    weights = ideal_weights(1.6729e-3, 1.6731e-3)
+    with pytest.raises(ParameterError, match="do not span"):
+        parameters.check_coverage(commons, weights)
+
+
+def test_alpha_vref_is_the_attenuation_times_the_reference():
+    assert parameters.alpha_vref({"attenuation": 0.7138, "reference_v": 1.2}) == pytest.approx(0.85656)
 
 
 def test_the_shift_sigma_of_known_samples():

@@ -35,11 +35,10 @@ splate_n plate_n inn track 0 plate_switch
 .model plate_switch sw vt=0.5 vh=0 ron=50 roff=1e12
 
 * plate levels
-* Cycle 0 leads in at 0.9 V. The first search, at 0.9 V, takes cycles 1 to 14,
-* and each later common mode one search of 11 cycles from cycle 15, set 2 ns
-* into the reset phase of its first cycle.
-vcommon common 0 pwl(0 0.9 939.5n 0.9 940.5n 1.0 1627n 1.0 1628n 1.125
-+ 2314.5n 1.125 2315.5n 1.25 3002n 1.25 3003n 1.35)
+* Cycle 0 leads in at the first common mode, where the first search takes the
+* next first_steps cycles. Each later common mode has one search of next_steps
+* cycles, set 2 ns into the reset phase of its first cycle.
+vcommon common 0 pwl($COMMON_LEVELS)
 bplate_p plate_p 0 v = v(common) + v(search)/2
 bplate_n plate_n 0 v = v(common) - v(search)/2
 
@@ -47,14 +46,13 @@ bplate_n plate_n 0 v = v(common) - v(search)/2
 * A binary search of the plate difference, one step in each reset phase: down
 * when the last decision was inp, up when it was inn. A window of exactly 3 ns
 * area feeds the 1 nF integrator 1 ns after each evaluation. The first search
-* starts from 0 V at 16 mV and halves in each of its 14 windows, so it ends
-* within 2 uV of a threshold within 32 mV. Each later search starts from the
-* last offset at 2 mV and halves in each of its 11 windows, for a threshold
-* within 4 mV of that offset.
-.param first_step = 16m
-.param first_steps = 14
-.param next_step = 2m
-.param next_steps = 11
+* starts from 0 V and halves its step in each window, and each later search
+* starts from the last offset and does the same with its own first step, so
+* every search ends on the same last step.
+.param first_step = $FIRST_STEP
+.param first_steps = $FIRST_STEPS
+.param next_step = $NEXT_STEP
+.param next_steps = $NEXT_STEPS
 vwindow window 0 pwl(0 0 125n 0 126n 0 126.1n 1 129n 1 129.1n 0 187.5n 0 r=125n)
 bcount count 0 v = floor((time - 125n)/62.5n)
 bstep step 0 v = v(window) * (v(count) < {first_steps} ? {first_step} * pow(0.5, v(count))
@@ -63,19 +61,46 @@ bsearch 0 search i = 1n/3n * v(step) * (1 - 2*u(v(outp) - v(outn)))
 csearch search 0 1n
 rsearch search 0 1e15
 
-.tran 0.05n 3700n 0 0.5n
+.tran 0.05n $STOP 0 0.5n
 .control
 set num_threads=1
-save common search
+save common search vdda xdut.latch_p xdut.latch_n
 run
 rusage time
+
+* late decisions in each search
+* An evaluation whose latch nodes are less than half the supply apart 1 ns before
+* the clock falls is late. Its output latch may keep the last decision, which
+* steps the search the wrong way without any other sign.
+let spread = abs(v(xdut.latch_p) - v(xdut.latch_n)) - v(vdda)/2
+let j = 0
+let first = 1
+let last = $FIRST_STEPS
+while j < $COMMON_COUNT
+  let late = 0
+  let m = first
+  while m <= last
+    let at = 62.5e-9*m + 61.5e-9
+    unlet margin
+    meas tran margin find spread at=$&at
+    if margin < 0
+      let late = late + 1
+    end
+    let m = m + 1
+  end
+  let comparator_late_{$&j} = late
+  print comparator_late_{$&j}
+  let first = last + 1
+  let last = last + $NEXT_STEPS
+  let j = j + 1
+end
 
 * offset at the end of each search
 * Each is read 4 ns after its search's last step, and the common mode in the
 * search's last evaluation.
 let j = 0
-while j < 5
-  let at = 62.5e-9*(15 + 11*j) + 8e-9
+while j < $COMMON_COUNT
+  let at = 62.5e-9*(1 + $FIRST_STEPS + $NEXT_STEPS*j) + 8e-9
   let during = at - 20e-9
   unlet level offset
   meas tran level find v(common) at=$&during
