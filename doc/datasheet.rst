@@ -515,8 +515,9 @@ unit capacitor's mismatch from the kit, and the comparator's offset, kick and
 ``.noise`` estimate. Each model figure is the worst of 100 seeded draws. Each draw
 carries its own capacitor mismatch and one of 30 transistor comparators, measured
 at the corner under the kit's mismatch models with fixed seeds, whose offset is
-interpolated at each decision's common mode between its values at 0.9, 1.0, 1.125,
-1.25 and 1.35 V. The comparators' noise and kick are those of the nominal
+interpolated at each decision's common mode between its values at 0.8, 0.9, 1.0,
+1.125, 1.25, 1.35 and 1.45 V, which span every decision over the input
+common-mode range. The comparators' noise and kick are those of the nominal
 comparator.
 
 The MSB transition is also measured on the transistors. The ``transition`` bench

@@ -731,6 +731,23 @@ A code moved by the truncation tolerance at the fast corner
       level's code as the deck gives it (Crossing and mismatch runs, Truncation
       tolerance).
 
+Late decisions in the offset search at 0.8 V
+--------------------------------------------
+:Seen: with the offset table extended to 0.8 V, every one of the first 22
+       mismatched comparators at ss_n40C_1v71 left 8 to 11 of the 14 evaluations
+       of its 0.8 V search undecided 1 ns before the clock fell, and comparator 21's
+       0.8 V offset ended 0.50 mV from its 0.9 V offset, beyond the next search's
+       reach. At tt_27C_1v80 no evaluation was late and the two offsets were at
+       most 0.027 mV apart. Without the late-decision check the 0.8 V offsets
+       would have entered the table unseen.
+:Cause: the comparator of ``d611fe5`` does not decide within its half cycle
+        near threshold at 0.8 V common mode at the slow corner, and its output
+        latch keeps the last decision, so the search steps one way to the end of
+        its range.
+:Fix: the mismatch deck counts the late evaluations of each search and the
+      parameter run fails on any. The model bench at ss_n40C_1v71 therefore
+      needs the comparator that decides in time at 0.8 V.
+
 CI over its budget
 ------------------
 :Seen: ``.ci/run`` on a clean clone of ``b210157`` took 41 min 43 s on 8 cores, against

@@ -39,9 +39,12 @@ where :math:`V_{os}(c)` is the offset of the draw's comparator at common mode
 the comparator's kick, and :math:`n_{cmp}` is the comparator's input-referred
 noise. ``comp`` holds between decisions, as the comparator's output latch does.
 With monotonic switching the common mode :math:`c_k` of decision :math:`k` is
-fixed by its number, from 0.9 V at the MSB to about 1.33 V at the last, so a
-change of offset with common mode moves the MSB transition against the others as
-an MSB weight error would.
+fixed by its number, from the input's own common mode at the MSB to about
+0.43 V (half of alpha VREF) above it at the last, so a change of offset with
+common mode moves the MSB transition against the others as an MSB weight error
+would. Over the datasheet's input common-mode range of 0.80 V to 1.00 V the
+decisions therefore span about 0.80 V to 1.43 V. The model bench drives 0.9 V,
+and prints alpha VREF as ``alpha_vref_v``.
 
 Parameters
 ----------
@@ -50,7 +53,7 @@ Parameters
 corner, one at a time on one thread, checks every figure they print, and writes
 ``params.txt``. Nothing in it is typed in that a run at the corner can give. The
 five block decks take about 45 s a corner, and the ``model`` bench adds 30 runs
-of ``comparator_mismatch.sp`` (``--comparators``) of about 3 s each. The
+of ``comparator_mismatch.sp`` (``--comparators``) of about 5 s each. The
 ``agreement`` bench leaves them out, so its parameter file holds an empty table
 (``comparator_samples = 0``).
 
@@ -121,9 +124,12 @@ Comparator mismatch
 Each of the 100 draws carries, besides its capacitor draw, one of 30 transistor
 comparators measured at the corner under the PDK's mismatch models: draw
 :math:`d` takes comparator :math:`d \bmod 30`. Its offset against common mode
-is linear between the five measured common modes, and along the end segments
-beyond them. kT/C and the ``.noise`` estimate of the comparator's noise are drawn
-as before, from the nominal comparator.
+is linear between the seven measured common modes: 0.8, 0.9, 1.0, 1.125, 1.25,
+1.35 and 1.45 V. A decision outside them stops the model, and the parameter run
+fails before the mismatch runs if the table does not span every decision of an
+input between 0.80 V and 1.00 V, the last one placed at the input's common mode
+plus half the sum of each bit's larger weight. kT/C and the ``.noise`` estimate
+of the comparator's noise are drawn as before, from the nominal comparator.
 
 Each comparator is one run of ``comparator_mismatch.sp`` through the corner's
 header and netlist, with the header's ``MC_MM_SWITCH`` set to 1 and its seed
@@ -133,9 +139,23 @@ back at every run. Only this deck switches mismatch on. Its inputs are held as
 floats through each evaluation, and a binary search of the plate difference
 finds the offset. In place of a whole ``cdac`` each input has one kit MIM
 capacitor of the top plate's whole area, sized from the ``cdac`` netlist. The
-search at 0.9 V starts at 16 mV and takes 14 steps, and each later search starts
-from the last offset at 2 mV and takes 11 steps, so every offset is found to
-within 2 uV. The parameter run fails if a search ends out of its reach.
+search at 0.8 V starts at 16 mV and takes 14 steps, and each later search starts
+from the last offset at 0.25 mV and takes 7 steps, so it reaches 0.48 mV from
+the last offset and ends on a 3.9 uV step. The deck's common modes and steps are
+filled in from ``COMMON_MODES`` and ``SEARCHES`` in ``model/parameters.py``. The
+parameter run fails if a search ends out of its reach, or if any evaluation of a
+search leaves the latch nodes less than half the supply apart 1 ns before the
+clock falls, because the output latch may then keep the last decision and turn
+the search the wrong way unseen.
+
+The offset changes little with common mode, so the later searches are short.
+Over the 30 comparators at tt_27C_1v80 the largest change between neighbouring
+points is 0.037 mV up to 1.35 V and 0.068 mV from 1.35 V to 1.45 V, against the
+0.48 mV that a later search can reach. The 3.9 uV last step is 0.002 LSB and
+below the search's own time-step noise. Against searches from 2 mV in 11 steps
+(a 2 uV last step), the offsets at the common modes common to both moved by
+at most 5 uV, the model's DNL and INL by 0.004 LSB and its SNDR by 0.01 dB at
+tt_27C_1v80, and the 30 runs take 144 s against 149 s.
 
 The following runs at tt_27C_1v80 back the deck:
 
