@@ -10,8 +10,9 @@ rreference reference vref 10
 
 * input tone
 * -0.5 dBFS of 1.6 Vppd, 57 cycles in 128 samples at 1 MS/s
-vinp sourcep 0 sin(0.9 0.377615 445.3125k 0 0 0)
-vinn sourcen 0 sin(0.9 -0.377615 445.3125k 0 0 0)
+.param vcm = 0.9
+vinp sourcep 0 sin({vcm} 0.377615 445.3125k 0 0 0)
+vinn sourcen 0 sin({vcm} -0.377615 445.3125k 0 0 0)
 rinp sourcep vinp 50
 rinn sourcen vinn 50
 

@@ -7,12 +7,15 @@ vlogic vddd 0 pwl(0 0 10n 0 110n {vdd})
 vreference reference 0 pwl(0 0 10n 0 110n 1.2)
 rreference reference vref 10
 
-* input, full scale (0.8 V differential at 0.9 V common mode) through 50 ohm
+* input, full scale (0.8 V differential about vcm) through 50 ohm
 * The source comes up with the supply. Tracking starts every microsecond from 1 us to 6 us.
 * The input is held at full scale for the first two samples (vinp low), then steps to the
 * other full scale in cycle 11 of each hold.
-vinp sourcep 0 pwl(0 0 10n 0 110n 0.5 2700n 0.5 2701n 1.3 3700n 1.3 3701n 0.5 4700n 0.5 4701n 1.3)
-vinn sourcen 0 pwl(0 0 10n 0 110n 1.3 2700n 1.3 2701n 0.5 3700n 0.5 3701n 1.3 4700n 1.3 4701n 0.5)
+.param vcm = 0.9
+vinp sourcep 0 pwl(0 0 10n 0 110n {vcm-0.4} 2700n {vcm-0.4} 2701n {vcm+0.4}
++ 3700n {vcm+0.4} 3701n {vcm-0.4} 4700n {vcm-0.4} 4701n {vcm+0.4})
+vinn sourcen 0 pwl(0 0 10n 0 110n {vcm+0.4} 2700n {vcm+0.4} 2701n {vcm-0.4}
++ 3700n {vcm-0.4} 3701n {vcm+0.4} 4700n {vcm+0.4} 4701n {vcm-0.4})
 rinp sourcep vinp 50
 rinn sourcen vinn 50
 

@@ -94,6 +94,13 @@ bcode code 0 v = (512*v(data9) + 256*v(data8) + 128*v(data7) + 64*v(data6) + 32*
 
 * The run stops long before its end, when every search has closed.
 .tran 0.5n 120u 0 2n
+
+* With history = 1, every level that the T512 search probes is converted again
+* once the searches close, until each has followed a code ending in 1 and one
+* ending in 0. A late MSB decision repeats the comparator's last decision, which
+* is bit 0 of the code before.
+.param history = 0
+.csparam history = {history}
 .control
 set num_threads=1
 * ngspice drops trtol to 1 for the whole circuit when an XSPICE device is present; xtrtol sets it
@@ -148,6 +155,15 @@ let search_order[3] = 1
 let search_order[4] = 4
 let search_order[5] = 5
 
+* T512's probed levels, the last code each read and the histories each has had
+let probe_level = 0*vector(64)
+let probe_code = 0*vector(64)
+let probe_after1 = 0*vector(64)
+let probe_after0 = 0*vector(64)
+let probe_count = 0
+let broken = 0
+let history_started = 0
+
 * stop in cycle 15 of each conversion, after its code is out
 let n = 1
 let stop_time = 1180n
@@ -179,119 +195,206 @@ while finished = 0
       end
       let s = s + 1
     end
-    if open_count = 0
-      let finished = 1
-      break
+    let histories = 0
+    if open_count = 0 | broken = 1
+      if history = 0
+        let finished = 1
+        break
+      end
+      let histories = 1
     end
 
-    * first open search on the side that the last code gives
-    let chosen = -1
-    let position = 0
-    while position < 3 & chosen < 0
-      let j = level_order[position]
-      let s = 2*j
-      if previous_code >= 511 + j
-        let s = s + 1
+    if histories = 1
+      * Each missing history takes at most a conditioning conversion and the probe.
+      if history_started = 0
+        let history_most = n + 2*probe_count + 4
+        let history_started = 1
       end
-      if high_measured[s] - low_measured[s] > resolution*lsb
-        let chosen = s
+
+      * count the probes that lack the history the last code gives, and the other
+      let bit = previous_code - 2*floor(previous_code/2)
+      let lack_same = 0
+      let lack_other = 0
+      let i = 0
+      while i < probe_count
+        if bit*probe_after1[i] + (1 - bit)*probe_after0[i] = 0
+          let lack_same = lack_same + 1
+        end
+        if (1 - bit)*probe_after1[i] + bit*probe_after0[i] = 0
+          let lack_other = lack_other + 1
+        end
+        let i = i + 1
       end
-      let position = position + 1
+      if lack_same + lack_other = 0
+        let finished = 1
+        break
+      end
+
+      * Take a probe that lacks this history, preferring one whose last code
+      * leaves the history that more probes still lack.
+      let wanted = 1 - bit
+      if lack_same > 1
+        let wanted = bit
+      end
+      let chosen = -1
+      let fallback = -1
+      let i = 0
+      while i < probe_count
+        if bit*probe_after1[i] + (1 - bit)*probe_after0[i] = 0
+          if fallback < 0
+            let fallback = i
+          end
+          if chosen < 0 & probe_code[i] - 2*floor(probe_code[i]/2) = wanted
+            let chosen = i
+          end
+        end
+        let i = i + 1
+      end
+      if chosen < 0
+        let chosen = fallback
+      end
+
+      * Where none lacks it, condition on a level whose last code ends in the
+      * other bit, a probe first, then a gain level.
+      if chosen < 0
+        let i = 0
+        while i < probe_count & chosen < 0
+          if probe_code[i] - 2*floor(probe_code[i]/2) = 1 - bit
+            let chosen = i
+          end
+          let i = i + 1
+        end
+      end
+      if chosen >= 0
+        let role = 3
+        let level = probe_level[chosen]
+      else
+        let role = 4
+        if code_plus - 2*floor(code_plus/2) = 1 - bit
+          let level = gain_level
+        else
+          if code_minus - 2*floor(code_minus/2) = 1 - bit
+            let level = -gain_level
+          else
+            let needed = 1 - bit
+            echo "error: no level read a code ending in $&needed, so the T512 probes cannot get both histories"
+            let failed = 1
+            break
+          end
+        end
+      end
     end
 
-    if chosen < 0
-      * condition toward the first open search
-      let role = 1
+    if histories = 0
+      * first open search on the side that the last code gives
+      let chosen = -1
       let position = 0
-      let s = -1
-      while position < 6 & s < 0
-        let target = search_order[position]
-        if high_measured[target] - low_measured[target] > resolution*lsb
-          let s = target
+      while position < 3 & chosen < 0
+        let j = level_order[position]
+        let s = 2*j
+        if previous_code >= 511 + j
+          let s = s + 1
+        end
+        if high_measured[s] - low_measured[s] > resolution*lsb
+          let chosen = s
         end
         let position = position + 1
       end
-      let level = -gain_level
-      if s - 2*floor(s/2) = 1
-        let level = gain_level
-      end
-    else
-      let role = 2
-      let s = chosen
-      let j = floor(s/2)
-      let side = s - 2*j
-      let k = 511 + j
 
-      * open a level's window on its first conversion
-      if started[j] = 0
-        if j = 1
-          let centre = (511.5 - code_dropped)*lsb
-          let half = first_window*lsb
-        else
-          * about T512, from its narrower window
-          let target = 2
-          let best = 2*unknown
-          while target < 4
-            let low = low_measured[target]
-            if low_guess[target] > low
-              let low = low_guess[target]
+      if chosen < 0
+        * condition toward the first open search
+        let role = 1
+        let position = 0
+        let s = -1
+        while position < 6 & s < 0
+          let target = search_order[position]
+          if high_measured[target] - low_measured[target] > resolution*lsb
+            let s = target
+          end
+          let position = position + 1
+        end
+        let level = -gain_level
+        if s - 2*floor(s/2) = 1
+          let level = gain_level
+        end
+      else
+        let role = 2
+        let s = chosen
+        let j = floor(s/2)
+        let side = s - 2*j
+        let k = 511 + j
+
+        * open a level's window on its first conversion
+        if started[j] = 0
+          if j = 1
+            let centre = (511.5 - code_dropped)*lsb
+            let half = first_window*lsb
+          else
+            * about T512, from its narrower window
+            let target = 2
+            let best = 2*unknown
+            while target < 4
+              let low = low_measured[target]
+              if low_guess[target] > low
+                let low = low_guess[target]
+              end
+              let high = high_measured[target]
+              if high_guess[target] < high
+                let high = high_guess[target]
+              end
+              if high - low < best
+                let best = high - low
+                let centre = (low + high)/2 + (j - 1)*lsb
+              end
+              let target = target + 1
             end
-            let high = high_measured[target]
-            if high_guess[target] < high
-              let high = high_guess[target]
+            let half = next_window*lsb
+          end
+          let target = 2*j
+          while target < 2*j + 2
+            let low_guess[target] = centre - half
+            let high_guess[target] = centre + half
+            let widening[target] = first_widening*lsb
+            if low_measured[target] >= high_guess[target]
+              let high_guess[target] = low_measured[target] + widening[target]
+              let widening[target] = 2*widening[target]
             end
-            if high - low < best
-              let best = high - low
-              let centre = (low + high)/2 + (j - 1)*lsb
+            if high_measured[target] <= low_guess[target]
+              let low_guess[target] = high_measured[target] - widening[target]
+              let widening[target] = 2*widening[target]
             end
             let target = target + 1
           end
-          let half = next_window*lsb
+          let started[j] = 1
         end
-        let target = 2*j
-        while target < 2*j + 2
-          let low_guess[target] = centre - half
-          let high_guess[target] = centre + half
-          let widening[target] = first_widening*lsb
-          if low_measured[target] >= high_guess[target]
-            let high_guess[target] = low_measured[target] + widening[target]
-            let widening[target] = 2*widening[target]
-          end
-          if high_measured[target] <= low_guess[target]
-            let low_guess[target] = high_measured[target] - widening[target]
-            let widening[target] = 2*widening[target]
-          end
-          let target = target + 1
-        end
-        let started[j] = 1
-      end
 
-      * bisect the window, or convert at a guessed end once it is narrow enough
-      let low = low_measured[s]
-      let low_guessed = 0
-      if low_guess[s] > low
-        let low = low_guess[s]
-        let low_guessed = 1
-      end
-      let high = high_measured[s]
-      let high_guessed = 0
-      if high_guess[s] < high
-        let high = high_guess[s]
-        let high_guessed = 1
-      end
-      let level = (low + high)/2
-      if high - low <= resolution*lsb
-        * From above, the end expected to read k or more goes first, and from
-        * below the other, so that the same search can follow.
-        if side = 1
-          let level = low
-          if high_guessed = 1
-            let level = high
-          end
-        else
-          let level = high
-          if low_guessed = 1
+        * bisect the window, or convert at a guessed end once it is narrow enough
+        let low = low_measured[s]
+        let low_guessed = 0
+        if low_guess[s] > low
+          let low = low_guess[s]
+          let low_guessed = 1
+        end
+        let high = high_measured[s]
+        let high_guessed = 0
+        if high_guess[s] < high
+          let high = high_guess[s]
+          let high_guessed = 1
+        end
+        let level = (low + high)/2
+        if high - low <= resolution*lsb
+          * From above, the end expected to read k or more goes first, and from
+          * below the other, so that the same search can follow.
+          if side = 1
             let level = low
+            if high_guessed = 1
+              let level = high
+            end
+          else
+            let level = high
+            if low_guessed = 1
+              let level = low
+            end
           end
         end
       end
@@ -299,10 +402,21 @@ while finished = 0
   end
 
   * convert the chosen level
-  if n > most
+  if n > most & history_started = 0
     echo "error: the searches did not close within $&most conversions"
     let failed = 1
-    break
+    if history = 0
+      break
+    end
+    let broken = 1
+    continue
+  end
+  if history_started = 1
+    if n > history_most
+      echo "error: the T512 probes did not get both histories within $&history_most conversions"
+      let failed = 1
+      break
+    end
   end
   alter vlevel dc = $&level
   delete all
@@ -320,6 +434,7 @@ while finished = 0
       let code_plus = code_now
     end
     if n = 2
+      let code_minus = code_now
       let span = code_plus - code_now
       if span < 200
         echo "error: the gain conversions span only $&span codes"
@@ -338,6 +453,7 @@ while finished = 0
     else
       echo "conversion $&n: level $&level_uv uV, code $&code_now, search $&k above"
     end
+    let aimed = k
 
     * bound every level on the side that the code before gives
     let j = 0
@@ -397,8 +513,44 @@ while finished = 0
       end
       let j = j + 1
     end
-    if failed = 1
+    if failed = 1 & history = 0
       break
+    end
+    if failed = 1
+      let broken = 1
+    end
+  end
+  if role = 3
+    echo "conversion $&n: level $&level_uv uV, code $&code_now, history"
+  end
+  if role = 4
+    echo "conversion $&n: level $&level_uv uV, code $&code_now, conditioning"
+  end
+
+  * note the history of a probed level
+  if history = 1
+    let found = -1
+    let i = 0
+    while i < probe_count
+      if abs(probe_level[i] - level) < 1e-12
+        let found = i
+      end
+      let i = i + 1
+    end
+    if found < 0 & role = 2
+      if aimed = 512
+        let found = probe_count
+        let probe_level[found] = level
+        let probe_count = probe_count + 1
+      end
+    end
+    if found >= 0
+      if previous_code - 2*floor(previous_code/2) = 1
+        let probe_after1[found] = 1
+      else
+        let probe_after0[found] = 1
+      end
+      let probe_code[found] = code_now
     end
   end
   let previous_code = code_now

@@ -257,6 +257,23 @@ conversion read 512 after code 513, both from above. The bench prints the widths
 ``msb_hysteresis_lsb`` (the largest shift of any of the three levels between
 the approaches) and ``search_conversions``.
 
+The input common mode is the bench parameter ``vcm``, 0.9 V unless a row sets
+it. A late MSB decision repeats the comparator's last decision, which is bit 0
+of the code before, so with ``history = 1`` every level that the T512 search
+converted is converted again once the searches close, until it has followed a
+code ending in 1 and one ending in 0. The deck takes the levels in an order
+that lets each code set up the next, and converts a level whose last code ends
+in the other bit only when no level still lacks the present history. These
+conversions bound nothing. The deck allows two of them for each level and four
+more, and fails beyond that. ``measure/transitions.py`` sorts every conversion at a T512 level
+by bit 0 of the code before it and fails when a level lacks either history. The
+bench prints the largest code difference between the two as
+``msb_history_lsb``. The T512 levels lie within a fraction of an LSB of the MSB
+threshold, where the decision is slowest, so a late decision shows there
+first. A late decision can make a search non-monotonic or keep it from
+closing. The probed levels then still get both histories, and the bench prints
+``msb_history_lsb`` before it fails.
+
 The ``model`` bench prints the model's levels about mid-scale, found with noise
 off and no draw from the comparator's decision margins (``model_tb.sv`` with
 ``+msb``), with that run's parameters. Its LSB comes from its own codes at

@@ -6,20 +6,21 @@ import re
 from measure.spectrum import MeasureError
 
 MSB_CODES = (511, 512)
+MSB_LEVEL = 512
 LEVELS = (511, 512, 513)
 SIDES = ("below", "above")
 
 CONVERSION = re.compile(
     r"^conversion (\d+): level (\S+) uV, code (\d+), "
-    r"(dropped|gain|conditioning|search (\d+) (below|above))\s*$")
+    r"(dropped|gain|conditioning|history|search (\d+) (below|above))\s*$")
 
 
 def read_conversions(text):
     """Conversion records from a transition run's log, in order from conversion 0.
 
     Each record is (level in volts, code, role, k, side), where role is
-    'dropped', 'gain', 'conditioning' or 'search', and k and side are set for
-    a search only.
+    'dropped', 'gain', 'conditioning', 'history' or 'search', and k and side
+    are set for a search only.
     """
     records = []
     for line in text.splitlines():
@@ -68,7 +69,7 @@ def brackets(records):
     level it was aimed at. A search record must still name the side that the
     code before it gives, and a search that was aimed at needs a conversion on
     each side of its level; a level only bounded in passing is left out until it
-    has both. Gain and conditioning conversions bound nothing. At a
+    has both. Gain, conditioning and history conversions bound nothing. At a
     corner T512 sits on 0 V, where a gain conversion read 511 after the +0.4 V
     conversion and a search conversion read 512 after code 513, both from above.
     """
@@ -99,6 +100,39 @@ def brackets(records):
                                f"{max(low):.6g} V is below it and {min(high):.6g} V at or above it")
         result[(k, side)] = (max(low), min(high))
     return result
+
+
+def history_codes(records, k=MSB_LEVEL):
+    """Codes at each level that the T(k) search probed, split by bit 0 of the code before.
+
+    Every conversion at a probed level counts, whatever its role. Returns
+    {level: {1: [codes], 0: [codes]}}, and fails unless every probed level has
+    a conversion after a code ending in 1 and one after a code ending in 0.
+    """
+    probed = []
+    for volts, _, role, aimed, _ in records:
+        if role == "search" and aimed == k and not any(math.isclose(volts, level, rel_tol=1e-9, abs_tol=1e-12)
+                                                       for level in probed):
+            probed.append(volts)
+    if not probed:
+        raise MeasureError(f"no conversion was aimed at T({k})")
+    table = {level: {1: [], 0: []} for level in probed}
+    for (_, before, _, _, _), (volts, code, _, _, _) in zip(records, records[1:]):
+        for level in probed:
+            if math.isclose(volts, level, rel_tol=1e-9, abs_tol=1e-12):
+                table[level][before % 2].append(code)
+    for level, codes in table.items():
+        for bit in (1, 0):
+            if not codes[bit]:
+                raise MeasureError(f"the level {level * 1e6:.6g} uV was never converted after a code ending in {bit}")
+    return table
+
+
+def msb_history(records, k=MSB_LEVEL):
+    """Largest code difference at any probed level between the two histories, in LSB."""
+    table = history_codes(records, k)
+    return max(abs(after_one - after_zero) for codes in table.values()
+               for after_one in codes[1] for after_zero in codes[0])
 
 
 def transition_levels(bracketed, lsb, resolution):

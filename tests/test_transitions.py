@@ -9,8 +9,9 @@ import pytest
 
 from benches.transition import search_deck
 from measure.spectrum import MeasureError
-from measure.transitions import (brackets, gain_lsb, model_lsb, msb_figures, read_conversions,
-                                 read_model_levels, transition_levels)
+from benches.transition import evaluate, parameters
+from measure.transitions import (brackets, gain_lsb, history_codes, model_lsb, msb_figures, msb_history,
+                                 read_conversions, read_model_levels, transition_levels)
 
 LSB = 1.67e-3
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -308,6 +309,63 @@ def test_recorded_search_by_the_last_code_gives_its_figures():
     assert hysteresis == pytest.approx(0.03938, abs=1e-4)
 
 
+# codes after either history
+
+def read_case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return read_conversions(handle.read())
+
+
+def test_code_that_follows_the_history_by_one_lsb():
+    records = read_case("history_follows.log")
+    assert msb_history(records) == 1
+    table = history_codes(records)
+    assert sorted(table) == [pytest.approx(-104.384e-6), pytest.approx(52.1921e-6)]
+    assert [table[level] for level in sorted(table)] == [{1: [512], 0: [511]}, {1: [512], 0: [511]}]
+
+
+def test_history_conversions_bound_nothing():
+    # 52.19 uV reads 511 after code 512; as a search it would contradict the bracket from below
+    records = read_case("history_follows.log")
+    assert (512, "above") not in brackets(records)
+
+
+def test_same_code_after_either_history_gives_zero():
+    records = read_conversions(log(
+        record(272, "gain", -400000),
+        record(511, "search", -52.2, 512, "below"),
+        record(511, "history", -52.2),
+        record(512, "search", 26.1, 512, "below"),
+        record(512, "history", 26.1)))
+    assert msb_history(records) == 0
+
+
+def test_worst_level_in_either_order():
+    small = [record(511, "search", -52.2, 512, "below"), record(512, "history", -52.2)]
+    large = [record(509, "search", -400.0, 512, "below"), record(512, "history", -400.0)]
+    for order in ((small, large), (large, small)):
+        entries = [record(272, "gain", -400000), *order[0], record(272, "conditioning", -400000), *order[1]]
+        records = read_conversions(log(*entries))
+        print(f"levels in order {[volts for volts, _, role, _, _ in records if role == 'search']}")
+        assert msb_history(records) == 3
+
+
+def test_both_codes_before_ending_in_the_same_bit_fails():
+    # 752 and 272 sum to 1024, so the conditioning codes at +-0.4 V both end in 0
+    with pytest.raises(MeasureError, match="ending in 1"):
+        msb_history(read_case("history_same_bit.log"))
+
+
+def test_garbled_history_log_fails():
+    with pytest.raises(MeasureError):
+        read_case("history_garbled.log")
+
+
+def test_history_without_a_probe_of_the_msb_fails():
+    with pytest.raises(MeasureError, match="T\\(512\\)"):
+        msb_history(read_case("history_no_probe.log"))
+
+
 # the bench
 
 def test_deck_takes_another_tolerance():
@@ -319,6 +377,66 @@ def test_deck_takes_another_tolerance():
 
 def test_deck_keeps_its_own_tolerance():
     assert ".option reltol=1e-4" in search_deck("header.spice", "netlist.spice")
+
+
+def test_recorded_late_msb_gives_the_history_alone():
+    # ss_n40C_1v71 at 0.75 V common mode: every conversion near T512 reads 512
+    # after a code ending in 1 and 511 after one ending in 0, until the search
+    # for T512 is not monotonic
+    with open(os.path.join(CASES, "transition_history_0v75_run.log")) as handle:
+        text = handle.read()
+    levels, lsb, records, history = evaluate(text, 0, {"vcm": 0.75, "history": 1.0})
+    assert levels is None and lsb is None
+    assert len(records) == 35
+    assert history == 1
+    for codes in history_codes(records).values():
+        assert set(codes[1]) == {512} and set(codes[0]) == {511}
+
+
+def test_recorded_late_msb_fails_the_plain_search():
+    with open(os.path.join(CASES, "transition_history_0v75_run.log")) as handle:
+        text = handle.read()
+    with pytest.raises(MeasureError, match="not monotonic"):
+        evaluate(text, 0, {"vcm": 0.75})
+
+
+def test_failed_search_without_history_fails():
+    text = log(record(512, "dropped"), record(751, "gain", 400000), record(272, "gain", -400000),
+               record(511, "search", -52.2, 512, "below"), record(511, "history", -52.2))
+    with pytest.raises(MeasureError, match="do not follow the history"):
+        evaluate(text + "error: the search for T(512) is not monotonic\n", 0, {"history": 1.0})
+
+
+def test_failed_simulation_fails_whatever_the_history():
+    with open(os.path.join(CASES, "transition_history_0v75_run.log")) as handle:
+        text = handle.read()
+    with pytest.raises(MeasureError, match="status 1"):
+        evaluate(text, 1, {"history": 1.0})
+
+
+def test_deck_keeps_its_own_parameters():
+    deck = search_deck("header.spice", "netlist.spice")
+    assert ".param vcm = 0.9\n" in deck
+    assert ".param history = 0\n" in deck
+
+
+def test_deck_takes_the_common_mode_and_history():
+    deck = search_deck("header.spice", "netlist.spice", values={"vcm": 0.8, "history": 1.0})
+    assert ".param vcm = 0.8\n" in deck
+    assert ".param history = 1\n" in deck
+    assert ".param vcm = 0.9" not in deck
+
+
+def test_parameters_come_from_signoff():
+    assert parameters({"SIGNOFF_VCM": "0.8", "SIGNOFF_HISTORY": "1.0"}) == {"vcm": 0.8, "history": 1.0}
+    assert parameters({}) == {}
+
+
+@pytest.mark.parametrize("environment", [{"SIGNOFF_VCM": "low"}, {"SIGNOFF_VCM": "1.8"},
+                                         {"SIGNOFF_HISTORY": "2"}])
+def test_parameters_out_of_range_fail(environment):
+    with pytest.raises(MeasureError):
+        parameters(environment)
 
 
 def test_bench_outside_a_signoff_run_fails(tmp_path):
