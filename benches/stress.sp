@@ -11,7 +11,9 @@ rreference reference vref 10
 * The source comes up with the supply. Tracking starts every microsecond from 1 us to 6 us.
 * The input is held at full scale for the first two samples (vinp low), then steps to the
 * other full scale in cycle 11 of each hold.
-.param vcm = 0.9
+* The common mode is the top of the stated range, 1.00 V. At ff_85C_1v89 and -40 C the DAC
+* devices' oxide peak is 2.5 mV higher there than at 0.9 V, and the switches' peak the same.
+.param vcm = 1.0
 vinp sourcep 0 pwl(0 0 10n 0 110n {vcm-0.4} 2700n {vcm-0.4} 2701n {vcm+0.4}
 + 3700n {vcm+0.4} 3701n {vcm-0.4} 4700n {vcm-0.4} 4701n {vcm+0.4})
 vinn sourcen 0 pwl(0 0 10n 0 110n {vcm+0.4} 2700n {vcm+0.4} 2701n {vcm-0.4}
