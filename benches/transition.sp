@@ -98,7 +98,8 @@ bcode code 0 v = (512*v(data9) + 256*v(data8) + 128*v(data7) + 64*v(data6) + 32*
 * With history = 1, every level that the T512 search probes is converted again
 * once the searches close, until each has followed a code ending in 1 and one
 * ending in 0. A late MSB decision repeats the comparator's last decision, which
-* is bit 0 of the code before.
+* is bit 0 of the code before. A late decision can also keep a search from
+* closing, so a failed search still goes on to the histories.
 .param history = 0
 .csparam history = {history}
 .control
@@ -205,7 +206,7 @@ while finished = 0
     end
 
     if histories = 1
-      * Each missing history takes at most a conditioning conversion and the probe.
+      * allow each probe a conditioning conversion and its own, and four more
       if history_started = 0
         let history_most = n + 2*probe_count + 4
         let history_started = 1

@@ -949,3 +949,97 @@ A repeat on a clean clone of ``f127860``, which changes only documents, took
 31 min 7 s: the spec group 24.2 minutes and the faults 6.4. Every run was about
 5% slower (182.9 CPU-minutes against 174.1), the locked runs ended at 17.1
 minutes, and every figure was the same.
+
+Input common-mode range
+-----------------------
+
+The input common-mode range is 0.80 V to 1.00 V, half of every supply with a
+driver's tolerance of 0.1 V (Design review, R18). The ``converter``,
+``transition``, ``sampler`` and ``stress`` benches drive the input about the
+parameter ``vcm``, which a row's ``at`` or ``signoff sim --at vcm=...`` sets. It
+is 0.9 V in every deck but ``stress``, which drives the top of the range (below).
+At 0.9 V the ``sampler`` run at tt_27C_1v80 and the ``stress`` runs at
+ff_85C_1v89 and -40 C print the same figures as the decks before ``vcm``, and
+the ``transition`` run at tt_27C_1v80 makes the same 21 conversions.
+
+Stress at both ends
+~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/hoysar.toml stress --corner ff_85C_1v89 --samples 0 --at
+vcm=0.8,1.0 --at temp=-40`` on commit ``249b023``, and the same command without
+``vcm`` for 0.90 V. As in every stress run on this page, the switch is simulated
+from its extracted layout, and the DAC, comparator and clock phases from their
+schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (V)
+     - 0.80 V
+     - 0.90 V
+     - 1.00 V
+   * - ``peak_v``
+     - 1.91382
+     - 1.91381
+     - 1.91379
+   * - ``peak_vds_v``
+     - 1.92619
+     - 1.91381
+     - 1.91379
+   * - ``dac_peak_v``
+     - 1.91004
+     - 1.91343
+     - 1.91595
+   * - ``bottom_lowest_v``
+     - -0.10452
+     - -0.10449
+     - -0.10452
+
+The switches' oxide peak (``xcharge``, gate to top plate as tracking starts)
+does not follow the common mode. The DAC devices' oxide peak is 2.5 mV higher at
+1.00 V, so the stress deck drives 1.00 V unless a row sets ``vcm``. The
+drain-to-source peak is 12.4 mV higher at 0.80 V, where ``xpass_hold`` (drain on
+``pass_gate``, source on VDD) sets it at the sampling edge. No row runs the
+stress deck at 0.80 V. The same command at 0.80 V on all three corners and at
+-40 C and 85 C (``--corner tt_27C_1v80,ss_n40C_1v71,ff_85C_1v89 --at vcm=0.8
+--at temp=-40,85``) gives ``peak_vds_v`` from 1.7593 V (ss_n40C_1v71, 85 C) to
+1.9262 V (ff_85C_1v89, -40 C).
+
+MSB search with both histories
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows ``msb_dnl_low_cm`` and ``msb_history_low_cm`` share one ``transition``
+run at 0.80 V on ss_n40C_1v71 with ``history = 1`` (``doc/model.rst``,
+Transition levels about mid-scale). With the comparator of commit ``d611fe5``,
+``signoff sim signoff/hoysar.toml transition --corner ss_n40C_1v71 --samples 0
+--at vcm=VCM --at history=1`` on commit ``249b023``, one run beside other work:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 0.75 V
+     - 0.80 V
+   * - conversions
+     - 35, 14 of them history
+     - 55, 16 of them history
+   * - ``search_minutes``
+     - 8.17
+     - 12.56
+   * - ``msb_history_lsb``
+     - 1
+     - 1
+   * - ``msb_dnl_lsb``
+     - not printed: the search for T512 is not monotonic
+     - 0.2681
+   * - ``msb_hysteresis_lsb``
+     - not printed
+     - 0.4219
+
+At 0.75 V every conversion near T512 read 512 after a code ending in 1 and 511
+after one ending in 0. The bench printed ``msb_history_lsb`` alone, so
+``msb_dnl_low_cm`` was not measured and failed. At 0.80 V the levels from -0.27 LSB to +0.16 LSB did so,
+and ``msb_dnl_low_cm`` alone would have passed. On tt_27C_1v80 at 0.80 V, where
+the decision is in time, the search took 26 conversions, 5 of them history, and
+6.56 minutes, against 21 conversions and 5.04 minutes for ``msb_dnl`` at 0.9 V
+with ``history = 0`` beside it.

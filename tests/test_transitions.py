@@ -393,6 +393,25 @@ def test_recorded_late_msb_gives_the_history_alone():
         assert set(codes[1]) == {512} and set(codes[0]) == {511}
 
 
+def test_recorded_history_near_the_threshold_is_one_code():
+    # ss_n40C_1v71 at 0.80 V: the search closes, with a DNL inside 0.5 LSB, while
+    # levels from -0.27 to +0.16 LSB read 512 after a code ending in 1 and 511
+    # after one ending in 0
+    with open(os.path.join(CASES, "transition_history_0v80_run.log")) as handle:
+        text = handle.read()
+    levels, lsb, records, history = evaluate(text, 0, {"vcm": 0.8, "history": 1.0})
+    assert len(records) == 55
+    assert sum(role == "history" for _, _, role, _, _ in records) == 16
+    assert history == 1
+    following = [level for level, codes in history_codes(records).items() if set(codes[1]) != set(codes[0])]
+    assert len(following) == 11
+    assert min(following) == pytest.approx(-443.633e-6)
+    assert max(following) == pytest.approx(260.96e-6)
+    _, dnl, hysteresis = msb_figures(levels, lsb)
+    assert abs(dnl) == pytest.approx(0.2681, abs=1e-4)
+    assert hysteresis == pytest.approx(0.4219, abs=1e-4)
+
+
 def test_recorded_late_msb_fails_the_plain_search():
     with open(os.path.join(CASES, "transition_history_0v75_run.log")) as handle:
         text = handle.read()
