@@ -122,7 +122,7 @@ crossings: setup cosim
 	$(PYTHON) benches/crossings_table.py --spec $(CROSSINGS_DIR)/spec --corners $(CROSSINGS) \
 		--commit "$(RUN_COMMIT)" --out $(CROSSINGS_DIR)/summary.json \
 		--bench stress peak_v --bench cdac_step msb_error_mv --bench clock_phases nonoverlap_ns \
-		--bench comparator decision_errors,decision_ns,$(COMPARATOR_FIGURES) \
+		--bench comparator decision_errors,decision_ns,decision_ns_range_low,decision_ns_below_range,decision_2uv_ns,$(COMPARATOR_FIGURES) \
 		--bench converter code_error_lsb,lsb_mv,power_uw || status=1; \
 	exit $$status
 

@@ -748,6 +748,54 @@ Late decisions in the offset search at 0.8 V
       parameter run fails on any. The model bench at ss_n40C_1v71 therefore
       needs the comparator that decides in time at 0.8 V.
 
+MSB decided too late below 0.85 V common mode
+---------------------------------------------
+:Seen: with the input centred at 0.80 V, the comparator of ``d611fe5`` left the MSB
+       undecided within its half cycle at ss_n40C_1v71 for 0.2 mV at -40 C, and the
+       logic took the previous conversion's last decision as the MSB. The comparator
+       bench on the new common modes read 4 wrong or late decisions and no time at
+       0.80 V and 0.75 V. The MSB search with both histories at 0.80 V read codes that
+       followed the previous code's bit 0 for levels from -0.27 to +0.16 LSB
+       (``msb_history_lsb`` 1), while its DNL, 0.268 LSB, met the row.
+:Cause: the pair's sources sit a threshold below the input common mode, so the
+        clocked tail runs in triode with a few hundred millivolts across it and its
+        current falls steeply with the common mode. The datasheet stated 0.9 V only,
+        and every bench drove exactly 0.9 V.
+:Fix: a low-threshold pair. Four candidates were run against the offset-shift
+      budget of 0.15 mV sigma (30 mismatch samples at tt_27C_1v80, model bench's
+      mismatch decks), with ss_n40C_1v71 decision times at 0.80 V for 0.2 mV at
+      -40 C and 85 C:
+
+      .. list-table::
+         :header-rows: 1
+
+         * - Pair and tail
+           - 0.80 V decision
+           - Offset shift sigma
+         * - 12/0.5 um standard, 0.63/0.5 um tail (before)
+           - none within the half cycle at -40 C
+           - 0.068 mV
+         * - 12/0.5 um standard, 1.26/0.5 um tail, 3 um stop
+           - 19.2 and 17.2 ns, none at 0.75 V and -40 C
+           - 0.133 mV
+         * - 12/0.5 um low threshold, 0.84/0.5 um tail
+           - 16.1 and 17.7 ns
+           - 0.156 mV, over the budget
+         * - 12/0.5 um low threshold, 0.63/0.5 um tail
+           - 19.5 and 21.5 ns
+           - 0.129 mV
+         * - 24/0.5 um low threshold, 0.63/0.5 um tail (chosen)
+           - 17.9 and 20.0 ns
+           - 0.104 mV
+
+      The shift follows the current density of the pair, not the mismatch of any
+      one device: doubling the area of the latch NMOS, of the latch PMOS, of the
+      reset devices or of the pair at the same W/L, or an ideal integration
+      capacitor, moved it by at most 0.03 mV. A pair twice as wide runs nearer
+      weak inversion at every common mode. The decision times in this table come
+      from a shorter exploration deck with the bench's plates, and the comparator
+      bench's own figures are in the datasheet.
+
 CI over its budget
 ------------------
 :Seen: ``.ci/run`` on a clean clone of ``b210157`` took 41 min 43 s on 8 cores, against
