@@ -999,10 +999,11 @@ The switches' oxide peak (``xcharge``, gate to top plate as tracking starts)
 does not follow the common mode. The DAC devices' oxide peak is 2.5 mV higher at
 1.00 V, so the stress deck drives 1.00 V unless a row sets ``vcm``. The
 drain-to-source peak is 12.4 mV higher at 0.80 V, where ``xpass_hold`` (drain on
-``pass_gate``, source on VDD) sets it at the sampling edge. No row runs the
-stress deck at 0.80 V. The same command at 0.80 V on all three corners and at
--40 C and 85 C (``--corner tt_27C_1v80,ss_n40C_1v71,ff_85C_1v89 --at vcm=0.8
---at temp=-40,85``) gives ``peak_vds_v`` from 1.7593 V (ss_n40C_1v71, 85 C) to
+``pass_gate``, source on VDD) sets it at the sampling edge, so the row
+``switch_vds_low_cm`` holds the same 1.95 V limit at 0.80 V, at -40 C and 85 C on
+every corner. The same command at 0.80 V on all three corners and at -40 C and
+85 C (``--corner tt_27C_1v80,ss_n40C_1v71,ff_85C_1v89 --at vcm=0.8 --at
+temp=-40,85``) gives ``peak_vds_v`` from 1.7593 V (ss_n40C_1v71, 85 C) to
 1.9262 V (ff_85C_1v89, -40 C).
 
 MSB search with both histories

@@ -15,14 +15,15 @@ Features
 --------
 
 - 10 bits at 1 MS/s from a 16 MHz clock, 16 cycles a conversion.
-- Differential input of 1.6 Vppd full scale at 0.9 V common mode.
+- Differential input of 1.6 Vppd full scale, at an input common mode from 0.80 V to
+  1.00 V (half of any supply in its range, +/-0.1 V).
 - Bootstrapped sampling switches whose devices sit in isolated p-wells on a deep
   n-well, with the gate oxide and the drain-to-source voltage of every device held
   within 1.95 V at every corner.
 - Top-plate sampling on a 512-unit MIM capacitor DAC a side, with monotonic,
   upward switching from a 1.2 V reference.
-- NMOS-input StrongARM comparator with an SR output latch, whose tail stops once it
-  has decided.
+- StrongARM comparator with a low-threshold NMOS pair and an SR output latch, whose
+  tail stops once it has decided.
 - No trimming and no calibration.
 - Analog supply plus reference power far below the specification's 150 uW (see
   `Electrical characteristics`_).
@@ -118,20 +119,23 @@ Operating conditions
      - 85 C
      -
    * - Input common mode
-     -
+     - 0.80 V
      - 0.9 V
-     -
-     -
+     - 1.00 V
+     - Half of every supply from 1.71 V to 1.89 V, with +/-0.1 V for the
+       driver. The MSB is decided at this common mode. The comparator bench
+       also decides 0.2 mV at 0.75 V within 30 ns at every corner
+       (Electrical characteristics).
    * - Differential input (``vinp`` - ``vinn``)
      - -0.8 V
      -
      - +0.8 V
      - 1.6 Vppd full scale. The code range extends to about +/-0.857 V.
    * - Each input
-     - 0.5 V
+     - 0.4 V
      -
-     - 1.3 V
-     - Full scale at 0.9 V common mode.
+     - 1.4 V
+     - Full scale at the ends of the common-mode range.
    * - Clock ``clk``
      -
      - 16 MHz

@@ -260,6 +260,29 @@ and that part is listed in ``signoff/pending``.
        device, at -40 C and 85 C at every corner) on the extracted switch;
        the stress bench names the device, its terminals and the instant;
        ``tests/test_oxide.py``.
+   * - R18
+     - The comparator decides the MSB at the input's own common mode, and
+       its tail starved below about 0.85 V: at ss_n40C_1v71 and 0.80 V it
+       did not decide 0.2 mV within its half cycle, so the logic took the
+       previous conversion's last decision as the MSB. The datasheet gave
+       0.9 V with no range, and every bench drove exactly 0.9 V.
+     - A stale MSB for a common mode at half the lowest supply
+     - The datasheet states an input common-mode range of 0.80 V to 1.00 V.
+       The comparator's pair is a low-threshold 24/0.5 um pair, which leaves
+       the tail enough voltage at the low end and runs nearer weak inversion,
+       so the offset shift between 0.9 V and 1.35 V stays within its budget.
+       The benches that drive the input take the common mode as the
+       parameter ``vcm``. The stress bench runs at 1.00 V, where the DAC
+       devices' oxide peak is highest. The model's offset table spans 0.80 V
+       to 1.45 V and stops on a late decision. Attempts in Design failures,
+       MSB decided too late below 0.85 V common mode.
+     - Rows ``comparator_errors``, ``comparator_decision`` and
+       ``comparator_decision_logic`` at -40 C and 85 C at every corner, over
+       0.80 V, 0.9 V, 1.35 V and 1.45 V, the first also at 0.75 V; the 2 uV
+       time printed against the plan's budget; ``msb_dnl_low_cm`` and
+       ``msb_history_low_cm`` (MSB search at 0.80 V, ss_n40C_1v71);
+       ``switch_vds_low_cm`` (stress at 0.80 V); the converter at 0.80 V and
+       1.00 V at ss_n40C_1v71 in Crossing and mismatch runs.
    * - R19
      - CI took 41 min 43 s against 30 (49 min 40 s in the review's own
        clean clone). Its specification runs added up to about 283
@@ -308,6 +331,21 @@ and that part is listed in ``signoff/pending``.
        runs.
      - The CI time of every final run in the README, against the ceiling and
        the plan's budget.
+   * - R24
+     - A late MSB decision repeats the comparator's last decision, the
+       previous code's bit 0. Conditioning conversions at +0.7 V and -0.7 V
+       end in different bits only by chance (930 and 93), so an offset can make
+       both end in the same bit and hide the fault, and a DNL row alone reads
+       +/-0.25 LSB of history as about 0.3 LSB.
+     - Could let a late MSB decision through
+     - With ``history = 1`` the transition bench converts every level that
+       the MSB search probed after a code ending in 1 and after one ending
+       in 0, chosen by the codes read, and fails when it cannot get both. It
+       prints the largest code difference, ``msb_history_lsb``.
+     - Row ``msb_history_low_cm``, which holds ``msb_history_lsb`` at 0;
+       ``tests/test_transitions.py``, whose case with both codes before a
+       level ending in the same bit must fail, and the recorded runs of the
+       comparator that decided late at 0.75 V and 0.80 V, which give 1.
    * - S1
      - With only weak pull-downs, the bottom plates of the lower side are
        carried up when its MSB rises, and at 0.43 V differential the top
