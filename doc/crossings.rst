@@ -226,6 +226,71 @@ and a settled differential kick of at most 0.0044 LSB. Runs with the mismatch of
 one group of devices at a time traced nearly all of that shift to the latch NMOS
 (Design failures, Comparator offset shift carried by the latch NMOS).
 
+The comparator with the low-threshold 24/0.5 um pair (``signoff sim
+benches/mismatch.toml comparator --corner tt_27C_1v80 --samples 30 -j 2`` on
+commit ``ec6c200``, the comparator part of ``make mismatch`` alone, summarised by
+``benches/distribution.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Min
+     - Max
+     - Worst (sample)
+   * - ``offset_0v9_mv``
+     - -0.222
+     - 2.275
+     - -4.820
+     - 3.555
+     - -4.820 (20)
+   * - ``offset_shift_mv`` (1.35 V less 0.9 V)
+     - -0.018
+     - 0.113
+     - -0.269
+     - 0.162
+     - -0.269 (10)
+   * - ``kick_cm_0v9_mv``
+     - -7.625
+     - 0.109
+     - -7.809
+     - -7.374
+     - -7.809 (9)
+   * - ``kick_cm_1v35_mv``
+     - -15.03
+     - 0.155
+     - -15.28
+     - -14.63
+     - -15.28 (25)
+   * - ``kick_diff_0v9_lsb``
+     - 0.0027
+     - 0.0018
+     - 0.0002
+     - 0.0078
+     - 0.0078 (10)
+   * - ``kick_diff_1v35_lsb``
+     - 0.0047
+     - 0.0031
+     - 0.0005
+     - 0.0140
+     - 0.0140 (10)
+   * - ``kick_diff_far_mv``
+     - 0.991
+     - 0.243
+     - 0.824
+     - 1.934
+     - 1.934 (21)
+
+The kick rows hold in every sample (at most 0.014 LSB against 0.1), and the
+offset drift stays within the plan's 0.3 mV in every sample (worst 0.269 mV,
+sample 10). The offset shift's sigma, 0.113 mV against 0.084 mV for the 12/0.5 um
+pair, is the cost of the faster decision at a low common mode (Design failures,
+MSB decided too late below 0.85 V common mode). The
+common-mode kick is about 2.3 times the earlier comparator's and returns at
+reset. The converter's 30 samples were not rerun on this comparator.
+
 Converter, 30 samples at tt_27C_1v80 (the same run, switch from its extracted
 layout, decks at reltol 1e-4):
 
@@ -446,148 +511,104 @@ sign-off configuration and adds these corners:
      - 27 C
      - low
 
-The stress row sets its own temperatures, -40 C and 85 C, so at each crossing
-the stress bench runs at both and the corner's temperature does not apply. Its
-run at ff_n40C_1v89 is therefore the same as at the sign-off's ff_85C_1v89.
+The stress and comparator rows set their own temperatures, -40 C and 85 C, so at
+each crossing those benches run at both and the corner's temperature does not
+apply. Their runs at ss_85C_1v71 are therefore the sign-off's ss_n40C_1v71 runs
+once more, and at ff_n40C_1v89 the sign-off's ff_85C_1v89 runs. The stress bench
+drives 1.00 V common mode and ``switch_vds_low_cm`` 0.80 V. The other benches run
+at 0.9 V and at the corner's own temperature.
 
-Results, from ``make crossings JOBS=4`` on commit ``c96b4a0``, with the switch
-from its extracted layout:
+Results, from ``make crossings JOBS=3`` on commit ``ec6c200`` (the circuits of
+``8d70d60``), with the switch from its extracted layout. Each cell is the worst of
+the corner's runs, and the temperature that sets it is named where a row runs at
+two:
 
 .. list-table::
    :header-rows: 1
 
-   * - Row (limit)
+   * - Row or figure (limit)
      - ss_85C_1v71
      - ff_n40C_1v89
      - ff_85C_1v71
      - ff_27C_1v80_rc_high
      - ss_27C_1v80_rc_low
-   * - ``switch_stress``, -40 C (at most 1.95 V)
-     - 1.740
-     - 1.917
-     - 1.735
-     - 1.827
-     - 1.829
-   * - ``switch_stress``, 85 C (at most 1.95 V)
-     - 1.736
-     - 1.916
-     - 1.735
-     - 1.826
-     - 1.826
-   * - ``dac_stress``, worse of -40 C and 85 C (at most 1.95 V)
-     - 1.732
-     - 1.914
-     - 1.735
-     - 1.821
-     - 1.822
-   * - ``dac_bottom_plate``, lower of -40 C and 85 C (at least -0.3 V)
-     - -0.075
-     - -0.105
-     - -0.093
-     - -0.076
-     - -0.105
-   * - ``converter_code_error`` (at most 1 LSB)
-     - 0.608
-     - 0.464
-     - 0.536
-     - 0.465
-     - 0.464
-   * - ``power`` (at most 150 uW)
-     - 20.92
-     - 20.37
-     - 18.89
-     - 22.73
-     - 18.85
-   * - ``dac_msb_settling`` (at most 0.84 mV)
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-   * - ``phase_gap`` (at least 1 ns)
-     - 2.550
-     - 1.458
-     - 2.059
-     - 1.773
-     - 2.200
-   * - ``comparator_errors`` (0)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - ``comparator_decision`` (at most 31 ns)
-     - 12.02
-     - 5.31
-     - 6.29
-     - 7.22
-     - 8.90
-   * - ``stress_convergence``, larger of -40 C and 85 C (at most 2 mV)
-     - 0.020
-     - 0.084
-     - 0.039
-     - 0.091
-     - 0.020
-
-Every row is met at every crossing. ``converter_typical`` gives the same
-figure as ``converter_code_error`` at each corner, and a ``dac_msb_settling`` of
-0 is below the bench's 1 uV resolution. The oxide peaks at ff_n40C_1v89 are those
-of the sign-off's ff_85C_1v89 (1.917 V at -40 C), since the stress row sets its
-own temperatures. ``stress_convergence`` ran at every crossing here because its
-only corner is not one of them.
-
-The same target on commit ``0aba8ed``, before the switch was re-sequenced and
-drawn (switch from its schematic), met every row except ``switch_stress`` at
-1.89 V: 1.975 V at -40 C and 1.973 V at 85 C, the start-of-track failure of the
-design review's R8. Every other row was met there too.
-
-Other figures of the same runs:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ss_85C_1v71
-     - ff_n40C_1v89
-     - ff_85C_1v71
-     - ff_27C_1v80_rc_high
-     - ss_27C_1v80_rc_low
-   * - converter ``lsb_mv``
-     - 1.6756
-     - 1.6696
-     - 1.6716
-     - 1.6756
-     - 1.6696
-   * - stress ``peak_track_end_v``, larger of -40 C and 85 C
-     - 1.730
-     - 1.891
-     - 1.717
-     - 1.802
-     - 1.817
-   * - stress ``gate_overshoot_mv``, larger of -40 C and 85 C
-     - -26.7
-     - -41.1
-     - -33.8
-     - -37.0
-     - -31.9
-   * - stress ``release_dip_v``, larger of -40 C and 85 C
-     - 0.066
-     - 0.074
-     - 0.071
-     - 0.073
-     - 0.070
+   * - ``switch_stress`` and ``switch_vds`` (at most 1.95 V)
+     - 1.942 (-40 C)
+     - 1.914 (-40 C)
+     - 1.810 (-40 C)
+     - 1.878 (-40 C)
+     - 1.885 (-40 C)
+   * - ``switch_vds_low_cm`` (at most 1.95 V)
+     - 1.792 (-40 C)
+     - 1.926 (-40 C)
+     - 1.744 (-40 C)
+     - 1.849 (-40 C)
+     - 1.865 (-40 C)
+   * - ``dac_stress`` (at most 1.95 V)
+     - 1.734 (-40 C)
+     - 1.916 (-40 C)
+     - 1.737 (-40 C)
+     - 1.824 (-40 C)
+     - 1.824 (-40 C)
+   * - ``stress_convergence`` (at most 2 mV)
+     - 0.006 (-40 C)
+     - 0.003 (85 C)
+     - 0.184 (-40 C)
+     - 0.056 (85 C)
+     - 0.142 (85 C)
+   * - ``comparator_decision`` (at most 30 ns)
+     - 20.79 (85 C)
+     - 10.85 (85 C)
+     - 11.74 (85 C)
+     - 13.56 (85 C)
+     - 16.47 (85 C)
+   * - comparator at 0.75 V, ``decision_ns_below_range`` (ns)
+     - 23.31 (85 C)
+     - 12.07 (85 C)
+     - 13.00 (85 C)
+     - 15.06 (85 C)
+     - 18.51 (85 C)
+   * - comparator with 2 uV, ``decision_2uv_ns`` (budget 30 ns)
+     - 23.05 (85 C)
+     - 11.84 (85 C)
+     - 12.84 (85 C)
+     - 14.81 (85 C)
+     - 18.26 (85 C)
    * - comparator ``kick_cm_1v35_mv``
-     - -1.614
-     - -2.517
-     - -2.670
-     - -1.655
-     - -2.466
-   * - comparator ``kick_diff_peak_1v35_mv``
-     - 0.046
-     - 0.078
-     - 0.085
-     - 0.051
-     - 0.070
+     - -13.74 (-40 C)
+     - -19.66 (-40 C)
+     - -21.78 (-40 C)
+     - -12.98 (-40 C)
+     - -20.28 (-40 C)
+   * - ``converter_code_error`` (at most 1 LSB)
+     - 0.465
+     - 0.466
+     - 0.609
+     - 0.465
+     - 0.609
+   * - ``power`` (uW)
+     - 26.74
+     - 29.17
+     - 28.03
+     - 32.84
+     - 24.89
+   * - ``phase_gap`` (at least 1 ns)
+     - 2.55
+     - 1.46
+     - 2.06
+     - 1.77
+     - 2.20
+   * - ``dac_msb_settling`` (at most 0.84 mV)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Every row is met at every crossing, and ``comparator_errors`` is 0 in every run.
+The oxide and drain-to-source peak at ss_85C_1v71 and -40 C is the sign-off's
+ss_n40C_1v71 run (Stress at both ends, below).
+
 
 Run times
 ---------
@@ -610,6 +631,8 @@ and earlier, with other work sharing the 8 cores:
      - 14 min 37 s
    * - ``make crossings JOBS=4`` on ``c96b4a0``
      - about 12 min
+   * - ``make crossings JOBS=3`` on ``ec6c200``, beside other runs
+     - 19 min 26 s
    * - ``make mismatch JOBS=4`` on ``c96b4a0``, beside a whole CI run
      - about 46 min
 
@@ -962,6 +985,107 @@ At 0.9 V the ``sampler`` run at tt_27C_1v80 and the ``stress`` runs at
 ff_85C_1v89 and -40 C print the same figures as the decks before ``vcm``, and
 the ``transition`` run at tt_27C_1v80 makes the same 21 conversions.
 
+Comparator over the range
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator bench decides +/-0.2 mV at the input's common mode (``vcm``, 0.9 V),
+at the later decisions' common mode 0.45 V above it, at the bottom of the range
+(0.80 V), at the top plates' common mode for the top of the range (1.45 V) and
+50 mV below the range (0.75 V). It times +/-2 uV at the first four, against the
+plan's budget of 30 ns. The decision rows take the worst of the first four, at
+-40 C and 85 C on every corner, and ``comparator_errors`` counts every wrong or
+late decision of 0.2 mV, 0.75 V included. From ``signoff sim signoff/hoysar.toml
+comparator --corner tt_27C_1v80,ss_n40C_1v71,ff_85C_1v89 --samples 0`` on commit
+``8d70d60`` (schematic comparator, decision times in ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - 0.9 V
+     - 1.35 V
+     - 0.80 V
+     - 1.45 V
+     - 0.75 V
+     - 2 uV, worst
+     - ``power_uw``
+   * - tt_27C_1v80, -40 C
+     - 10.35
+     - 6.77
+     - 13.20
+     - 6.78
+     - 15.52
+     - 15.28
+     - 24.38
+   * - tt_27C_1v80, 85 C
+     - 12.51
+     - 8.71
+     - 14.94
+     - 8.64
+     - 16.69
+     - 16.44
+     - 22.89
+   * - ss_n40C_1v71, -40 C
+     - 14.39
+     - 9.66
+     - 18.56
+     - 9.81
+     - 22.03
+     - 21.65
+     - 25.30
+   * - ss_n40C_1v71, 85 C
+     - 17.32
+     - 12.42
+     - 20.79
+     - 12.49
+     - 23.31
+     - 23.05
+     - 23.63
+   * - ff_85C_1v89, -40 C
+     - 7.57
+     - 4.88
+     - 9.55
+     - 4.83
+     - 11.12
+     - 10.85
+     - 23.53
+   * - ff_85C_1v89, 85 C
+     - 9.14
+     - 6.23
+     - 10.85
+     - 6.12
+     - 12.07
+     - 11.84
+     - 23.61
+
+Every decision was right and in time. The slowest, 20.79 ns at 0.80 V, is set by
+ss_n40C_1v71 at 85 C, and the 2 uV budget's worst, 23.05 ns, by the same corner.
+The comparator of ``d611fe5`` gave no decision within its half cycle at 0.80 V and
+0.75 V at ss_n40C_1v71 and -40 C (4 wrong or late decisions, and 2 of 2 uV).
+The comparator bench's run takes about 1 minute, against 0.5 minute before.
+
+A shorter exploration deck with the same plates, loads and clock, run outside
+the sign-off on the same comparator at ss_n40C_1v71, still decided 0.2 mV within
+30 ns at 0.70 V (27.5 ns at -40 C, 26.8 ns at 85 C), so the point where the MSB
+decision runs out of time lies about 100 mV below the range.
+
+The price of the low-threshold pair is kick and a little power. The common-mode
+kick at 1.35 V is -13.7 mV at ss_n40C_1v71 and -40 C (-6.0 mV before) and up to
+-19.7 mV at ff_85C_1v89 and -40 C. The differential kick near threshold stays
+below 0.0002 LSB without mismatch, and the plates 0.27 V apart kick 1.57 mV
+(0.45 mV before). The comparator bench's supply power rose from 22.3 uW to
+25.3 uW at ss_n40C_1v71 and -40 C.
+
+Converter at both ends
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/hoysar.toml converter --corner ss_n40C_1v71 --samples 0
+--at vcm=0.8,1.0`` on commit ``8d70d60``, the comparator's slowest corner, with the
+switch from its extracted layout. Both ends read the same sixteen codes (92 92
+212 212 332 332 452 452 571 572 691 692 811 812 931 932), a code error of
+0.465 LSB, an LSB of 1.6677 mV and an offset of 511.5 codes. The power is
+25.96 uW at 0.80 V and 26.83 uW at 1.00 V.
+
 Stress at both ends
 ~~~~~~~~~~~~~~~~~~~
 
@@ -1006,6 +1130,18 @@ every corner. The same command at 0.80 V on all three corners and at -40 C and
 temp=-40,85``) gives ``peak_vds_v`` from 1.7593 V (ss_n40C_1v71, 85 C) to
 1.9262 V (ff_85C_1v89, -40 C).
 
+At the slow corner the top of the range matters more. ``signoff sim
+signoff/hoysar.toml stress --corner tt_27C_1v80,ss_n40C_1v71,ff_85C_1v89
+--samples 0`` on commit ``ec6c200`` gives, at the stress deck's 1.00 V, an oxide
+and drain-to-source peak of 1.942 V at ss_n40C_1v71 and -40 C, against 1.879 V at
+0.9 V in the CI run on ``e83bbff``. It is the gate-discharge clamp's gate to source
+(``xclamp``, and ``xcascode``'s drain to source with it) as the boosted gate falls
+at the sampling edge, because the clamp's gate follows the input plus the boost.
+tt_27C_1v80 gives 1.887 V at -40 C. Every stress row is met, with 8 mV to spare
+at ss_n40C_1v71, and the plan's 1.90 V aim is missed there (``oxide_margin`` in
+``signoff/pending``). The half-step repeat moves the peak by 0.006 mV at
+ss_n40C_1v71, so ``stress_convergence`` now runs there too.
+
 MSB search with both histories
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1044,3 +1180,10 @@ and ``msb_dnl_low_cm`` alone would have passed. On tt_27C_1v80 at 0.80 V, where
 the decision is in time, the search took 26 conversions, 5 of them history, and
 6.56 minutes, against 21 conversions and 5.04 minutes for ``msb_dnl`` at 0.9 V
 with ``history = 0`` beside it.
+
+With the low-threshold comparator of ``8d70d60`` the same search at 0.80 V on
+ss_n40C_1v71 (``signoff sim signoff/hoysar.toml transition --corner ss_n40C_1v71
+--samples 0``) took 26 conversions and 6.02 minutes beside other runs, and gave
+``msb_history_lsb`` 0, ``msb_dnl_lsb`` 0.0238 and no hysteresis. The plain
+search at 0.9 V on the same corner gave 0.0712 LSB in 21 conversions and
+4.80 minutes.

@@ -27,7 +27,7 @@ comparator and synthesisable SAR logic.
 |---|---|---|
 | `bootstrap_switch` | `circuit/bootstrap_switch.sp`, drawn by `layout/bootstrap_switch.py` | bootstrapped switch with its MIM boost capacitor, isolated p-wells on deep n-well |
 | `cdac` | `circuit/cdac.sp` (typed out by `circuit/gen_cdac.py`) | 512 cap_mim_m3_1 units a side, attenuation capacitor, lvt pull-ups to VREF, weak and strong pull-downs |
-| `comparator` | `circuit/comparator.sp` | NMOS-input StrongARM latch, its pair near weak inversion and its tail stopped once decided, with an SR output latch |
+| `comparator` | `circuit/comparator.sp` | StrongARM latch with a low-threshold NMOS pair that decides at an input common mode down to 0.80 V, its tail stopped once decided, with an SR output latch |
 | `clock_phases` | `circuit/clock_phases.sp` | clock buffer, sampling phases and comparator clock with non-overlap, DAC hold phase |
 | `hoysar` | `circuit/hoysar.sp` | analog top level |
 | `sar_logic` | `rtl/sar_logic.sv` | conversion sequence, 16 clock cycles a conversion |
