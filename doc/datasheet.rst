@@ -186,9 +186,12 @@ The bootstrapped gate rides about kVDD above the input (1.69 V at 1.8 V, from th
 boost capacitor's sizing in ``circuit/bootstrap_switch.sp``), so the oxide
 voltages grow with the supply. They have been simulated up to 1.89 V, where the
 worst device peaks at the value of the switch-stress row in the table below. A
-higher supply has not been simulated and is not rated. The oxide figures hold
-for inputs within 0.5 V to 1.3 V a side. Inputs beyond that, up to the limits
-above, have not been simulated for oxide stress.
+higher supply has not been simulated and is not rated. The stress bench drives
+full-scale steps about 1.00 V, the top of the common-mode range, where the switch's
+gate-discharge clamp and the DAC devices peak highest, and a row drives them about
+0.80 V, where the hold device's drain-to-source voltage peaks. The oxide figures
+therefore hold for inputs within 0.4 V to 1.4 V a side. Inputs beyond that, up to
+the limits above, have not been simulated for oxide stress.
 
 Conversion timing
 -----------------
@@ -321,7 +324,8 @@ Status says whether every value meets the limit. Only the last line of
 .. include:: electrical.rst
 
 Other figures, from the benches' logs of the same run (``.ci/run`` on a clean
-clone of commit ``b210157``):
+clone of commit ``3611406``). Where a bench runs at -40 C and 85 C, the figure is
+the worse of the two:
 
 .. list-table::
    :header-rows: 1
@@ -333,41 +337,46 @@ clone of commit ``b210157``):
      - ff_85C_1v89
      - Bench and netlist
    * - LSB (mV), from the endpoint fit
-     - 1.6696
-     - 1.6716
-     - 1.6657
+     - 1.6637
+     - 1.6677
+     - 1.6578
      - converter
    * - Analog supply plus reference power (uW)
-     - 27.14
-     - 25.43
-     - 37.17
+     - 27.94
+     - 26.31
+     - 37.86
      - converter
    * - Drift of the held difference over the nine decision instants after the
        first (uV rms)
-     - 280.6
-     - 247.9
-     - 317.8
+     - 249.5
+     - 220.5
+     - 284.1
      - sampler, extracted switch
-   * - Largest oxide voltage in the 30 ns after the sampling edge (V), worse
-       of -40 C and 85 C
-     - 1.807
-     - 1.879
-     - 1.893
+   * - Largest oxide voltage in the 30 ns after the sampling edge (V), input
+       at 1.00 V common mode
+     - 1.887
+     - 1.942
+     - 1.894
      - stress, extracted switch
-   * - Largest drain-to-source voltage of any switch or DAC device (V),
-       worse of -40 C and 85 C
-     - 1.841
-     - 1.879
+   * - Largest drain-to-source voltage of any switch or DAC device (V), input
+       at 1.00 V common mode
+     - 1.887
+     - 1.942
      - 1.914
      - stress, extracted switch, DAC schematic
-   * - Largest oxide voltage of any DAC device (V), worse of -40 C and 85 C
-     - 1.821
-     - 1.732
-     - 1.913
+   * - The same, input at 0.80 V common mode (V)
+     - 1.851
+     - 1.792
+     - 1.926
+     - stress, extracted switch, DAC schematic
+   * - Largest oxide voltage of any DAC device (V)
+     - 1.824
+     - 1.734
+     - 1.916
      - stress, DAC schematic
    * - Dip of a top plate below its input as the DAC is released (V)
-     - 0.073
-     - 0.067
+     - 0.074
+     - 0.068
      - 0.076
      - stress, extracted switch
    * - Gap between ``phis`` and the comparator clock (ns)
@@ -375,52 +384,69 @@ clone of commit ``b210157``):
      - 2.38
      - 1.71
      - clock_phases, schematic
-   * - Comparator decision time for a 0.2 mV input (ns)
-     - 15.70
-     - 20.54
-     - 11.93
+   * - Comparator decision time for a 0.2 mV input (ns), worst of 0.80 V,
+       0.9 V, 1.35 V and 1.45 V common mode
+     - 14.94
+     - 20.79
+     - 10.85
+     - comparator, schematic
+   * - Comparator decision time for a 0.2 mV input at 0.75 V common mode (ns)
+     - 16.69
+     - 23.31
+     - 12.07
+     - comparator, schematic
+   * - Comparator decision time for a 2 uV input (ns), worst of the same four
+       common modes
+     - 16.44
+     - 23.05
+     - 11.84
      - comparator, schematic
    * - Comparator input-referred noise, 1.35 V common mode (mV rms),
        ``.noise`` estimate
-     - 0.157
-     - 0.130
-     - 0.190
+     - 0.096
+     - 0.070
+     - 0.124
      - model bench, schematic comparator
    * - Comparator offset shift from 0.9 V to 1.35 V, sigma over 30 mismatch
        samples (mV)
-     - 0.068
-     - 0.068
-     - 0.060
+     - 0.103
+     - 0.124
+     - 0.080
      - model bench, schematic comparator
    * - kT/C of the sampled difference (uV rms)
-     - 46.0
+     - 45.9
      - 36.3
-     - 56.5
+     - 56.4
      - model bench, top-plate capacitance by AC
    * - Top-plate capacitance (pF)
-     - 3.915
-     - 4.873
-     - 3.102
+     - 3.926
+     - 4.884
+     - 3.114
      - model bench
    * - DAC attenuation alpha
-     - 0.7122
-     - 0.7136
-     - 0.7105
+     - 0.7102
+     - 0.7119
+     - 0.7079
      - model bench, bit weights on the whole top level
+   * - Full-scale step on the top plate, alpha VREF (V)
+     - 0.852
+     - 0.854
+     - 0.849
+     - model bench
    * - Feedthrough of the input while the switches hold (per volt)
-     - 4.83e-4
-     - 4.22e-4
-     - 5.45e-4
+     - 4.82e-4
+     - 4.21e-4
+     - 5.43e-4
      - model bench, extracted switch
    * - Model SNDR, median of the 100 draws (dB)
-     - 60.32
-     - 60.54
-     - 60.17
+     - 60.97
+     - 60.82
+     - 60.47
      - model
    * - Model SNDR of draw 0, measured switch / ideal switch (dB)
-     - 60.49 / 60.39
-     - 60.30 / 60.64
-     - 60.13 / 60.08
+     - 61.18 / 61.14
+     - 60.91 / 61.07
+     - 60.75 / 60.27
      - model
    * - Sampling instant after the rising edge of ``clk`` (ns)
      - 0.87
@@ -438,9 +464,10 @@ ngspice outside the project. It has not been run since the switch's gate
 discharge gained its clamp, which changes the gate's fall at the sampling edge, so
 these figures may no longer hold.
 
-The model and the transistors disagree by one code at one level at tt_27C_1v80
-and at ss_n40C_1v71, in each case a level within a fraction of an LSB of a
-transition (the agreement bench's log), which is the row's limit.
+The model and the transistors disagree by one code at two of the sixteen levels
+at each corner, at the ends of the record (the first or second conversion and
+the fifteenth or sixteenth, the agreement bench's log), which is the row's
+limit.
 
 Plots
 -----
@@ -448,11 +475,11 @@ Plots
 .. figure:: oxide_stress.png
 
    Largest gate-to-source, gate-to-drain and gate-to-bulk voltage over every
-   device of both switches, through one sample period at ff_85C_1v89 and -40 C,
-   with ``phis`` and the input and top plate of the side that sets the peak.
-   The lower row magnifies the three ``phis`` edges. Extracted switch, from
-   ``signoff sim signoff/hoysar.toml stress --corner ff_85C_1v89 --samples 0``
-   in ``.ci/run`` on a clean clone of commit ``b210157`` (its run at -40 C),
+   device of both switches, through one sample period at ss_n40C_1v71 and -40 C
+   with the input at 1.00 V common mode, where the peak is highest, with ``phis``
+   and the input and top plate of the side that sets the peak. The lower row
+   magnifies the three ``phis`` edges. Extracted switch, from the stress run at
+   ss_n40C_1v71 and -40 C in ``.ci/run`` on a clean clone of commit ``3611406``,
    drawn by ``make plots``.
 
 .. figure:: sampler_spectrum.png
@@ -460,21 +487,21 @@ Plots
    Spectrum of the 128 held top-plate differences at the MSB decision instant,
    for a -0.5 dBFS input at 445.3 kHz, at tt_27C_1v80. Extracted switch, without
    device noise, from the sampler run at tt_27C_1v80 in ``.ci/run`` on a clean
-   clone of commit ``b210157``, drawn by ``make plots``.
+   clone of commit ``3611406``, drawn by ``make plots``.
 
 .. figure:: model_spectrum.png
 
    Spectrum of the model's codes for the draw with the lowest SNDR at
-   ff_85C_1v89, the corner with the lowest model SNDR, 4096 samples with kT/C
+   tt_27C_1v80, the corner with the lowest model SNDR, 4096 samples with kT/C
    and comparator noise. Full scale is the code range (+/-alpha VREF), so the
    -0.5 dBFS input of 1.6 Vppd reads about -1.1 dBFS. From the model bench's
-   run at ff_85C_1v89 in ``.ci/run`` on a clean clone of commit ``b210157``,
+   run at tt_27C_1v80 in ``.ci/run`` on a clean clone of commit ``3611406``,
    drawn by ``make plots``.
 
 .. figure:: model_linearity.png
 
    DNL and INL (endpoint fit) of the model's draw with the largest INL at
-   ff_85C_1v89, from its transition levels with noise off. The steps at the
+   tt_27C_1v80, from its transition levels with noise off. The steps at the
    major transitions are that draw's capacitor mismatch and its comparator's
    offset shift with common mode. Same run.
 

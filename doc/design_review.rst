@@ -328,7 +328,8 @@ and that part is listed in ``signoff/pending``.
      - The README gives what each later piece of work adds to CI at today's
        run times. The CI runs on ``e83bbff`` and ``f127860`` leave no
        allowance under the 30-minute ceiling, so each must pay for its own
-       runs.
+       runs. The common-mode range's rows paid for theirs: 29 min 37 s on
+       ``3611406`` at 175 CPU-minutes of benches.
      - The CI time of every final run in the README, against the ceiling and
        the plan's budget.
    * - R24

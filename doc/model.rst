@@ -149,11 +149,16 @@ clock falls, because the output latch may then keep the last decision and turn
 the search the wrong way unseen.
 
 The offset changes little with common mode, so the later searches are short.
-Over the 30 comparators at tt_27C_1v80 the largest change between neighbouring
-points is 0.037 mV up to 1.35 V and 0.068 mV from 1.35 V to 1.45 V, against the
-0.48 mV that a later search can reach. The 3.9 uV last step is 0.002 LSB and
-below the search's own time-step noise. Against searches from 2 mV in 11 steps
-(a 2 uV last step), the offsets at the common modes common to both moved by
+On the comparator with the low-threshold pair (CI run on commit ``3611406``),
+the largest change between neighbouring points over the 30 comparators is
+0.20 mV up to 1.35 V (ss_n40C_1v71) and 0.248 mV from 1.35 V to 1.45 V (tt_27C_1v80
+and ss_n40C_1v71), against the 0.48 mV that a later search can reach. The
+offset moves fastest at the top of the table, and a comparator whose step there
+doubled would fail the parameter run rather than give a wrong offset. On the
+earlier comparator the same changes were 0.037 mV and 0.068 mV at tt_27C_1v80.
+The 3.9 uV last step is 0.002 LSB and below the search's own time-step noise. On
+the earlier comparator, against searches from 2 mV in 11 steps (a 2 uV last
+step), the offsets at the common modes common to both moved by
 at most 5 uV, the model's DNL and INL by 0.004 LSB and its SNDR by 0.01 dB at
 tt_27C_1v80, and the 30 runs take 144 s against 149 s.
 

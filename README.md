@@ -39,8 +39,8 @@ output coding are in the datasheet, `doc/datasheet.rst`.
 
 ## Results
 
-`.ci/run` on a clean clone of commit `e83bbff`, with an empty HOME, exited 0 in
-29 min 45 s on this machine (8 cores, nothing else running). Both configurations
+`.ci/run` on a clean clone of commit `3611406`, with an empty HOME, exited 0 in
+29 min 37 s on this machine (8 cores, nothing else running). Both configurations
 ended SIGNOFF PASS, which is the sign-off tool's verdict and the only one that
 means signed off:
 
@@ -55,45 +55,60 @@ generated into `doc/electrical.rst` from that run). The worst figures are:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| sampler SFDR | at least 66 dB | 92.1 dB | ss_n40C_1v71 | extracted switch |
-| switch gate-oxide peak, every device | at most 1.95 V | 1.914 V | ff_85C_1v89, -40 C | extracted switch |
-| drain-to-source peak, every switch and DAC device (project row) | at most 1.95 V | 1.914 V | ff_85C_1v89, -40 C | extracted switch, schematic DAC |
-| converter code error | at most 1 LSB | 0.678 LSB | tt_27C_1v80, mismatch sample 5 | extracted switch, schematic DAC and comparator |
-| MSB transition DNL (project row) | at most 0.5 LSB | 0.119 LSB | tt_27C_1v80, mismatch samples 1 and 5 | same |
+| sampler SFDR | at least 66 dB | 91.9 dB | ss_n40C_1v71 | extracted switch |
+| switch gate-oxide peak, every device, input at 1.00 V common mode | at most 1.95 V | 1.942 V | ss_n40C_1v71, -40 C | extracted switch |
+| drain-to-source peak, every switch and DAC device (project rows), input at 1.00 V and at 0.80 V | at most 1.95 V | 1.942 V and 1.926 V | ss_n40C_1v71 and ff_85C_1v89, -40 C | extracted switch, schematic DAC |
+| comparator decision for 0.2 mV over the common-mode range (project rows) | at most 30 ns | 20.79 ns | ss_n40C_1v71, 85 C, 0.80 V | schematic comparator |
+| converter code error | at most 1 LSB | 0.609 LSB | ff_85C_1v89 | extracted switch, schematic DAC and comparator |
+| MSB transition DNL (project rows) | at most 0.5 LSB | 0.166 LSB | tt_27C_1v80, mismatch sample 5 | same |
+| MSB transition at 0.80 V common mode, DNL and history (project rows) | at most 0.5 LSB, 0 | 0.024 LSB, 0 | ss_n40C_1v71 | same |
 | converter codes at tenfold tighter tolerance (project row) | 0 LSB of change | 0 LSB | tt_27C_1v80, all eight parts | same |
-| analog plus reference power | at most 150 uW | 27.1 uW | tt_27C_1v80 | same |
-| model SNDR, 100 draws | at least 57 dB | 59.78 dB | ff_85C_1v89 | model |
-| model DNL, INL | at most 0.5, 1 LSB | 0.235, 0.180 LSB | ff_85C_1v89 | model |
-| model SFDR (stretch) | at least 72 dB | 70.34 dB, missed | ss_n40C_1v71 | model |
-| model against transistor codes | at most 1 LSB | 1 LSB (0 at ff_85C_1v89) | every corner | model and transistors |
+| analog plus reference power | at most 150 uW | 27.9 uW | tt_27C_1v80 | same |
+| model SNDR, 100 draws | at least 57 dB | 59.76 dB | tt_27C_1v80 | model |
+| model DNL, INL | at most 0.5, 1 LSB | 0.289, 0.205 LSB | ss_n40C_1v71 | model |
+| model SFDR (stretch) | at least 72 dB | 69.39 dB, missed | ss_n40C_1v71 | model |
+| model against transistor codes | at most 1 LSB | 1 LSB | every corner | model and transistors |
 | logic bench, reset test | 0 | 0 failures, 0 unknowns | | RTL and gate netlist |
 | flow: violations, setup, hold | 0, at least 0 ns | 0, 0.436 ns, 0.279 ns | slow and fast Liberty | routed logic |
 
-Against the previous CI run, on `b210157`, every row's figure is the same but two:
-the power reads 27.15 uW instead of 27.14 uW, and the MSB transition, whose search
-now takes fewer conversions (`doc/crossings.rst`, Transition search with fewer
-conversions), reads 0.119 LSB instead of 0.125 LSB.
+The datasheet states an input common-mode range of 0.80 V to 1.00 V, half of any
+supply from 1.71 V to 1.89 V with 0.1 V for the driver. The comparator makes the
+MSB decision at the input's own common mode, and its earlier standard-threshold
+pair starved its tail below about 0.85 V at the slow corner, so that the logic
+took the previous conversion's last decision as the MSB. Its pair is now a
+low-threshold 24/0.5 um pair. Over the range, at -40 C and 85 C on every corner,
+it decides 0.2 mV within 20.8 ns and 2 uV within 23.1 ns, against the 30 ns that
+the logic leaves, and it still decides 0.2 mV at 0.75 V within 23.3 ns. The MSB
+search at 0.80 V on the slow corner converts every level near the threshold
+after a code ending in 1 and after one ending in 0, and reads the same code
+after both. The stress bench now drives the top of the range, 1.00 V, where the
+gate-discharge clamp's gate to source peaks highest (1.942 V at ss_n40C_1v71 and
+-40 C, against 1.879 V at 0.9 V), and a project row drives the bottom, where the
+hold device's drain-to-source voltage peaks.
+
+The low-threshold pair costs kick, a little power and some offset shift. The
+comparator's common-mode kick on the top plates is about 2.3 times the earlier
+comparator's and returns at reset. The analog plus reference power at
+tt_27C_1v80 rose from 27.15 uW to 27.94 uW, and from 37.17 uW to 37.86 uW at
+ff_85C_1v89. The offset shift between 0.9 V and 1.35 V over the model bench's 30
+mismatched comparators has a sigma of 0.103 mV at tt_27C_1v80 and 0.124 mV at
+ss_n40C_1v71 (0.068 mV before), within the plan's 0.15 mV, and the model's DNL
+rose from 0.235 to 0.289 LSB at its worst corner. The comparator's `.noise`
+estimate fell from 0.190 mV to 0.124 mV rms at ff_85C_1v89. The records, with the
+candidates that were run against the budget, are in `doc/crossings.rst` (Input
+common-mode range) and in Design failures (MSB decided too late below 0.85 V
+common mode).
 
 Each of the model's 100 draws carries its own capacitor mismatch and one of 30
 transistor comparators measured at the corner under the PDK's mismatch models,
-with its offset interpolated at each decision's common mode (`doc/model.rst`,
-Comparator mismatch). Their offset shift between 0.9 V and 1.35 V has a sigma of
-0.068 mV at tt_27C_1v80. The model's noise comes from kT/C and a `.noise` estimate
-of the comparator (at most 0.190 mV rms, at ff_85C_1v89), since ngspice's devices
-are silent in transient; the transistor-level codes and spectra carry no device
-noise. The model SFDR stretch row is missed: the quieter comparator dithers the
-quantization less (Design failures, Model SFDR with a quieter comparator).
-`signoff/pending` lists the plan's budgets that are not met (input feedthrough,
-kT/C at ff, the oxide margin) and the CI time, each with its figure. None of them
-is a row of the specification.
-
-The comparator was resized so that its offset does not move with common mode: the
-latch NMOS are 2/0.5 um, the input pair 12/0.5 um near weak inversion, and the tail
-stops once the latch has decided. Over 30 fixed-seed mismatch samples its offset
-shift has a sigma of 0.084 mV (0.511 mV before) and the MSB transition on the
-transistors stays within 0.119 LSB in the five samples of CI. It costs power: the
-analog plus reference power at tt_27C_1v80 rose from 20.6 uW to 27.1 uW, and to
-37.2 uW at ff_85C_1v89. The records are in `doc/crossings.rst`.
+with its offset interpolated at each decision's common mode between 0.80 V and
+1.45 V (`doc/model.rst`, Comparator mismatch). The model's noise comes from kT/C
+and a `.noise` estimate of the comparator, since ngspice's devices are silent in
+transient; the transistor-level codes and spectra carry no device noise. The
+model SFDR stretch row is missed (Design failures, Model SFDR with a quieter
+comparator). `signoff/pending` lists the plan's budgets that are not met (input
+feedthrough, kT/C at ff, the oxide margin) and the CI time, each with its figure.
+None of them is a row of the specification.
 
 The drawn switch, from the same run of `signoff/bootstrap_switch.toml`:
 
@@ -116,11 +131,12 @@ with its ring on VDDA. The isolated wells' junctions are simulated as their
 extracted overlap capacitance, without their leakage.
 
 The planted faults of `signoff/hoysar.toml` are one unit capacitor left out of
-bit 7 by the DAC's generator (caught by the model DNL row, 1.142 LSB at tt_27C_1v80) and the
-logic's last DAC step dropped (caught by the logic bench). The crossings of the
+bit 7 by the DAC's generator (caught by the model DNL row, 1.099 to 1.175 LSB) and
+the logic's last DAC step dropped (caught by the logic bench). The crossings of the
 supply, temperature and passive ranges are recorded in `doc/crossings.rst` on
-earlier commits; 30 mismatch samples of the resized comparator and the converter
-are recorded there on commit `bdcd69c`, whose circuits are those of this run.
+commit `ec6c200`, whose circuits are those of this run, as are 30 mismatch samples
+of the comparator; 30 mismatch samples of the converter are recorded there on
+commit `bdcd69c`, with the earlier comparator.
 
 ### Run times
 
@@ -129,45 +145,48 @@ from the first and last files of each run folder:
 
 | bench | one run |
 |---|---|
-| sampler (137 us, KLU), each corner and sample | 2.4 to 2.6 min |
-| stress (6.2 us, extracted switch) | 0.5 to 0.7 min (1.5 to 1.7 min with the half-step repeat) |
-| converter (17.25 us, logic in d_cosim, reltol 1e-4, `xtrtol` 5, KLU) | 4.4 to 5.0 min |
-| agreement (parameters, then its own converter transient) | 5.8 to 6.2 min |
-| model (parameters, 30 mismatched comparators, 100 draws in Icarus) | 6.0 to 6.3 min |
-| transition (about 21 conversions), tt_27C_1v80 and five samples | 5.3 to 6.0 min |
-| tolerance (one eighth of the record at reltol 1e-4 and again at 1e-5), eight parts | 3.3 to 3.5 min |
-| comparator, clock_phases, cdac_step | 0.5, 0.4, 0.15 min |
-| logic (RTL and gate netlist), flow (stock OpenROAD flow and OpenSTA) | 0.4, 1.3 min |
-| spec group of `signoff/hoysar.toml` (174 CPU-minutes) | 22 min 54 s |
-| faults of `signoff/hoysar.toml` | 6 min 21 s |
+| sampler (137 us, KLU), each corner and sample | 2.3 to 2.6 min |
+| stress (6.2 us, extracted switch), at 1.00 V and at 0.80 V | 0.5 to 0.6 min (1.3 to 1.5 min with the half-step repeat) |
+| converter (17.25 us, logic in d_cosim, reltol 1e-4, `xtrtol` 5, KLU) | 4.1 to 4.4 min |
+| agreement (parameters, then its own converter transient) | 5.2 to 5.4 min |
+| model (parameters, 30 mismatched comparators, 100 draws in Icarus) | 5.8 to 6.0 min |
+| transition (about 21 conversions), tt_27C_1v80 and five samples | 4.75 to 5.1 min |
+| transition with both histories (26 conversions), 0.80 V at ss_n40C_1v71 | 6.0 min |
+| tolerance (one eighth of the record at reltol 1e-4 and again at 1e-5), eight parts | 3.0 to 3.2 min |
+| comparator (six runs, -40 C and 85 C), clock_phases, cdac_step | 0.8, 0.4, 0.1 min |
+| logic (RTL and gate netlist), flow (stock OpenROAD flow and OpenSTA) | 0.4, 1.2 min |
+| spec group of `signoff/hoysar.toml` (175 CPU-minutes) | 22 min 54 s |
+| faults of `signoff/hoysar.toml` | 6 min 11 s |
 | `signoff/bootstrap_switch.toml`, beside the faults | ended before them |
-| whole `.ci/run` | 29 min 45 s |
+| whole `.ci/run` | 29 min 37 s |
 
-The locked rows' runs start first and end at 15.9 minutes; the six transition runs
-and the tolerance check's eight parts follow. The fault tail is the model bench
-rerun at three corners with the DAC's planted fault. `doc/crossings.rst` (Run time
-of the converter-level decks) has the profile of each deck and of this run.
+The locked rows' runs start first and end at 14.2 minutes; the seven transition
+runs and the tolerance check's eight parts follow. The fault tail is the model
+bench rerun at three corners with the DAC's planted fault. `doc/crossings.rst`
+(Run time of the converter-level decks) has the profile of each deck.
 
-The run meets the 30-minute ceiling by 15 s, but a repeat on a clean clone of
-`f127860`, which changes only documents, took 31 min 7 s: every run was about 5%
-slower (183 CPU-minutes), and every figure was the same; a third, on `876797c`,
-also documents only, took 29 min 0 s. The CI time therefore
-sits at the ceiling with no margin, and the plan's budget of 160 CPU-minutes of
-benches and a 5-minute fault tail, about 20 minutes in all, is missed (`ci_time`
-in `signoff/pending`). The next pieces of work therefore have no
+The common-mode range added six comparator runs (4.6 CPU-minutes in all, against
+1.5 before), eight stress runs (six at 0.80 V and the half-step repeat at
+ss_n40C_1v71, about 7 CPU-minutes) and the transition run with both histories
+(6 minutes). The benches took 175 CPU-minutes, about what the run on `e83bbff`
+took without them, because every run was a little faster. The run meets the
+30-minute ceiling by 23 s, but repeats of one commit have differed by 5% (29 min
+0 s to 31 min 7 s on `e83bbff` and two later commits with documents only), so the
+CI time sits at the ceiling with no margin, and the plan's budget of 160
+CPU-minutes of benches and a 5-minute fault tail, about 20 minutes in all, is
+missed (`ci_time` in `signoff/pending`). The next pieces of work have no
 allowance: each must pay for its runs before it lands. Their costs at today's run
 times, for planning:
 
 | later work | what it adds to CI |
 |---|---|
-| comparator over its input common-mode range | comparator runs at two temperatures (about 3 CPU-minutes) and one transition run at the low end at ss_n40C_1v71 (about 6 minutes, on the critical path) |
-| sampling edge independent of the input | three sampler runs at 1 kΩ a side (about 8 CPU-minutes) and a planted fault of three more |
+| sampling edge independent of the input | three sampler runs at 1 kΩ a side at the top of the common-mode range (about 8 CPU-minutes) and a planted fault of three more |
 | comparator and clock phases drawn | two small configurations beside the faults, and slower converter-level decks in proportion to their extracted devices |
 | DAC drawn | its own configuration, its extraction in the main one and in its planted fault, and slower converter-level decks |
 
 The cheapest room is in the model bench, which both ends the locked runs and makes
-the whole fault tail: its 100 draws in Icarus take 2.4 minutes a run and its 30
-mismatched comparators 2.6 minutes.
+the whole fault tail: its 100 draws in Icarus take about 2.4 minutes a run and its
+30 mismatched comparators 2.5 minutes.
 
 ## Running
 
