@@ -70,7 +70,10 @@ xpass_follow pass_gate gate plate_bottom plate_bottom sky130_fd_pr__nfet_01v8 w=
 * source fell in 60 ps while the gate lagged, and the cascode conducted with 2.04 V drain
 * to source (extracted, tt_27C_1v80 at -40 C). The clamp's gate reaches the boosted node,
 * so it sits in its own isolated p-well with its bulk on its source.
-xcascode gate vdd discharge vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um carries the reset's current at a lower gate-source voltage, so the clamp gives up less
+* The clamp's gate to source is the cascode's drain to source. It peaks about 0.4 ns after
+* the hold edge, when the reset has pulled the source down and the gate still waits for the
+* bottom plate's reset, so the cascode is sized to draw the gate down in that time.
+xcascode gate vdd discharge vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ at 2 um the clamp saw 1.958 V gate to source (ss with MIM high, 1.89 V, -40 C)
 xclamp vdd gate discharge discharge sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ at 1.26 um it stole so much of the reset's current that the bottom plate fell 2 V below the gate
 xgate_reset discharge phisb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends bootstrap_switch

@@ -44,7 +44,7 @@ DEVICES = [
     ("xbottom_reset", "n", 4.0, 0.15, "plate_bottom", "phisb_late", "vss", "vss", "substrate"),
     ("xpass_kick", "n", 0.42, 0.15, "pass_gate", "phis", "plate_bottom", "plate_bottom", "track_pwell"),
     ("xgate_reset", "n", 1.26, 0.15, "discharge", "phisb", "vss", "vss", "substrate"),
-    ("xcascode", "n", 2.0, 0.15, "gate", "vdd", "discharge", "vss", "substrate"),
+    ("xcascode", "n", 4.0, 0.15, "gate", "vdd", "discharge", "vss", "substrate"),
     ("xbottom_track", "n", 0.42, 0.5, "vin", "gate", "plate_bottom", "plate_bottom", "track_pwell"),
     ("xpass_follow", "n", 0.42, 0.15, "pass_gate", "gate", "plate_bottom", "plate_bottom", "track_pwell"),
     ("xclamp", "n", 0.84, 0.15, "vdd", "gate", "discharge", "discharge", "discharge_pwell"),
