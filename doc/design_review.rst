@@ -347,6 +347,12 @@ and that part is listed in ``signoff/pending``.
        ``tests/test_transitions.py``, whose case with both codes before a
        level ending in the same bit must fail, and the recorded runs of the
        comparator that decided late at 0.75 V and 0.80 V, which give 1.
+   * - O1
+     - Clamp gate to source 1.958 V at the sampling edge (ss, MIM high,
+       1.89 V, -40 C); slow devices never ran above 1.71 V.
+     - Blocks the specification
+     - Cascode widened to 4 um.
+     - ``switch_stress`` and ``switch_stress_drawn`` at both supply ends.
    * - S1
      - With only weak pull-downs, the bottom plates of the lower side are
        carried up when its MSB rises, and at 0.43 V differential the top

@@ -834,3 +834,42 @@ CI over its budget
       margin, and the plan's 160 CPU-minutes and 5-minute fault tail stay unmet
       (``ci_time`` in ``signoff/pending``). A faster model bench would shorten both
       the locked runs and the fault tail.
+
+Clamp over 1.95 V at the top of the supply
+------------------------------------------
+:Seen: once the stress rows ran at both ends of the supply range, ``signoff sim
+       signoff/hoysar.toml stress --corner ss_n40C_1v71 --samples 0 --at vdd=1.89``
+       on commit ``72f59fb`` (extracted switch) gave 1.958 V from ``xclamp``'s gate
+       to its source, and across ``xcascode`` from drain to source, 0.35 ns after
+       phisb rose, at -40 C. Halving the step moved it by 0.011 mV. It was 1.915 V
+       at 85 C and 1.942 V at 1.71 V. No earlier run had put slow devices above
+       1.71 V.
+:Cause: phisb turns the gate reset on at once, but the bottom plate's reset waits two
+        inverters for ``phisb_late``, about 0.4 ns at ss and -40 C. Meanwhile the gate
+        still carries C3's top plate and falls only by what the cascode draws. The
+        reset pulled ``discharge`` to 0.86 V while the gate stood at 2.8 V. The
+        cascode's gate is on VDD and its source sits above its bulk, so at 2 um it
+        drew too little, and the clamp's gate-source voltage took up the rest.
+        kVDD grows with the supply and with the MIM's high corner, and slow devices
+        draw least, cold.
+:Fix: candidates, each run on the stress bench at ss_n40C_1v71, 1.89 V and -40 C with
+      the device changed in the extraction of commit ``72f59fb`` (not redrawn):
+
+      - the clamp as a low-threshold device: 1.972 V, the clamp itself;
+      - the clamp at 1.26 um: 2.156 V on ``xbottom_track``, because the gate fell
+        after the bottom plate;
+      - a 2 um bottom-plate reset on phisb beside the late one, so that the bottom
+        plate falls with the gate reset: 1.951 V on ``xbottom_track``, and 1.998 V
+        drain to source on ``xpass_hold``;
+      - the cascode at 2.5, 3, 4 and 5 um: 1.934, 1.917, 1.917 and 1.917 V at
+        1.89 V, where the last three are set at the start of tracking by
+        ``xpass_kick``. At 1.71 V, 3, 3.5, 4 and 5 um gave 1.924, 1.916, 1.908 and
+        1.890 V from the clamp.
+
+      Kept: the cascode at 4 um, redrawn. ``signoff sim signoff/hoysar.toml stress``
+      at each corner on commit ``bd98146`` (extracted switch) gives 1.917 V at
+      ss_n40C_1v71 (1.89 V, -40 C, ``xpass_kick`` at the start of tracking) and
+      1.901 V there at 1.71 V (the clamp), 1.914 V at tt_27C_1v80 and 1.913 V at
+      ff_85C_1v89, with the step halved moving the 1.89 V figure at ss by 0.001 mV.
+      The sampler on the same commit gives 90.92 dB SFDR at ss_n40C_1v71 (91.94 dB
+      before) and 220.3 uV rms of feedthrough drift (220.5 uV before).
