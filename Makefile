@@ -130,10 +130,10 @@ crossings: setup cosim
 # plot-runs makes the stress and sampler runs that the committed plots come from. The model's
 # plots are made only when MODEL_RUN names a run folder of the model bench.
 PLOT_RUNS := build/plots
-STRESS_RUN := $(PLOT_RUNS)/stress/spec/stress/ss_n40C_1v71_temp_-40
+STRESS_RUN := $(PLOT_RUNS)/stress/spec/stress/ss_n40C_1v71_temp_-40_vdd_1.89
 SAMPLER_RUN := $(PLOT_RUNS)/sampler/spec/sampler/tt_27C_1v80
 MODEL_RUN :=
-STRESS_NAME := extracted switch, ss_n40C_1v71, -40 C, vcm 1.00 V
+STRESS_NAME := extracted, ss_n40C_1v71, 1.89 V, -40 C, vcm 1.00 V
 SAMPLER_NAME := extracted switch, tt_27C_1v80
 MODEL_NAME := tt_27C_1v80
 PLOTS_DIR := doc

@@ -518,10 +518,11 @@ once more, and at ff_n40C_1v89 the sign-off's ff_85C_1v89 runs. The stress bench
 drives 1.00 V common mode and ``switch_vds_low_cm`` 0.80 V. The other benches run
 at 0.9 V and at the corner's own temperature.
 
-Results, from ``make crossings JOBS=3`` on commit ``ec6c200`` (the circuits of
-``8d70d60``), with the switch from its extracted layout. Each cell is the worst of
-the corner's runs, and the temperature that sets it is named where a row runs at
-two:
+Results, from ``make crossings JOBS=6`` on commit ``f23a522``, with the switch
+from its extracted layout. Each cell is the worst of the corner's runs, and the
+supply and temperature that set it are named where a row runs at more than one.
+``switch_stress`` runs at 1.71 V and 1.89 V at every crossing, and the other
+stress rows at the corner's own supply:
 
 .. list-table::
    :header-rows: 1
@@ -532,30 +533,36 @@ two:
      - ff_85C_1v71
      - ff_27C_1v80_rc_high
      - ss_27C_1v80_rc_low
-   * - ``switch_stress`` and ``switch_vds`` (at most 1.95 V)
-     - 1.942 (-40 C)
+   * - ``switch_stress`` at 1.71 V and 1.89 V (at most 1.95 V)
+     - 1.917 (1.89 V, -40 C)
+     - 1.913 (1.89 V, 85 C)
+     - 1.913 (1.89 V, 85 C)
+     - 1.914 (1.89 V, 85 C)
+     - 1.917 (1.89 V, -40 C)
+   * - ``switch_vds`` (at most 1.95 V)
+     - 1.901 (-40 C)
      - 1.914 (-40 C)
-     - 1.810 (-40 C)
-     - 1.878 (-40 C)
-     - 1.885 (-40 C)
+     - 1.744 (-40 C)
+     - 1.826 (-40 C)
+     - 1.864 (-40 C)
    * - ``switch_vds_low_cm`` (at most 1.95 V)
      - 1.792 (-40 C)
-     - 1.926 (-40 C)
+     - 1.915 (-40 C)
      - 1.744 (-40 C)
-     - 1.849 (-40 C)
-     - 1.865 (-40 C)
+     - 1.838 (-40 C)
+     - 1.863 (-40 C)
    * - ``dac_stress`` (at most 1.95 V)
-     - 1.734 (-40 C)
-     - 1.916 (-40 C)
-     - 1.737 (-40 C)
-     - 1.824 (-40 C)
-     - 1.824 (-40 C)
+     - 1.733 (-40 C)
+     - 1.915 (-40 C)
+     - 1.736 (-40 C)
+     - 1.823 (-40 C)
+     - 1.823 (-40 C)
    * - ``stress_convergence`` (at most 2 mV)
-     - 0.006 (-40 C)
-     - 0.003 (85 C)
-     - 0.184 (-40 C)
-     - 0.056 (85 C)
-     - 0.142 (85 C)
+     - 0.018 (-40 C)
+     - 0.003 (-40 C)
+     - 0.001 (-40 C)
+     - 0.037 (85 C)
+     - 0.042 (85 C)
    * - ``comparator_decision`` (at most 30 ns)
      - 20.79 (85 C)
      - 10.85 (85 C)
@@ -587,10 +594,10 @@ two:
      - 0.465
      - 0.609
    * - ``power`` (uW)
-     - 26.74
-     - 29.17
-     - 28.03
-     - 32.84
+     - 26.73
+     - 29.14
+     - 28.00
+     - 32.83
      - 24.89
    * - ``phase_gap`` (at least 1 ns)
      - 2.55
@@ -606,8 +613,11 @@ two:
      - 0
 
 Every row is met at every crossing, and ``comparator_errors`` is 0 in every run.
-The oxide and drain-to-source peak at ss_85C_1v71 and -40 C is the sign-off's
-ss_n40C_1v71 run (Stress at both ends, below).
+The oxide peak at every crossing falls at the start of tracking at 1.89 V. The
+slow devices with the passives low (ss_27C_1v80_rc_low) give the same 1.917 V as
+the sign-off's ss_n40C_1v71, where the passives are high, and the fast devices
+with the passives high 1.914 V. At ss_85C_1v71 the stress runs are the
+sign-off's ss_n40C_1v71 runs once more.
 
 
 Run times
@@ -633,6 +643,9 @@ and earlier, with other work sharing the 8 cores:
      - about 12 min
    * - ``make crossings JOBS=3`` on ``ec6c200``, beside other runs
      - 19 min 26 s
+   * - ``make crossings JOBS=6`` on ``f23a522``, with ``switch_stress`` at both
+       supply ends
+     - 18 min 33 s
    * - ``make mismatch JOBS=4`` on ``c96b4a0``, beside a whole CI run
      - about 46 min
 
@@ -1137,10 +1150,13 @@ and drain-to-source peak of 1.942 V at ss_n40C_1v71 and -40 C, against 1.879 V a
 0.9 V in the CI run on ``e83bbff``. It is the gate-discharge clamp's gate to source
 (``xclamp``, and ``xcascode``'s drain to source with it) as the boosted gate falls
 at the sampling edge, because the clamp's gate follows the input plus the boost.
-tt_27C_1v80 gives 1.887 V at -40 C. Every stress row is met, with 8 mV to spare
-at ss_n40C_1v71, and the plan's 1.90 V aim is missed there (``oxide_margin`` in
-``signoff/pending``). The half-step repeat moves the peak by 0.006 mV at
-ss_n40C_1v71, so ``stress_convergence`` now runs there too.
+tt_27C_1v80 gives 1.887 V at -40 C. The half-step repeat moves the peak by
+0.006 mV at ss_n40C_1v71, so ``stress_convergence`` runs there too. Those runs were
+at each corner's own supply. At 1.89 V the same clamp reached 1.958 V on the slow
+corner, so the cascode of the gate discharge is now 4 um (Design failures, Clamp
+over 1.95 V at the top of the supply). In the CI run on commit ``f23a522`` the
+clamp's peak is 1.901 V at ss_n40C_1v71 with 1.71 V and -40 C, and the highest
+oxide voltage 1.917 V there with 1.89 V, at the start of tracking.
 
 MSB search with both histories
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -324,8 +324,9 @@ Status says whether every value meets the limit. Only the last line of
 .. include:: electrical.rst
 
 Other figures, from the benches' logs of the same run (``.ci/run`` on a clean
-clone of commit ``3611406``). Where a bench runs at -40 C and 85 C, the figure is
-the worse of the two:
+clone of commit ``f23a522``). Where a bench runs at -40 C and 85 C, the figure is
+the worse of the two, and the switch's oxide figure is the worst of both
+temperatures at 1.71 V and at 1.89 V:
 
 .. list-table::
    :header-rows: 1
@@ -342,42 +343,42 @@ the worse of the two:
      - 1.6578
      - converter
    * - Analog supply plus reference power (uW)
-     - 27.94
-     - 26.31
-     - 37.86
+     - 27.93
+     - 26.29
+     - 37.84
      - converter
    * - Drift of the held difference over the nine decision instants after the
        first (uV rms)
-     - 249.5
-     - 220.5
-     - 284.1
+     - 250.0
+     - 220.3
+     - 283.4
      - sampler, extracted switch
    * - Largest oxide voltage in the 30 ns after the sampling edge (V), input
        at 1.00 V common mode
-     - 1.887
-     - 1.942
-     - 1.894
+     - 1.893
+     - 1.901
+     - 1.892
      - stress, extracted switch
    * - Largest drain-to-source voltage of any switch or DAC device (V), input
        at 1.00 V common mode
-     - 1.887
-     - 1.942
+     - 1.841
+     - 1.901
      - 1.914
      - stress, extracted switch, DAC schematic
    * - The same, input at 0.80 V common mode (V)
-     - 1.851
+     - 1.843
      - 1.792
-     - 1.926
+     - 1.915
      - stress, extracted switch, DAC schematic
    * - Largest oxide voltage of any DAC device (V)
-     - 1.824
-     - 1.734
-     - 1.916
+     - 1.823
+     - 1.733
+     - 1.915
      - stress, DAC schematic
    * - Dip of a top plate below its input as the DAC is released (V)
-     - 0.074
-     - 0.068
-     - 0.076
+     - 0.075
+     - 0.069
+     - 0.078
      - stress, extracted switch
    * - Gap between ``phis`` and the comparator clock (ns)
      - 1.97
@@ -439,8 +440,8 @@ the worse of the two:
      - 5.43e-4
      - model bench, extracted switch
    * - Model SNDR, median of the 100 draws (dB)
-     - 60.97
-     - 60.82
+     - 60.99
+     - 60.83
      - 60.47
      - model
    * - Model SNDR of draw 0, measured switch / ideal switch (dB)
@@ -475,19 +476,19 @@ Plots
 .. figure:: oxide_stress.png
 
    Largest gate-to-source, gate-to-drain and gate-to-bulk voltage over every
-   device of both switches, through one sample period at ss_n40C_1v71 and -40 C
-   with the input at 1.00 V common mode, where the peak is highest, with ``phis``
-   and the input and top plate of the side that sets the peak. The lower row
-   magnifies the three ``phis`` edges. Extracted switch, from the stress run at
-   ss_n40C_1v71 and -40 C in ``.ci/run`` on a clean clone of commit ``3611406``,
-   drawn by ``make plots``.
+   device of both switches, through one sample period at ss_n40C_1v71 with 1.89 V
+   and -40 C and the input at 1.00 V common mode, where the peak is highest, with
+   ``phis`` and the input and top plate of the side that sets the peak. The lower
+   row magnifies the three ``phis`` edges. Extracted switch, from the stress run
+   at ss_n40C_1v71 with 1.89 V and -40 C in ``.ci/run`` on a clean clone of commit
+   ``f23a522``, drawn by ``make plots``.
 
 .. figure:: sampler_spectrum.png
 
    Spectrum of the 128 held top-plate differences at the MSB decision instant,
    for a -0.5 dBFS input at 445.3 kHz, at tt_27C_1v80. Extracted switch, without
    device noise, from the sampler run at tt_27C_1v80 in ``.ci/run`` on a clean
-   clone of commit ``3611406``, drawn by ``make plots``.
+   clone of commit ``f23a522``, drawn by ``make plots``.
 
 .. figure:: model_spectrum.png
 
@@ -495,7 +496,7 @@ Plots
    tt_27C_1v80, the corner with the lowest model SNDR, 4096 samples with kT/C
    and comparator noise. Full scale is the code range (+/-alpha VREF), so the
    -0.5 dBFS input of 1.6 Vppd reads about -1.1 dBFS. From the model bench's
-   run at tt_27C_1v80 in ``.ci/run`` on a clean clone of commit ``3611406``,
+   run at tt_27C_1v80 in ``.ci/run`` on a clean clone of commit ``f23a522``,
    drawn by ``make plots``.
 
 .. figure:: model_linearity.png
@@ -582,9 +583,9 @@ specification is met. No release is cut while one stands.
      - 56.5 uV rms at ff_85C_1v89, where cap low gives 3.1 pF a top plate,
        against the plan's 0.05 mV. The model rows are met with it.
    * - Oxide margin
-     - The switch's oxide peak meets the 1.95 V row at ff_85C_1v89, but not the
-       design's aim of 1.90 V at 1.89 V.
+     - The switch's oxide peak meets the 1.95 V row at every corner at 1.89 V,
+       but not the design's aim of 1.90 V there (1.917 V at ss_n40C_1v71).
    * - CI time
-     - The sign-off of this IP takes 29 min 0 s to 31 min 7 s on 8 cores, at
-       the plan's ceiling of 30 minutes and over its budget of 160 CPU-minutes
+     - The sign-off of this IP took 41 min 40 s on 8 cores in the run above,
+       over the plan's ceiling of 30 minutes and its budget of 160 CPU-minutes
        of benches and a 5-minute fault tail. It does not change the product.

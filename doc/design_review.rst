@@ -252,7 +252,7 @@ and that part is listed in ``signoff/pending``.
      - Costs lifetime
      - A 0.84 um clamp from VDD, gated by the boosted gate in its own
        isolated p-well, holds the cascode's source within a gate-source
-       voltage of the gate while it falls; the cascode is 2 um and the
+       voltage of the gate while it falls; the cascode is 4 um (O1) and the
        ``phisb_late`` pull-down 1.5 um. The gate still falls before the
        bottom plate. Four attempts are in Design failures, Drain-to-source
        voltage over 1.95 V at the sampling edge.

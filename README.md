@@ -39,8 +39,8 @@ output coding are in the datasheet, `doc/datasheet.rst`.
 
 ## Results
 
-`.ci/run` on a clean clone of commit `3611406`, with an empty HOME, exited 0 in
-29 min 37 s on this machine (8 cores, nothing else running). Both configurations
+`.ci/run` on a clean clone of commit `f23a522`, with an empty HOME, exited 0 in
+41 min 40 s on this machine (8 cores, nothing else running). Both configurations
 ended SIGNOFF PASS, which is the sign-off tool's verdict and the only one that
 means signed off:
 
@@ -55,18 +55,18 @@ generated into `doc/electrical.rst` from that run). The worst figures are:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| sampler SFDR | at least 66 dB | 91.9 dB | ss_n40C_1v71 | extracted switch |
-| switch gate-oxide peak, every device, input at 1.00 V common mode | at most 1.95 V | 1.942 V | ss_n40C_1v71, -40 C | extracted switch |
-| drain-to-source peak, every switch and DAC device (project rows), input at 1.00 V and at 0.80 V | at most 1.95 V | 1.942 V and 1.926 V | ss_n40C_1v71 and ff_85C_1v89, -40 C | extracted switch, schematic DAC |
+| sampler SFDR | at least 66 dB | 90.9 dB | ss_n40C_1v71 | extracted switch |
+| switch gate-oxide peak, every device, input at 1.00 V common mode, at 1.71 V and 1.89 V | at most 1.95 V | 1.917 V | ss_n40C_1v71 at 1.89 V, -40 C | extracted switch |
+| drain-to-source peak, every switch and DAC device (project rows), input at 1.00 V and at 0.80 V | at most 1.95 V | 1.914 V and 1.915 V | ff_85C_1v89, -40 C | extracted switch, schematic DAC |
 | comparator decision for 0.2 mV over the common-mode range (project rows) | at most 30 ns | 20.79 ns | ss_n40C_1v71, 85 C, 0.80 V | schematic comparator |
 | converter code error | at most 1 LSB | 0.609 LSB | ff_85C_1v89 | extracted switch, schematic DAC and comparator |
 | MSB transition DNL (project rows) | at most 0.5 LSB | 0.166 LSB | tt_27C_1v80, mismatch sample 5 | same |
 | MSB transition at 0.80 V common mode, DNL and history (project rows) | at most 0.5 LSB, 0 | 0.024 LSB, 0 | ss_n40C_1v71 | same |
 | converter codes at tenfold tighter tolerance (project row) | 0 LSB of change | 0 LSB | tt_27C_1v80, all eight parts | same |
 | analog plus reference power | at most 150 uW | 27.9 uW | tt_27C_1v80 | same |
-| model SNDR, 100 draws | at least 57 dB | 59.76 dB | tt_27C_1v80 | model |
-| model DNL, INL | at most 0.5, 1 LSB | 0.289, 0.205 LSB | ss_n40C_1v71 | model |
-| model SFDR (stretch) | at least 72 dB | 69.39 dB, missed | ss_n40C_1v71 | model |
+| model SNDR, 100 draws | at least 57 dB | 59.77 dB | tt_27C_1v80 | model |
+| model DNL, INL | at most 0.5, 1 LSB | 0.289, 0.210 LSB | ss_n40C_1v71 | model |
+| model SFDR (stretch) | at least 72 dB | 69.28 dB, missed | ss_n40C_1v71 | model |
 | model against transistor codes | at most 1 LSB | 1 LSB | every corner | model and transistors |
 | logic bench, reset test | 0 | 0 failures, 0 unknowns | | RTL and gate netlist |
 | flow: violations, setup, hold | 0, at least 0 ns | 0, 0.436 ns, 0.279 ns | slow and fast Liberty | routed logic |
@@ -81,10 +81,21 @@ it decides 0.2 mV within 20.8 ns and 2 uV within 23.1 ns, against the 30 ns that
 the logic leaves, and it still decides 0.2 mV at 0.75 V within 23.3 ns. The MSB
 search at 0.80 V on the slow corner converts every level near the threshold
 after a code ending in 1 and after one ending in 0, and reads the same code
-after both. The stress bench now drives the top of the range, 1.00 V, where the
-gate-discharge clamp's gate to source peaks highest (1.942 V at ss_n40C_1v71 and
--40 C, against 1.879 V at 0.9 V), and a project row drives the bottom, where the
-hold device's drain-to-source voltage peaks.
+after both. The stress bench drives the top of the range, 1.00 V, where the
+gate-discharge clamp's gate to source peaks highest, and a project row drives the
+bottom, where the hold device's drain-to-source voltage peaks.
+
+The stress rows run at both ends of the supply range and of the temperature range
+at every corner. The highest oxide voltage, 1.917 V at ss_n40C_1v71 with 1.89 V and
+-40 C, falls at the start of tracking (`xpass_kick`, gate to drain). At the
+sampling edge the clamp's gate to source peaks at 1.901 V, at ss_n40C_1v71 with
+1.71 V. It follows the boost, which grows with the supply and with the MIM's high
+corner, while the gate waits for the bottom plate's reset, so the cascode of the
+gate discharge is 4 um and draws the gate down in that time (Design failures,
+Clamp over 1.95 V at the top of the supply). The wider cascode cost 1.0 dB of
+sampler SFDR at ss_n40C_1v71, 5.6 dB at tt_27C_1v80 and 3.9 dB at ff_85C_1v89
+(90.9, 96.0 and 96.6 dB against the 66 dB row). The feedthrough drift moved by
+less than 1 uV rms and the kT/C not at all.
 
 The low-threshold pair costs kick, a little power and some offset shift. The
 comparator's common-mode kick on the top plates is about 2.3 times the earlier
@@ -117,7 +128,7 @@ The drawn switch, from the same run of `signoff/bootstrap_switch.toml`:
 | DRC, KLayout's deck and Magic's full rules | no errors |
 | LVS, Magic and netgen | match |
 | cell | 36.55 um by 14.92 um, 545.3 um2 |
-| extracted wiring and well capacitance | 92.4 fF |
+| extracted wiring and well capacitance | 92.8 fF |
 | planted faults (no deep n-well under the main switch; cascode gate on the boosted node) | both caught, by LVS and by the stress row |
 
 ![Drawn sampling switch](doc/bootstrap_switch_layout.png)
@@ -134,9 +145,10 @@ The planted faults of `signoff/hoysar.toml` are one unit capacitor left out of
 bit 7 by the DAC's generator (caught by the model DNL row, 1.099 to 1.175 LSB) and
 the logic's last DAC step dropped (caught by the logic bench). The crossings of the
 supply, temperature and passive ranges are recorded in `doc/crossings.rst` on
-commit `ec6c200`, whose circuits are those of this run, as are 30 mismatch samples
-of the comparator; 30 mismatch samples of the converter are recorded there on
-commit `bdcd69c`, with the earlier comparator.
+commit `f23a522`, the commit of this run. 30 mismatch samples of the comparator
+are recorded there on commit `ec6c200`, whose comparator is this run's, and 30
+mismatch samples of the converter on commit `bdcd69c`, with the earlier
+comparator and switch.
 
 ### Run times
 
@@ -145,38 +157,38 @@ from the first and last files of each run folder:
 
 | bench | one run |
 |---|---|
-| sampler (137 us, KLU), each corner and sample | 2.3 to 2.6 min |
-| stress (6.2 us, extracted switch), at 1.00 V and at 0.80 V | 0.5 to 0.6 min (1.3 to 1.5 min with the half-step repeat) |
-| converter (17.25 us, logic in d_cosim, reltol 1e-4, `xtrtol` 5, KLU) | 4.1 to 4.4 min |
-| agreement (parameters, then its own converter transient) | 5.2 to 5.4 min |
-| model (parameters, 30 mismatched comparators, 100 draws in Icarus) | 5.8 to 6.0 min |
-| transition (about 21 conversions), tt_27C_1v80 and five samples | 4.75 to 5.1 min |
-| transition with both histories (26 conversions), 0.80 V at ss_n40C_1v71 | 6.0 min |
-| tolerance (one eighth of the record at reltol 1e-4 and again at 1e-5), eight parts | 3.0 to 3.2 min |
-| comparator (six runs, -40 C and 85 C), clock_phases, cdac_step | 0.8, 0.4, 0.1 min |
-| logic (RTL and gate netlist), flow (stock OpenROAD flow and OpenSTA) | 0.4, 1.2 min |
-| spec group of `signoff/hoysar.toml` (175 CPU-minutes) | 22 min 54 s |
-| faults of `signoff/hoysar.toml` | 6 min 11 s |
+| sampler (137 us, KLU), each corner and sample | 2.8 to 3.4 min |
+| stress (6.2 us, extracted switch), at 1.71 V and 1.89 V, at 1.00 V and at 0.80 V | 0.6 to 1.2 min (2.1 to 2.5 min with the half-step repeat) |
+| converter (17.25 us, logic in d_cosim, reltol 1e-4, `xtrtol` 5, KLU) | 5.0 to 6.0 min |
+| agreement (parameters, then its own converter transient) | 6.6 to 6.9 min |
+| model (parameters, 30 mismatched comparators, 100 draws in Icarus) | 6.5 to 6.9 min |
+| transition (about 21 conversions), tt_27C_1v80 and five samples | 6.8 to 7.9 min |
+| transition with both histories (26 conversions), 0.80 V at ss_n40C_1v71 | 9.6 min |
+| tolerance (one eighth of the record at reltol 1e-4 and again at 1e-5), eight parts | 3.9 to 5.0 min |
+| comparator (six runs, -40 C and 85 C), clock_phases, cdac_step | 0.9 to 1.1, 0.4 to 0.5, 0.2 min |
+| logic (RTL and gate netlist), flow (stock OpenROAD flow and OpenSTA) | 0.5, 1.5 min |
+| spec group of `signoff/hoysar.toml` (246 CPU-minutes) | 32 min 38 s |
+| faults of `signoff/hoysar.toml` | 8 min 22 s |
 | `signoff/bootstrap_switch.toml`, beside the faults | ended before them |
-| whole `.ci/run` | 29 min 37 s |
+| whole `.ci/run` | 41 min 40 s |
 
-The locked rows' runs start first and end at 14.2 minutes; the seven transition
+The locked rows' runs start first and end at 18.9 minutes; the seven transition
 runs and the tolerance check's eight parts follow. The fault tail is the model
 bench rerun at three corners with the DAC's planted fault. `doc/crossings.rst`
 (Run time of the converter-level decks) has the profile of each deck.
 
-The common-mode range added six comparator runs (4.6 CPU-minutes in all, against
-1.5 before), eight stress runs (six at 0.80 V and the half-step repeat at
-ss_n40C_1v71, about 7 CPU-minutes) and the transition run with both histories
-(6 minutes). The benches took 175 CPU-minutes, about what the run on `e83bbff`
-took without them, because every run was a little faster. The run meets the
-30-minute ceiling by 23 s, but repeats of one commit have differed by 5% (29 min
-0 s to 31 min 7 s on `e83bbff` and two later commits with documents only), so the
-CI time sits at the ceiling with no margin, and the plan's budget of 160
-CPU-minutes of benches and a 5-minute fault tail, about 20 minutes in all, is
-missed (`ci_time` in `signoff/pending`). The next pieces of work have no
-allowance: each must pay for its runs before it lands. Their costs at today's run
-times, for planning:
+The stress rows at both ends of the supply range added six stress runs to this
+configuration (about 5 CPU-minutes) and six to the switch's, which runs beside the
+faults. The rest of the rise from the 29 min 37 s of the CI run on `3611406` came
+from the machine: the run times in the table are 1.1 to 1.6 times those of that
+run, and the sampler run at tt_27C_1v80 of commit `72f59fb`, which has the earlier
+switch, took 3.2 min when it was rerun after this CI run beside the same run of
+`f23a522` (3.1 min), against 2.3 to 2.6 min in the run on `3611406`. The CI time
+is therefore over the 30-minute ceiling, and the plan's budget of 160 CPU-minutes
+of benches and a 5-minute fault tail, about 20 minutes in all, is missed
+(`ci_time` in `signoff/pending`). The next pieces of work have no allowance: each
+must pay for its runs before it lands. Their costs at the run times of `3611406`,
+for planning:
 
 | later work | what it adds to CI |
 |---|---|
@@ -236,7 +248,7 @@ decks were made faster, with the tolerance check, which it no longer runs).
 `doc/crossings.rst` holds their figures.
 
 The datasheet's plots are drawn from run folders by `make plots`. `make plot-runs`
-makes the stress run at ff_85C_1v89 and the sampler run at typical that they come
+makes the stress runs at ss_n40C_1v71 and the sampler run at typical that they come
 from (about 6 minutes), and `MODEL_RUN=folder` adds the model's spectrum and
 linearity once the model bench exists. The electrical table is written from a sign-off
 run with `python3 doc/datasheet_table.py build/signoff/hoysar/spec/values.csv --run
