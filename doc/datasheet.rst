@@ -29,6 +29,8 @@ Features
   `Electrical characteristics`_).
 
 The block diagram and the list of blocks and their netlists are in the README.
+The logic's ``comp`` input is ``compn`` through a sky130_fd_sc_hd__inv_1, and
+``compp`` drives an equal inverter as its load.
 
 Pins
 ----
@@ -151,6 +153,15 @@ Operating conditions
 The comparator resets while ``clk`` is high and decides at its falling edge, so
 each half of the clock period is a timing budget: keep the duty cycle near 50%.
 
+While the switches hold, the input must stay within a band below half the sample
+rate. An input that steps after the sampling edge, as from a multiplexer switched
+during the conversion, fails, and the code is wrong by many LSB. The main
+switch's isolated p-well is tied to its input, so an input that rises more than a
+junction drop above its held top plate before the DAC's first step, 62.5 ns after
+the sampling edge, forward-biases the main switch's drain junction and charges
+the plate. A signal band-limited below half the sample rate cannot rise that far
+in that time.
+
 Absolute maximum ratings
 ------------------------
 
@@ -173,7 +184,9 @@ Absolute maximum ratings
    * - Gate-oxide voltage of any 1.8 V device
      -
      - 1.95 V
-     - The specification's rating, which the design holds at VDDA up to 1.89 V.
+     - The specification's rating. The switches hold it at VDDA up to 1.89 V.
+       The DAC's pull-ups exceed it after a reset that aborts a conversion
+       (Power-up and reset).
 
 The input limits come from the wells of the sampling switch. The main switch sits
 in an isolated p-well that is tied to its input, on a deep n-well whose ring is on
@@ -272,13 +285,21 @@ a rising edge can delay the start by one cycle, and can leave that one register
 metastable for part of a cycle. Release ``rst_n`` away from the rising edge of
 ``clk`` (on its falling edge, for example) if your system needs a known start.
 
-The first track after power-up or reset starts from top plates that are far
-below the input (up to 0.74 V in the stress bench), and its oxide voltages are in
-the stress figures. The converter bench drops the first conversion after reset
-and judges only the ones after it, so no row covers that code. In the timing
-probe the first and second conversions of -0.7 V gave the same code (93 at
-tt_27C_1v80, 94 at ss_n40C_1v71), but that is one input at two corners. Discard
-the first code after a reset if your system can.
+The first track after power-up starts from top plates that are far below the
+input (up to 0.74 V in the stress bench), and its oxide voltages are in the
+stress figures.
+
+After a reset that aborts a conversion, a top plate can start the first track
+above a new, lower input while the DAC's strong pull-downs are off, because no
+MSB is raised after the reset. That case fails: the plate's fall drags the bottom
+plates below ground, and their pull-ups see more than the 1.95 V rating from gate
+to drain.
+
+The converter bench drops the first conversion after reset and judges only the
+ones after it, so no row covers that code. In the timing probe the first and
+second conversions of -0.7 V gave the same code (93 at tt_27C_1v80, 94 at
+ss_n40C_1v71), but that is one input at two corners. Discard the first code after
+a reset if your system can.
 
 Output coding
 -------------
@@ -434,7 +455,8 @@ temperatures at 1.71 V and at 1.89 V:
      - 0.854
      - 0.849
      - model bench
-   * - Feedthrough of the input while the switches hold (per volt)
+   * - Feedthrough of the input while the switches hold (per volt), for an
+       input within the band below half the sample rate
      - 4.82e-4
      - 4.21e-4
      - 5.43e-4

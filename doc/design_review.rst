@@ -353,6 +353,13 @@ and that part is listed in ``signoff/pending``.
      - Blocks the specification
      - Cascode widened to 4 um.
      - ``switch_stress`` and ``switch_stress_drawn`` at both supply ends.
+   * - D1
+     - A step of the input during hold, and a reset that aborts a
+       conversion, fail; the datasheet stated neither, and named no driver
+       for ``comp``.
+     - Misleads an integrator
+     - The datasheet and the logic document state all three.
+     - Documents only.
    * - S1
      - With only weak pull-downs, the bottom plates of the lower side are
        carried up when its MSB rises, and at 0.43 V differential the top

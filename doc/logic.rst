@@ -7,6 +7,8 @@ decides at the falling edge of cycles 4 to 13, and after each of the first nine
 decisions one capacitor of the lower side rises at the next rising edge. The code
 is registered and ``valid`` pulses in cycle 14. Reset holds every output low, and
 cycle 0 of the first conversion starts on the second rising edge after release.
+The logic's ``comp`` input is ``compn`` through a sky130_fd_sc_hd__inv_1, and
+``compp`` drives an equal inverter as its load.
 
 The comparator may take up to 30 ns after the falling edge, so ``comp`` settles
 only 1.25 ns before the rising edge that takes it. In the RTL it therefore passes

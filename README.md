@@ -11,15 +11,15 @@ comparator and synthesisable SAR logic.
 
 ```
             bootstrap_switch        cdac (512 units, Catt)
- vinp ───────────[ S ]──────┬── topp ──[ C ]──◄── dacp[8:0] ─┐
-                            │                                │
-                            └──►[ comparator ]──► compp ──►[ sar_logic ]──► data[9:0], valid
-                            ┌──►[            ]──► compn      (SystemVerilog)
-                            │                                │
- vinn ───────────[ S ]──────┴── topn ──[ C ]──◄── dacn[8:0] ─┘
-                   ▲   ▲                                  ▲
-                 phis phisb       phic                    │ clkl
- clk ──►[ clock_phases ]──────────────────────────────────┘
+ vinp ───────────[ S ]──────┬── topp ──[ C ]──◄── dacp[8:0] ───────────────────────┐
+                            │                                                      │
+                            └──►[ comparator ]──► compn ──►[ inv_1 ]──► comp ──►[ sar_logic ]──► data[9:0], valid
+                            ┌──►[            ]──► compp ──►[ inv_1 ]  load       (SystemVerilog)
+                            │                                                      │
+ vinn ───────────[ S ]──────┴── topn ──[ C ]──◄── dacn[8:0] ───────────────────────┘
+                   ▲   ▲                                                                 ▲
+                 phis phisb       phic                                                   │ clkl
+ clk ──►[ clock_phases ]─────────────────────────────────────────────────────────────────┘
  sample, conv (from sar_logic) ──►
 ```
 
